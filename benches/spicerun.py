@@ -1,0 +1,121 @@
+"""ngspice runs for the command benches"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["CORNER", "PROCESS", "VDD", "TEMP", "SEED", "DIR", "HEADER", "NETLIST"]
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("not run under signoff: SIGNOFF_%s unset" % ", SIGNOFF_".join(missing))
+    env = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    env["vdd"] = float(env["vdd"])
+    env["temp"] = float(env["temp"])
+    env["seed"] = int(env["seed"])
+    env["dir"] = Path(env["dir"])
+    return env
+
+
+def cells_text(env):
+    """Read the netlist of listed cells, so signoff sees it used."""
+    return Path(env["netlist"]).read_text()
+
+
+def deck(env, title, body, parents=()):
+    """Wrap a bench body with the corner header, the cells and their parents."""
+    lines = [title, ".include " + env["header"], ".include " + env["netlist"]]
+    lines += [".include " + str(ROOT / "cells" / (p + ".spice")) for p in parents]
+    lines += [body.strip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def run(env, name, text, log=True):
+    """Run one deck in the bench's folder and return its printed figures."""
+    folder = env["dir"]
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    path = folder / (name + ".sp")
+    path.write_text(text)
+    started = time.process_time()
+    wall = time.time()
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", path.name],
+        cwd=folder, capture_output=True, text=True, env=environment,
+    )
+    output = result.stdout + result.stderr
+    (folder / (name + ".log")).write_text(output)
+    cpu = _child_cpu_seconds(result)
+    if log:
+        print("%s: ngspice %s done in %.1f s" % (env["corner"], name, time.time() - wall), flush=True)
+    errors = [l for l in output.splitlines() if re.search(r"\berror\b|Timestep too small|singular matrix", l, re.I)
+              and "no error" not in l.lower()]
+    if result.returncode != 0 or errors:
+        tail = "\n".join((errors or output.splitlines())[-8:])
+        raise SimulationError("ngspice %s failed (exit %d):\n%s" % (name, result.returncode, tail))
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    figures["_wall_s"] = time.time() - wall
+    return figures
+
+
+def _child_cpu_seconds(result):
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file with the given vector names; time comes first."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError("waveform file %s missing or empty" % path)
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(columns):
+        raise SimulationError("waveform file %s has %s columns, expected %d"
+                              % (path, data.shape, 2 * len(columns)))
+    waves = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+def crossings(time_s, signal, level, rising=True):
+    """Times where signal crosses level, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def report(name, value, fmt="%.6g"):
+    """Print one figure as signoff reads it."""
+    print(("%s = " + fmt) % (name, value), flush=True)
+
+
+def main(function):
+    """Run a bench body; any failure exits non-zero so that signoff fails the run."""
+    try:
+        function(corner())
+    except SimulationError as error:
+        print("bench failed: %s" % error, file=sys.stderr, flush=True)
+        sys.exit(1)
