@@ -18,14 +18,14 @@ class SimulationError(RuntimeError):
 
 def corner():
     """Corner settings that signoff passes to a command bench."""
-    names = ["CORNER", "PROCESS", "VDD", "TEMP", "SEED", "DIR", "HEADER", "NETLIST"]
+    names = ["CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST"]
     missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
     if missing:
         raise SimulationError("not run under signoff: SIGNOFF_%s unset" % ", SIGNOFF_".join(missing))
     env = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
     env["vdd"] = float(env["vdd"])
     env["temp"] = float(env["temp"])
-    env["seed"] = int(env["seed"])
+    env["seed"] = int(os.environ.get("SIGNOFF_SEED") or 0)
     env["dir"] = Path(env["dir"])
     return env
 

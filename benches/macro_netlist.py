@@ -1,0 +1,112 @@
+"""Whole-macro netlist: analog macro, kit buffers and the logic in d_cosim"""
+import subprocess
+
+from liberty import arc_delay_ns, liberty_path
+from spicerun import ROOT, SimulationError
+
+REF_PERIOD_NS = 4.0
+LSB_NS = 0.25
+LOGIC_IN = ["REF", "CK0", "CK8", "CKR", "SCKL", "PD", "LOCK"] + ["SQ%d" % k for k in range(15, -1, -1)]
+LOGIC_OUT = ["EN", "RUN", "RUNM", "TRACK", "ARM", "VALID", "READY"] + ["CODE%d" % k for k in range(12, -1, -1)]
+ANALOG_DRIVEN = ["EN", "RUN", "RUNM", "TRACK", "ARM"]
+PHASE_PORTS = " ".join("SQ%d" % k for k in range(16))
+
+
+def clock_to_q_ps(env):
+    """Liberty clock-to-output of a counter flop at this corner (100 ps clock slew, 5 fF load)."""
+    text = liberty_path(env["corner"]).read_text()
+    return int(round(1000 * arc_delay_ns(text, "sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", 0.1, 0.005)))
+
+
+def compile_logic(env, ck0_on_fall=False):
+    """Compile the RTL for d_cosim with this corner's counter delay."""
+    tcq = clock_to_q_ps(env)
+    output = env["dir"] / "ctrl.vvp"
+    command = [
+        "iverilog", "-g2012", "-o", str(output),
+        "-P", "ramtof_ctrl_cosim.CLOCK_TO_Q_PS=%d" % tcq,
+        "-P", "ramtof_ctrl_cosim.CK0_ON_FALL=%d" % int(ck0_on_fall),
+        "-s", "ramtof_ctrl_cosim",
+        str(ROOT / "rtl" / "ramtof_ctrl.sv"), str(ROOT / "benches" / "ramtof_ctrl_cosim.sv"),
+    ]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed:\n" + result.stderr)
+    print("%s: logic compiled, counter clock-to-output %d ps" % (env["corner"], tcq), flush=True)
+    return output, tcq
+
+
+def logic_shell(env, vvp):
+    """Kit buffers on both sides of the logic, bridges and the d_cosim instance."""
+    vdd = env["vdd"]
+    lines = ["* logic inputs through kit buffers"]
+    for name in LOGIC_IN:
+        node = name.lower()
+        lines.append("xbuf_%s %s vss vss vdd vdd %s_b sky130_fd_sc_hd__buf_1" % (node, node, node))
+        lines.append("cwire_%s %s_b vss 2f" % (node, node))
+    digital_in = " ".join("d_%s" % n.lower() for n in LOGIC_IN)
+    analog_in = " ".join("%s_b" % n.lower() for n in LOGIC_IN)
+    lines += [
+        ".model logic_in adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1e-12 fall_delay=1e-12)" % (0.49 * vdd, 0.51 * vdd),
+        ".model logic_out dac_bridge(out_low=0 out_high=%.4f out_undef=%.4f input_load=1e-15 t_rise=50e-12 t_fall=50e-12)" % (vdd, vdd / 2),
+        '.model logic d_cosim simulation="ivlng" sim_args=["%s"] delay=1e-12' % vvp,
+        "abridge_in [%s] [%s] logic_in" % (analog_in, digital_in),
+        "alogic [%s] [%s] null logic" % (digital_in, " ".join("d_%s" % n.lower() for n in LOGIC_OUT)),
+        "abridge_out [%s] [%s] logic_out" % (
+            " ".join("d_%s" % n.lower() for n in ANALOG_DRIVEN),
+            " ".join("%s_d" % n.lower() for n in ANALOG_DRIVEN)),
+        "* logic outputs through kit buffers",
+    ]
+    for name in ANALOG_DRIVEN:
+        node = name.lower()
+        lines.append("xbuf_%s %s_d vss vss vdd vdd %s sky130_fd_sc_hd__buf_2" % (node, node, node))
+        lines.append("cwire_%s %s vss 10f" % (node, node))
+    return "\n".join(lines)
+
+
+def pwl_pulses(name, node, edges_ns, width_ns, vdd, start_high=False, edge_ps=100):
+    """A PWL source with 100 ps edges, through 50 ohm; edges_ns are the 50% crossings of rising edges."""
+    points = [(0.0, vdd if start_high else 0.0)]
+    half = edge_ps / 2000.0
+    for t in edges_ns:
+        points += [(t - half, 0.0), (t + half, vdd), (t + width_ns - half, vdd), (t + width_ns + half, 0.0)]
+    text = " ".join("%.4fn %.4f" % p for p in points)
+    return "v%s %s_src vss pwl(%s)\nr%s %s_src %s 50" % (name, node, text, name, node, node)
+
+
+def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0):
+    """Sources, the analog macro and its supply."""
+    vdd = env["vdd"]
+    half = 0.05
+    pd_points = "0 %.4f %.4fn %.4f %.4fn 0" % (vdd, pd_release_ns - half, vdd, pd_release_ns + half)
+    lines = [
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        "* reference, 100 ps edges through 50 ohm",
+        "vref ref_src vss pulse(0 {vdd} %.4fn 100p 100p %.4fn %.4fn)" % (REF_PERIOD_NS / 2 - 0.05, REF_PERIOD_NS / 2 - 0.1, REF_PERIOD_NS),
+        "rref ref_src ref 50",
+        "cwire_ref ref vss 20f",
+        "vpd pd_src vss pwl(%s)" % pd_points,
+        "rpd pd_src pd 50",
+        pwl_pulses("stop", "stop", stops_ns, stop_width_ns, vdd),
+        "cwire_stop stop vss 10f",
+        "xana ref stop en run runm track arm ck0 ck8 ckr sckl lock %s vctrl vdd vss ramtof_analog" % PHASE_PORTS.lower(),
+    ]
+    return "\n".join(lines)
+
+
+def read_events(path):
+    """Parse the logic's event log."""
+    events = {"state": [], "count_a": [], "count_b": [], "stop": [], "code": []}
+    if not path.exists():
+        raise SimulationError("logic event log %s missing" % path)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] not in events:
+            raise SimulationError("unparsed line %d of %s: %r" % (number, path, line))
+        try:
+            values = [int(x) for x in fields[1:]]
+        except ValueError:
+            raise SimulationError("unparsed line %d of %s: %r" % (number, path, line))
+        events[fields[0]].append([values[0] * 1e-3] + values[1:])
+    return events

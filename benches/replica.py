@@ -1,0 +1,61 @@
+"""Locked filter voltage, found on the replica loop of this corner"""
+from spicerun import SimulationError, deck, run
+
+FILTER = "xloop.xfilter"
+TARGET_PERIOD_NS = 4.0
+# Whole-macro runs cap the timestep at 50 ps. The replica search uses the same cap, because the
+# simulated ring period moves by about 0.2% with it.
+MAX_STEP = "50p"
+
+
+def filter_ic(vctrl, top="xana"):
+    """Initial conditions that start the filter at vctrl."""
+    prefix = top + "." if top else ""
+    return ".ic v(%s%s.vctrl)=%.5f v(%s%s.filter_r)=%.5f" % (prefix, FILTER, vctrl, prefix, FILTER, vctrl)
+
+
+def replica_period_ns(env, vctrl, name):
+    """Free-running period of the replica ring with the filter held at vctrl."""
+    body = "\n".join([
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        "ven en vss {vdd}",
+        "vtrack track vss 0",
+        "vrun run vss pwl(0 0 2n 0 2.1n {vdd})",
+        "xloop vss run en track pb nb ckr vctrl up dn vdd vss ramtof_loop",
+        "cwire_ckr ckr vss 15f",
+        filter_ic(vctrl, top=""),
+        ".tran 20p 60n 0 %s" % MAX_STEP,
+        ".control",
+        "set num_threads=1",
+        "save v(ckr) v(vctrl)",
+        "run",
+        "meas tran first when v(ckr)=%.4f rise=4" % (env["vdd"] / 2),
+        "meas tran last when v(ckr)=%.4f rise=14" % (env["vdd"] / 2),
+        "let period_ns = (last - first) / 10 * 1e9",
+        'echo "replica_period_ns = $&period_ns"',
+        ".endc",
+    ])
+    figures = run(env, name, deck(env, "* replica period at %.4f V" % vctrl, body, parents=["ramtof_loop"]), log=False)
+    if "replica_period_ns" not in figures:
+        raise SimulationError("replica did not oscillate at VCTRL = %.4f V" % vctrl)
+    return figures["replica_period_ns"]
+
+
+def locked_vctrl(env, iterations=6):
+    """Secant search of VCTRL for a 4 ns replica period, a fixed number of steps."""
+    points = [(v, replica_period_ns(env, v, "replica_%d" % i)) for i, v in enumerate((0.85, 0.95))]
+    for step in range(iterations):
+        (v0, p0), (v1, p1) = points[-2], points[-1]
+        if abs(p1 - TARGET_PERIOD_NS) < 1e-3:
+            break
+        if p1 == p0:
+            raise SimulationError("replica period does not move with VCTRL near %.3f V" % v1)
+        v2 = v1 + (TARGET_PERIOD_NS - p1) * (v1 - v0) / (p1 - p0)
+        v2 = min(max(v2, 0.2), env["vdd"] - 0.2)
+        points.append((v2, replica_period_ns(env, v2, "replica_%d" % (step + 2))))
+    vctrl, period = points[-1]
+    if abs(period - TARGET_PERIOD_NS) > 4e-3:
+        raise SimulationError("replica search ended at %.4f ns, VCTRL %.4f V" % (period, vctrl))
+    print("%s: replica locks at VCTRL = %.4f V (period %.5f ns)" % (env["corner"], vctrl, period), flush=True)
+    return vctrl

@@ -1,0 +1,224 @@
+// ramtof conversion control
+
+module ramtof_ctrl #(
+  parameter int BIAS_CYCLES = 12,
+  parameter int LOCK_CYCLES = 4,
+  parameter int READY_CYCLES = 16,
+  // Sample the CK0 domain on the REF falling edge when CK0 lies within 1 ns of a REF rising edge.
+  parameter bit CK0_ON_FALL = 1'b0
+) (
+  input  logic        REF,
+  input  logic        CK0,
+  input  logic        CK8,
+  input  logic        CKR,
+  input  logic        SCKL,
+  input  logic [15:0] SQ,
+  input  logic        PD,
+  input  logic        LOCK,
+  output logic        EN,
+  output logic        RUN,
+  output logic        RUNM,
+  output logic        TRACK,
+  output logic        ARM,
+  output logic [12:0] CODE,
+  output logic        VALID,
+  output logic        READY
+);
+
+  typedef enum logic [2:0] {OFF, BIAS, ACQUIRE, MAIN, CONVERT} state_t;
+
+  state_t      state;
+  logic [4:0]  cycles;
+  logic [1:0]  wake_sync;
+  logic [1:0]  lock_sync;
+  logic        down;
+  logic        ref_lost;
+  logic [1:0]  low_count;
+  logic [1:0]  high_count;
+
+  // REF loss, counted on the replica clock
+  always_ff @(posedge CKR or posedge REF)
+    if (REF) low_count <= 2'd0;
+    else if (low_count != 2'd3) low_count <= low_count + 2'd1;
+
+  always_ff @(posedge CKR or negedge REF)
+    if (!REF) high_count <= 2'd0;
+    else if (high_count != 2'd3) high_count <= high_count + 2'd1;
+
+  assign ref_lost = low_count[1] | high_count[1];
+  assign down = PD | ref_lost;
+
+  // Synchronise wake and lock
+  always_ff @(posedge REF or posedge down)
+    if (down) wake_sync <= 2'b00;
+    else wake_sync <= {wake_sync[0], 1'b1};
+
+  always_ff @(posedge REF or posedge down)
+    if (down) lock_sync <= 2'b00;
+    else lock_sync <= {lock_sync[0], LOCK};
+
+  // Sample the main ring's cycle toggle on the REF edge away from CK0
+  logic main_toggle;
+  logic main_seen;
+  logic main_prev;
+  logic main_step;
+
+  always_ff @(posedge CK0 or posedge down)
+    if (down) main_toggle <= 1'b0;
+    else if (RUNM) main_toggle <= ~main_toggle;
+
+  generate
+    if (CK0_ON_FALL) begin : g_main_fall
+      always_ff @(negedge REF or posedge down)
+        if (down) main_seen <= 1'b0;
+        else main_seen <= main_toggle;
+    end else begin : g_main_rise
+      always_ff @(posedge REF or posedge down)
+        if (down) main_seen <= 1'b0;
+        else main_seen <= main_toggle;
+    end
+  endgenerate
+
+  always_ff @(posedge REF or posedge down)
+    if (down) main_prev <= 1'b0;
+    else main_prev <= main_seen;
+
+  assign main_step = main_seen ^ main_prev;
+
+  // Sequence wake-up
+  always_ff @(posedge REF or posedge down)
+    if (down) begin
+      state  <= OFF;
+      cycles <= '0;
+    end else begin
+      case (state)
+        OFF:
+          if (wake_sync[1]) begin
+            state  <= BIAS;
+            cycles <= '0;
+          end
+        BIAS:
+          if (cycles == 5'(BIAS_CYCLES - 1)) begin
+            state  <= ACQUIRE;
+            cycles <= '0;
+          end else cycles <= cycles + 5'd1;
+        ACQUIRE:
+          if (!lock_sync[1]) cycles <= '0;
+          else if (cycles == 5'(LOCK_CYCLES - 1)) begin
+            state  <= MAIN;
+            cycles <= '0;
+          end else cycles <= cycles + 5'd1;
+        MAIN:
+          if (!lock_sync[1] || (cycles > 5'd2 && !main_step)) cycles <= '0;
+          else if (cycles == 5'(READY_CYCLES - 1)) begin
+            state  <= CONVERT;
+            cycles <= '0;
+          end else cycles <= cycles + 5'd1;
+        default: ;
+      endcase
+    end
+
+  // Drive the analog enables, the hold switch first
+  assign EN    = state != OFF;
+  assign RUN   = state == ACQUIRE || state == MAIN || state == CONVERT;
+  assign RUNM  = state == MAIN || state == CONVERT;
+  assign TRACK = RUN && !down;
+  assign READY = state == CONVERT;
+
+  // Release counter A from REF and counter B from A's flag
+  logic       release_a;
+  logic       release_b;
+  logic [8:0] count_a;
+  logic [8:0] count_b;
+
+  always_ff @(posedge CK0 or posedge down)
+    if (down) release_a <= 1'b0;
+    else release_a <= READY;
+
+  always_ff @(posedge CK8 or posedge down)
+    if (down) release_b <= 1'b0;
+    else release_b <= release_a;
+
+  // Clear the counters synchronously, so they need no asynchronous-clear flops
+  always_ff @(posedge CK0)
+    if (!release_a) count_a <= '0;
+    else count_a <= gray_increment(count_a);
+
+  always_ff @(posedge CK8)
+    if (!release_b) count_b <= '0;
+    else count_b <= gray_increment(count_b);
+
+  // Capture both counters on the stop pulse
+  logic [8:0] captured_a;
+  logic [8:0] captured_b;
+  logic       stop_toggle;
+
+  always_ff @(posedge SCKL) begin
+    captured_a <= count_a;
+    captured_b <= count_b;
+  end
+
+  always_ff @(posedge SCKL or posedge down)
+    if (down) stop_toggle <= 1'b0;
+    else stop_toggle <= ~stop_toggle;
+
+  // Hand the stop over to REF and re-arm
+  logic [1:0] toggle_sync;
+  logic       toggle_copy;
+  logic       pending;
+
+  always_ff @(posedge REF or posedge down)
+    if (down) toggle_sync <= 2'b00;
+    else toggle_sync <= {toggle_sync[0], stop_toggle};
+
+  assign pending = toggle_sync[1] ^ toggle_copy;
+  assign ARM = READY && !(stop_toggle ^ toggle_copy);
+
+  // Decode the held samples
+  logic [15:0] corrected;
+  logic [3:0]  fine;
+  logic [8:0]  coarse;
+
+  always_comb begin
+    for (int k = 0; k < 16; k++)
+      corrected[k] = (SQ[(k + 15) % 16] & SQ[k]) | (SQ[k] & SQ[(k + 1) % 16])
+                   | (SQ[(k + 15) % 16] & SQ[(k + 1) % 16]);
+    fine = 4'd0;
+    for (int k = 15; k >= 0; k--)
+      if (corrected[k] && !corrected[(k + 1) % 16]) fine = 4'(k);
+  end
+
+  always_comb begin
+    if (fine >= 4'd4 && fine <= 4'd11) coarse = gray_to_binary(captured_a);
+    else if (fine >= 4'd12) coarse = gray_to_binary(captured_b);
+    else coarse = gray_to_binary(captured_b) + 9'd1;
+  end
+
+  always_ff @(posedge REF or posedge down)
+    if (down) begin
+      toggle_copy <= 1'b0;
+      VALID       <= 1'b0;
+    end else begin
+      VALID <= pending && READY;
+      if (pending) toggle_copy <= toggle_sync[1];
+    end
+
+  // Clear CODE while the macro sleeps, which needs REF but no asynchronous clear
+  always_ff @(posedge REF)
+    if (state == OFF) CODE <= '0;
+    else if (pending && READY) CODE <= {coarse, fine};
+
+  function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
+    logic [8:0] binary;
+    binary[8] = gray[8];
+    for (int k = 7; k >= 0; k--) binary[k] = binary[k + 1] ^ gray[k];
+    return binary;
+  endfunction
+
+  function automatic logic [8:0] gray_increment(input logic [8:0] gray);
+    logic [8:0] binary;
+    binary = gray_to_binary(gray) + 9'd1;
+    return binary ^ (binary >> 1);
+  endfunction
+
+endmodule
