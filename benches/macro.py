@@ -1,8 +1,8 @@
 """Whole-macro conversion bench"""
 import numpy as np
 
-from macro_netlist import (LSB_NS, REF_PERIOD_NS, compile_logic, logic_shell, macro_core,
-                           read_events)
+from macro_netlist import (LSB_NS, REF_PERIOD_NS, compile_logic, lock_phase_ok, logic_shell,
+                           macro_core, read_events)
 from replica import MAX_STEP, locked_vctrl, filter_ic
 from spicerun import SimulationError, deck, main, report, run
 
@@ -30,29 +30,40 @@ def bench(env):
         ".tran 20p %.1fn 0 %s" % (stop_ns, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(stop) v(xana.vctrl) v(ck0) v(ckr) v(sckl) v(lock) i(vdd)",
+        "save v(ref) v(stop) v(xana.vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
         "run",
         "meas tran supply_avg avg i(vdd) from=%.1fn to=%.1fn" % (stops[0], stops[-1]),
-        "let active_uw = -supply_avg * {vdd} * 1e6",
+        "let active_uw = -supply_avg * %.4f * 1e6" % env["vdd"],
         'echo "macro_supply_uw = $&active_uw"',
-        "wrdata vctrl.txt v(xana.vctrl)",
+        "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",
         ".endc",
     ])
     figures = run(env, "macro", deck(env, "* ramtof whole macro", body, parents=["ramtof_loop", "ramtof_analog"]))
     events = read_events(env["dir"] / "ctrl_events.txt")
     evaluate(env, events, stops, tcq)
+    report("lock_phase_ok", lock_phase_ok(env["dir"] / "lockphase.txt", env["vdd"]), "%d")
     report("sim_wall_s", figures["_wall_s"], "%.1f")
 
 
 def evaluate(env, events, stops, tcq):
     """Compare codes with the true intervals from the epoch."""
+    figures = conversion_figures(events, stops)
+    figures["counter_clock_to_q_ps"] = tcq
+    for name in ("epoch_ns", "lost_stops", "missing_codes", "offset_lsb", "error_lsb",
+                 "capture_margin_ns", "counter_clock_to_q_ps"):
+        report(name, figures[name], "%.4f")
+    return figures
+
+
+def conversion_figures(events, stops):
+    """Error, offset, missing codes and capture margin of a stop sweep."""
     convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
     if not convert:
         raise SimulationError("READY never rose")
+
     # Take the epoch as the REF rising edge (50% at 2 ns + k periods) that READY followed
     first_edge = REF_PERIOD_NS / 2
     epoch = first_edge + REF_PERIOD_NS * np.floor((convert[0] - first_edge) / REF_PERIOD_NS)
-    report("epoch_ns", epoch, "%.3f")
     if epoch > stops[0] - 2 * REF_PERIOD_NS:
         raise SimulationError("READY at %.1f ns, too late for the first stop at %.1f ns" % (epoch, stops[0]))
 
@@ -71,19 +82,21 @@ def evaluate(env, events, stops, tcq):
         unwrapped = code + 8192 * np.round((true - code) / 8192)
         matched.append((index, stop, capture[0], true, unwrapped, after[0][2]))
         print("%3d  %8.2f  %4d  %4d  %7.2f" % (index, true, code, after[0][2], unwrapped - true), flush=True)
+    if not matched:
+        raise SimulationError("no stop was converted")
 
     lost = len(stops) - len(matched)
     fines = {m[5] for m in matched}
-    report("lost_stops", lost, "%d")
-    report("missing_codes", lost + (16 - len(fines)), "%d")
-    if not matched:
-        raise SimulationError("no stop was converted")
     residual = np.array([m[4] - m[3] for m in matched])
     offset = residual.mean()
-    report("offset_lsb", offset + 0.5, "%.4f")
-    report("error_lsb", np.max(np.abs(residual - offset)), "%.4f")
-    report("capture_margin_ns", capture_margin(events, matched), "%.3f")
-    report("counter_clock_to_q_ps", tcq, "%d")
+    return {
+        "epoch_ns": epoch,
+        "lost_stops": lost,
+        "missing_codes": lost + (16 - len(fines)),
+        "offset_lsb": offset + 0.5,
+        "error_lsb": float(np.max(np.abs(residual - offset))),
+        "capture_margin_ns": capture_margin(events, matched),
+    }
 
 
 def capture_margin(events, matched):

@@ -1,8 +1,10 @@
 """Whole-macro netlist: analog macro, kit buffers and the logic in d_cosim"""
 import subprocess
 
+import numpy as np
+
 from liberty import arc_delay_ns, liberty_path
-from spicerun import ROOT, SimulationError
+from spicerun import ROOT, SimulationError, crossings, read_wrdata
 
 REF_PERIOD_NS = 4.0
 LSB_NS = 0.25
@@ -55,6 +57,8 @@ def logic_shell(env, vvp):
         "abridge_out [%s] [%s] logic_out" % (
             " ".join("d_%s" % n.lower() for n in ANALOG_DRIVEN),
             " ".join("%s_d" % n.lower() for n in ANALOG_DRIVEN)),
+        "* bench monitors of READY and VALID",
+        "abridge_monitor [d_ready d_valid] [ready_mon valid_mon] logic_out",
         "* logic outputs through kit buffers",
     ]
     for name in ANALOG_DRIVEN:
@@ -68,17 +72,19 @@ def pwl_pulses(name, node, edges_ns, width_ns, vdd, start_high=False, edge_ps=10
     """A PWL source with 100 ps edges, through 50 ohm; edges_ns are the 50% crossings of rising edges."""
     points = [(0.0, vdd if start_high else 0.0)]
     half = edge_ps / 2000.0
-    for t in edges_ns:
-        points += [(t - half, 0.0), (t + half, vdd), (t + width_ns - half, vdd), (t + width_ns + half, 0.0)]
+    widths = width_ns if isinstance(width_ns, (list, tuple)) else [width_ns] * len(edges_ns)
+    for t, width in zip(edges_ns, widths):
+        points += [(t - half, 0.0), (t + half, vdd), (t + width - half, vdd), (t + width + half, 0.0)]
     text = " ".join("%.4fn %.4f" % p for p in points)
     return "v%s %s_src vss pwl(%s)\nr%s %s_src %s 50" % (name, node, text, name, node, node)
 
 
-def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0):
+def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None):
     """Sources, the analog macro and its supply."""
     vdd = env["vdd"]
     half = 0.05
-    pd_points = "0 %.4f %.4fn %.4f %.4fn 0" % (vdd, pd_release_ns - half, vdd, pd_release_ns + half)
+    # Raise PD from low first, so the logic's asynchronous clear sees an edge
+    pd_points = "0 0 0.2n 0 0.3n %.4f %.4fn %.4f %.4fn 0" % (vdd, pd_release_ns - half, vdd, pd_release_ns + half)
     lines = [
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
@@ -88,7 +94,7 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0):
         "cwire_ref ref vss 20f",
         "vpd pd_src vss pwl(%s)" % pd_points,
         "rpd pd_src pd 50",
-        pwl_pulses("stop", "stop", stops_ns, stop_width_ns, vdd),
+        pwl_pulses("stop", "stop", stops_ns, stop_widths or stop_width_ns, vdd),
         "cwire_stop stop vss 10f",
         "xana ref stop en run runm track arm ck0 ck8 ckr sckl lock %s vctrl vdd vss ramtof_analog" % PHASE_PORTS.lower(),
     ]
@@ -110,3 +116,20 @@ def read_events(path):
             raise SimulationError("unparsed line %d of %s: %r" % (number, path, line))
         events[fields[0]].append([values[0] * 1e-3] + values[1:])
     return events
+
+
+def lock_phase_ok(path, vdd, pulses=4):
+    """1 when PH0 crosses PH8 upwards during each of the last injection pulses, as in the wanted lock."""
+    waves = read_wrdata(path, ["diff", "inj"])
+    time_s, diff, inj = waves["time"], waves["diff"], waves["inj"]
+    starts = crossings(time_s, inj, vdd / 2, rising=True)[-pulses:]
+    if len(starts) < 2:
+        raise SimulationError("fewer than two injection pulses recorded in %s" % path)
+    up = crossings(time_s, diff, 0.0, rising=True)
+    down = crossings(time_s, diff, 0.0, rising=False)
+    for start in starts:
+        next_up = min([t for t in up if t > start - 0.3e-9], default=np.inf)
+        next_down = min([t for t in down if t > start - 0.3e-9], default=np.inf)
+        if not next_up < next_down:
+            return 0
+    return 1

@@ -1,0 +1,245 @@
+"""Replica loop phase margin from block runs"""
+import numpy as np
+
+from loopmath import open_loop_gain, phase_margin
+from spicerun import SimulationError, deck, main, read_wrdata, report, run
+
+REF_PERIOD_S = 4e-9
+KVCO_STEP_V = 0.02
+AC_SWEEP = ".ac dec 40 10k 3g"
+SEARCH_STEPS = 6
+
+
+def wave_file(env, name):
+    return env["dir"] / (name + ".dat")
+
+
+def replica_period(env, vctrl, name):
+    """Free-running replica period with the filter held at vctrl and the pump idle."""
+    half = env["vdd"] / 2
+    body = "\n".join([
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        "ven en vss {vdd}",
+        "vtrack track vss 0",
+        "vrun run vss pwl(0 0 2n 0 2.1n {vdd})",
+        "xloop vss run en track pb nb ckr vctrl up dn vdd vss ramtof_loop",
+        "cwire_ckr ckr vss 15f",
+        ".ic v(xloop.xfilter.filter_r)=%.5f v(vctrl)=%.5f" % (vctrl, vctrl),
+        ".tran 20p 70n",
+        ".control",
+        "set num_threads=1",
+        "save v(ckr)",
+        "run",
+        "meas tran first when v(ckr)=%.4f rise=4" % half,
+        "meas tran last when v(ckr)=%.4f rise=10" % half,
+        "let period_ns = (last - first) / 6 * 1e9",
+        'echo "period_ns = $&period_ns"',
+        ".endc",
+    ])
+    figures = run(env, name, deck(env, "* replica period at %.4f V" % vctrl, body, parents=["ramtof_loop"]))
+    if "period_ns" not in figures:
+        raise SimulationError("replica did not oscillate at VCTRL = %.4f V" % vctrl)
+    return figures["period_ns"]
+
+
+def lock_search(env):
+    """Secant search of VCTRL for a replica period equal to REF's, a fixed number of steps."""
+    target = REF_PERIOD_S * 1e9
+
+    # Step on frequency, which is closer to linear in VCTRL than the period
+    points = [(v, 1 / replica_period(env, v, "replica_%d" % i)) for i, v in enumerate((0.8, 0.9))]
+    for step in range(SEARCH_STEPS):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(1 / f1 - target) < 1e-3:
+            break
+        if f1 == f0:
+            raise SimulationError("replica period does not move with VCTRL near %.3f V" % v1)
+        v2 = v1 + (1 / target - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, 0.2), env["vdd"] - 0.2)
+        points.append((v2, 1 / replica_period(env, v2, "replica_%d" % (step + 2))))
+    vlock, period = points[-1][0], 1 / points[-1][1]
+    if abs(period - target) > 5e-3:
+        raise SimulationError("lock search ended at %.4f ns with VCTRL %.4f V" % (period, vlock))
+    print("%s: replica locks at VCTRL = %.4f V" % (env["corner"], vlock), flush=True)
+    return vlock
+
+
+def filter_impedance(env, vlock):
+    """Transimpedance from the pump current at CPOUT to VCTRL, hold switch closed."""
+    body = "\n".join([
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        "vtrack track vss {vdd}",
+        "ipump vss cpout dc 0 ac 1",
+        "xfilter cpout track vctrl vdd vss ramtof_filter",
+        # Give VCTRL a DC level without loading the filter in band
+        "vlock lock vss %.5f" % vlock,
+        "rlock lock vctrl 1e12",
+        AC_SWEEP,
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let zr = real(v(vctrl))",
+        "let zi = imag(v(vctrl))",
+        "wrdata %s zr zi" % wave_file(env, "filter_ac"),
+        ".endc",
+    ])
+    run(env, "filter_ac", deck(env, "* filter impedance", body))
+    data = read_wrdata(wave_file(env, "filter_ac"), ["zr", "zi"])
+    return data["time"], data["zr"] + 1j * data["zi"]
+
+
+def bias_transfer(env, vlock):
+    """VCTRL to the starve lines of both rings, normalised to DC."""
+    phases = lambda tag: " ".join("%s%d" % (tag, k) for k in range(16))
+    body = "\n".join([
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        "ven en vss {vdd}",
+        "vrun run vss {vdd}",
+        "vctrl vctrl vss dc %.5f ac 1" % vlock,
+        "xbias vctrl en pb nb vdd vss ramtof_bias",
+        "xmain vss run pb nb %s ck0 ck8 vdd vss ramtof_ilo" % phases("m"),
+        "xreplica vss run pb nb %s ckr ckr8 vdd vss ramtof_ilo" % phases("r"),
+        AC_SWEEP,
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let pr = real(v(pb))",
+        "let pim = imag(v(pb))",
+        "let nr = real(v(nb))",
+        "let nim = imag(v(nb))",
+        "wrdata %s pr pim nr nim" % wave_file(env, "bias_ac"),
+        ".endc",
+    ])
+    run(env, "bias_ac", deck(env, "* bias line transfer", body))
+    data = read_wrdata(wave_file(env, "bias_ac"), ["pr", "pim", "nr", "nim"])
+    pb = data["pr"] + 1j * data["pim"]
+    nb = data["nr"] + 1j * data["nim"]
+    if abs(pb[0]) < 1e-3 or abs(nb[0]) < 1e-3:
+        raise SimulationError("bias lines do not follow VCTRL at DC")
+
+    # Weight both lines equally, each normalised to its own DC gain
+    return data["time"], 0.5 * (pb / pb[0] + nb / nb[0])
+
+
+def pump_current(env, vlock):
+    """Up and down currents of the pump into a source at the lock voltage."""
+    body = "\n".join([
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        "vrun run vss pwl(0 0 2n 0 2.1n {vdd})",
+        "vup up vss pwl(0 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0)",
+        "vdn dn vss pwl(0 0 450n 0 450.1n {vdd} 550n {vdd} 550.1n 0)",
+        "vout out vss %.5f" % vlock,
+        "xcp up dn run out vdd vss ramtof_cp",
+        ".tran 0.5n 560n",
+        ".control",
+        "set num_threads=1",
+        "save i(vout) i(vdd)",
+        "run",
+        "meas tran up avg i(vout) from=350n to=400n",
+        "meas tran down avg i(vout) from=500n to=550n",
+        "meas tran idle avg i(vdd) from=200n to=290n",
+        "let up_ua = up * 1e6",
+        "let down_ua = -down * 1e6",
+        "let idle_ua = -idle * 1e6",
+        'echo "up_ua = $&up_ua"',
+        'echo "down_ua = $&down_ua"',
+        'echo "idle_ua = $&idle_ua"',
+        ".endc",
+    ])
+    figures = run(env, "pump", deck(env, "* pump current", body))
+    for key in ("up_ua", "down_ua", "idle_ua"):
+        if key not in figures:
+            raise SimulationError("pump run printed no %s" % key)
+    return figures
+
+
+def detector_delay(env):
+    """REF rising edge to the end of the UP pulse with both inputs in phase."""
+    half = env["vdd"] / 2
+    body = "\n".join([
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        "vrun run vss pwl(0 0 2n 0 2.1n {vdd})",
+        "vref ref_src vss pulse(0 {vdd} 6n 100p 100p 1.9n 4n)",
+        "vfb fb_src vss pulse(0 {vdd} 6n 100p 100p 1.9n 4n)",
+        "rref ref_src ref 50",
+        "rfb fb_src fb 50",
+        "cwire_ref ref vss 10f",
+        "cwire_fb fb vss 10f",
+        "xpfd ref fb run up dn vdd vss ramtof_pfd",
+        "xcp up dn run out vdd vss ramtof_cp",
+        "vout out vss {vdd/2}",
+        ".tran 5p 24n",
+        ".control",
+        "set num_threads=1",
+        "save v(ref) v(up) v(dn) i(vdd)",
+        "run",
+        "meas tran edge when v(ref)=%.4f rise=1 td=17n" % half,
+        "meas tran up_end when v(up)=%.4f fall=1 td=17n" % half,
+        "meas tran up_start when v(up)=%.4f rise=1 td=17n" % half,
+        "meas tran supply avg i(vdd) from=10n to=22n",
+        "let reset_ps = (up_end - edge) * 1e12",
+        "let width_ps = (up_end - up_start) * 1e12",
+        "let power_uw = -supply * %.3f * 1e6" % env["vdd"],
+        'echo "reset_ps = $&reset_ps"',
+        'echo "width_ps = $&width_ps"',
+        'echo "power_uw = $&power_uw"',
+        ".endc",
+    ])
+    figures = run(env, "detector", deck(env, "* detector delay", body))
+    for key in ("reset_ps", "width_ps", "power_uw"):
+        if key not in figures:
+            raise SimulationError("detector run printed no %s" % key)
+    if not 0 < figures["reset_ps"] < 2000:
+        raise SimulationError("detector reset path of %.0f ps is out of range" % figures["reset_ps"])
+    return figures
+
+
+def bench(env):
+    # Find the lock voltage and the ring gain around it
+    vlock = lock_search(env)
+    slow = replica_period(env, vlock - KVCO_STEP_V, "kvco_low")
+    fast = replica_period(env, vlock + KVCO_STEP_V, "kvco_high")
+    kvco = (1 / fast - 1 / slow) * 1e9 / (2 * KVCO_STEP_V)
+    if kvco <= 0:
+        raise SimulationError("replica frequency falls with VCTRL")
+
+    # Measure the blocks at the lock voltage
+    pump = pump_current(env, vlock)
+    icp = 0.5 * (pump["up_ua"] + pump["down_ua"]) * 1e-6
+    detector = detector_delay(env)
+    delay = REF_PERIOD_S / 2 + detector["reset_ps"] * 1e-12
+    freq, z = filter_impedance(env, vlock)
+    bias_freq, h = bias_transfer(env, vlock)
+    if len(bias_freq) != len(freq) or np.any(np.abs(bias_freq / freq - 1) > 1e-6):
+        raise SimulationError("filter and bias sweeps do not share frequencies")
+
+    # Compose the loop gain and its margin
+    gain = open_loop_gain(freq, icp, z, h, kvco, delay)
+    try:
+        margin, crossover = phase_margin(freq, gain)
+    except ValueError as error:
+        raise SimulationError("loop gain: %s" % error)
+    below = np.nonzero(np.abs(h) < 1 / np.sqrt(2))[0]
+    if below.size == 0:
+        raise SimulationError("bias line transfer has no pole in the sweep")
+
+    report("phase_margin_deg", margin, "%.2f")
+    report("crossover_mhz", crossover / 1e6, "%.3f")
+    report("kvco_mhz_per_v", kvco / 1e6, "%.1f")
+    report("icp_ua", icp * 1e6, "%.2f")
+    report("icp_up_ua", pump["up_ua"], "%.2f")
+    report("icp_down_ua", pump["down_ua"], "%.2f")
+    report("vctrl_lock_v", vlock, "%.4f")
+    report("bias_pole_mhz", freq[below[0]] / 1e6, "%.2f")
+    report("pfd_reset_ps", detector["reset_ps"], "%.0f")
+    report("pfd_power_uw", detector["power_uw"], "%.1f")
+    report("pump_idle_ua", pump["idle_ua"], "%.2f")
+
+
+if __name__ == "__main__":
+    main(bench)

@@ -1,0 +1,129 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import macro
+from macro_netlist import lock_phase_ok, read_events
+from spicerun import SimulationError, crossings, read_wrdata
+
+EPOCH_NS = 174.0
+
+
+def ideal_events(offset_lsb=3.4, errors=None, drop=()):
+    """Logic events of an ideal converter with a given offset; errors adds LSB to chosen stops."""
+    errors = errors or {}
+    events = {"state": [[EPOCH_NS + 0.05, macro.STATE_CONVERT]], "count_a": [], "count_b": [],
+              "stop": [], "code": []}
+    for k in range(200, 400):
+        events["count_a"].append([2.0 + 1.0 + 4.0 * k, k])
+        events["count_b"].append([2.0 + 3.0 + 4.0 * k, k])
+    for index, stop in enumerate(macro.stop_times()):
+        if index in drop:
+            continue
+        code = math.floor((stop - EPOCH_NS) / 0.25 + offset_lsb) + errors.get(index, 0)
+        events["stop"].append([stop + 0.6])
+        events["code"].append([stop + 10.0, code % 8192, code % 16])
+    return events
+
+
+def test_ideal_sweep_gives_quantisation_error_only():
+    figures = macro.conversion_figures(ideal_events(), macro.stop_times())
+    assert figures["error_lsb"] == pytest.approx(0.25, abs=0.02)
+    # Half-LSB steps sample two phases of each step, so the offset is known to a quarter LSB
+    assert figures["offset_lsb"] == pytest.approx(3.4, abs=0.26)
+    shifted = macro.conversion_figures(ideal_events(offset_lsb=5.4), macro.stop_times())
+    assert shifted["offset_lsb"] - figures["offset_lsb"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["missing_codes"] == 0
+    assert figures["lost_stops"] == 0
+
+
+def test_coarse_slip_shows_as_sixteen_lsb():
+    figures = macro.conversion_figures(ideal_events(errors={17: 16}), macro.stop_times())
+    assert figures["error_lsb"] > 15.0
+    low = macro.conversion_figures(ideal_events(errors={40: -16}), macro.stop_times())
+    assert low["error_lsb"] > 15.0
+
+
+def test_lost_stop_counts_as_missing():
+    figures = macro.conversion_figures(ideal_events(drop=(5,)), macro.stop_times())
+    assert figures["lost_stops"] == 1
+    assert figures["missing_codes"] >= 1
+
+
+def test_capture_margin_is_nearest_change_of_selected_counter():
+    events = ideal_events()
+    figures = macro.conversion_figures(events, macro.stop_times())
+    assert 0.0 < figures["capture_margin_ns"] < 2.0
+    # Move counter B's changes onto the captures that select it: the margin must collapse
+    for stop in events["stop"]:
+        events["count_b"].append([stop[0] + 0.01, 0])
+        events["count_a"].append([stop[0] - 0.02, 0])
+    squeezed = macro.conversion_figures(events, macro.stop_times())
+    assert squeezed["capture_margin_ns"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_no_ready_fails():
+    events = ideal_events()
+    events["state"] = []
+    with pytest.raises(SimulationError):
+        macro.conversion_figures(events, macro.stop_times())
+
+
+def test_event_log_garbled_line_fails(tmp_path):
+    log = tmp_path / "ctrl_events.txt"
+    log.write_text("state 1000 4\ncode 2000 17 1\nstop twelve\n")
+    with pytest.raises(SimulationError):
+        read_events(log)
+    log.write_text("state 1000 4\nvalid 2000 17\n")
+    with pytest.raises(SimulationError):
+        read_events(log)
+    with pytest.raises(SimulationError):
+        read_events(tmp_path / "missing.txt")
+
+
+def test_event_log_times_in_ns(tmp_path):
+    log = tmp_path / "ctrl_events.txt"
+    log.write_text("state 174050 4\ncode 250125 1234 2\n")
+    events = read_events(log)
+    assert events["state"][0] == [174.05, 4]
+    assert events["code"][0] == [250.125, 1234, 2]
+
+
+def test_crossings_find_rising_and_falling():
+    time_s = np.linspace(0, 4e-9, 4001)
+    wave = np.sin(2 * np.pi * 250e6 * time_s + 0.3)
+    rising = crossings(time_s, wave, 0.0, rising=True)
+    falling = crossings(time_s, wave, 0.0, rising=False)
+    expected_rise = (2 * np.pi - 0.3) / (2 * np.pi * 250e6)
+    expected_fall = (np.pi - 0.3) / (2 * np.pi * 250e6)
+    assert rising[0] == pytest.approx(expected_rise, abs=1e-13)
+    assert falling[0] == pytest.approx(expected_fall, abs=1e-13)
+
+
+def write_phase_file(path, up_first):
+    time_s = np.linspace(0, 40e-9, 40001)
+    phase = 2 * np.pi * 250e6 * time_s
+    inj = np.where((time_s % 4e-9) < 0.25e-9, 1.8, 0.0)
+    shift = -0.1 if up_first else np.pi - 0.1
+    diff = np.sin(phase - 2 * np.pi * 250e6 * 0.1e-9 - shift + 0.1)
+    np.savetxt(path, np.column_stack([time_s, diff, time_s, inj]))
+
+
+def test_lock_phase_in_both_orders(tmp_path):
+    good = tmp_path / "good.txt"
+    bad = tmp_path / "bad.txt"
+    write_phase_file(good, up_first=True)
+    write_phase_file(bad, up_first=False)
+    assert lock_phase_ok(good, 1.8) == 1
+    assert lock_phase_ok(bad, 1.8) == 0
+
+
+def test_truncated_waveform_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 0.1 0\n")
+    with pytest.raises(SimulationError):
+        read_wrdata(path, ["diff", "inj"])
+    with pytest.raises(SimulationError):
+        read_wrdata(tmp_path / "none.txt", ["diff"])
