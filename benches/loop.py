@@ -2,67 +2,18 @@
 import numpy as np
 
 from loopmath import open_loop_gain, phase_margin
+from replica import locked_vctrl, replica_period_ns
 from spicerun import SimulationError, deck, main, read_wrdata, report, run
 
 REF_PERIOD_S = 4e-9
 KVCO_STEP_V = 0.02
 AC_SWEEP = ".ac dec 40 10k 3g"
-SEARCH_STEPS = 6
+# Measure the ring gain with the timestep capped at 20 ps, so the period is within about 0.1%
+KVCO_MAX_STEP = "20p"
 
 
 def wave_file(env, name):
     return env["dir"] / (name + ".dat")
-
-
-def replica_period(env, vctrl, name):
-    """Free-running replica period with the filter held at vctrl and the pump idle."""
-    half = env["vdd"] / 2
-    body = "\n".join([
-        "vdd vdd vss {vdd}",
-        "vss vss 0 0",
-        "ven en vss {vdd}",
-        "vtrack track vss 0",
-        "vrun run vss pwl(0 0 2n 0 2.1n {vdd})",
-        "xloop vss run en track pb nb ckr vctrl up dn vdd vss ramtof_loop",
-        "cwire_ckr ckr vss 15f",
-        ".ic v(xloop.xfilter.filter_r)=%.5f v(vctrl)=%.5f" % (vctrl, vctrl),
-        ".tran 20p 70n",
-        ".control",
-        "set num_threads=1",
-        "save v(ckr)",
-        "run",
-        "meas tran first when v(ckr)=%.4f rise=4" % half,
-        "meas tran last when v(ckr)=%.4f rise=10" % half,
-        "let period_ns = (last - first) / 6 * 1e9",
-        'echo "period_ns = $&period_ns"',
-        ".endc",
-    ])
-    figures = run(env, name, deck(env, "* replica period at %.4f V" % vctrl, body, parents=["ramtof_loop"]))
-    if "period_ns" not in figures:
-        raise SimulationError("replica did not oscillate at VCTRL = %.4f V" % vctrl)
-    return figures["period_ns"]
-
-
-def lock_search(env):
-    """Secant search of VCTRL for a replica period equal to REF's, a fixed number of steps."""
-    target = REF_PERIOD_S * 1e9
-
-    # Step on frequency, which is closer to linear in VCTRL than the period
-    points = [(v, 1 / replica_period(env, v, "replica_%d" % i)) for i, v in enumerate((0.8, 0.9))]
-    for step in range(SEARCH_STEPS):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if abs(1 / f1 - target) < 1e-3:
-            break
-        if f1 == f0:
-            raise SimulationError("replica period does not move with VCTRL near %.3f V" % v1)
-        v2 = v1 + (1 / target - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.2), env["vdd"] - 0.2)
-        points.append((v2, 1 / replica_period(env, v2, "replica_%d" % (step + 2))))
-    vlock, period = points[-1][0], 1 / points[-1][1]
-    if abs(period - target) > 5e-3:
-        raise SimulationError("lock search ended at %.4f ns with VCTRL %.4f V" % (period, vlock))
-    print("%s: replica locks at VCTRL = %.4f V" % (env["corner"], vlock), flush=True)
-    return vlock
 
 
 def filter_impedance(env, vlock):
@@ -170,18 +121,20 @@ def detector_delay(env):
         "rfb fb_src fb 50",
         "cwire_ref ref vss 10f",
         "cwire_fb fb vss 10f",
-        "xpfd ref fb run up dn vdd vss ramtof_pfd",
+        # Feed the detector alone, so its power excludes the pump settling after RUN
+        "vdd_pfd vdd_pfd vss {vdd}",
+        "xpfd ref fb run up dn vdd_pfd vss ramtof_pfd",
         "xcp up dn run out vdd vss ramtof_cp",
         "vout out vss {vdd/2}",
         ".tran 5p 24n",
         ".control",
         "set num_threads=1",
-        "save v(ref) v(up) v(dn) i(vdd)",
+        "save v(ref) v(up) v(dn) i(vdd_pfd)",
         "run",
         "meas tran edge when v(ref)=%.4f rise=1 td=17n" % half,
         "meas tran up_end when v(up)=%.4f fall=1 td=17n" % half,
         "meas tran up_start when v(up)=%.4f rise=1 td=17n" % half,
-        "meas tran supply avg i(vdd) from=10n to=22n",
+        "meas tran supply avg i(vdd_pfd) from=10n to=22n",
         "let reset_ps = (up_end - edge) * 1e12",
         "let width_ps = (up_end - up_start) * 1e12",
         "let power_uw = -supply * %.3f * 1e6" % env["vdd"],
@@ -201,9 +154,9 @@ def detector_delay(env):
 
 def bench(env):
     # Find the lock voltage and the ring gain around it
-    vlock = lock_search(env)
-    slow = replica_period(env, vlock - KVCO_STEP_V, "kvco_low")
-    fast = replica_period(env, vlock + KVCO_STEP_V, "kvco_high")
+    vlock = locked_vctrl(env, max_step=KVCO_MAX_STEP)
+    slow = replica_period_ns(env, vlock - KVCO_STEP_V, "kvco_low", KVCO_MAX_STEP)
+    fast = replica_period_ns(env, vlock + KVCO_STEP_V, "kvco_high", KVCO_MAX_STEP)
     kvco = (1 / fast - 1 / slow) * 1e9 / (2 * KVCO_STEP_V)
     if kvco <= 0:
         raise SimulationError("replica frequency falls with VCTRL")
@@ -238,7 +191,7 @@ def bench(env):
     report("bias_pole_mhz", freq[below[0]] / 1e6, "%.2f")
     report("pfd_reset_ps", detector["reset_ps"], "%.0f")
     report("pfd_power_uw", detector["power_uw"], "%.1f")
-    report("pump_idle_ua", pump["idle_ua"], "%.2f")
+    report("pump_power_uw", pump["idle_ua"] * env["vdd"], "%.1f")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ def bench(env):
         ".tran 20p %.1fn 0 %s" % (stop_ns, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(stop) v(xana.vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
+        "save v(ref) v(stop) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
         "run",
         "meas tran supply_avg avg i(vdd) from=%.1fn to=%.1fn" % (stops[0], stops[-1]),
         "let active_uw = -supply_avg * %.4f * 1e6" % env["vdd"],

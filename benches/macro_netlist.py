@@ -45,7 +45,7 @@ def logic_shell(env, vvp):
     for name in LOGIC_IN:
         node = name.lower()
         lines.append("xbuf_%s %s vss vss vdd vdd %s_b sky130_fd_sc_hd__buf_1" % (node, node, node))
-        lines.append("cwire_%s %s_b vss 2f" % (node, node))
+        lines.append("cin_%s %s_b vss 2f" % (node, node))
     digital_in = " ".join("d_%s" % n.lower() for n in LOGIC_IN)
     analog_in = " ".join("%s_b" % n.lower() for n in LOGIC_IN)
     lines += [
@@ -64,7 +64,7 @@ def logic_shell(env, vvp):
     for name in ANALOG_DRIVEN:
         node = name.lower()
         lines.append("xbuf_%s %s_d vss vss vdd vdd %s sky130_fd_sc_hd__buf_2" % (node, node, node))
-        lines.append("cwire_%s %s vss 10f" % (node, node))
+        lines.append("cout_%s %s vss 10f" % (node, node))
     return "\n".join(lines)
 
 

@@ -30,7 +30,7 @@ def bench(env):
         ".tran 0.1n %.0fn" % (SETTLE_NS + WINDOW_NS),
         ".control",
         "set num_threads=1",
-        "save i(vdd) v(xana.vctrl) v(en) v(run) v(track)",
+        "save i(vdd) v(vctrl) v(en) v(run) v(track)",
         "run",
         "meas tran supply avg i(vdd) from=%.0fn to=%.0fn" % (SETTLE_NS, SETTLE_NS + WINDOW_NS),
         "meas tran en_level avg v(en) from=%.0fn to=%.0fn" % (SETTLE_NS, SETTLE_NS + WINDOW_NS),

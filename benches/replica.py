@@ -9,12 +9,12 @@ MAX_STEP = "50p"
 
 
 def filter_ic(vctrl, top="xana"):
-    """Initial conditions that start the filter at vctrl."""
+    """Initial conditions that start the filter at vctrl; the top-level VCTRL net is vctrl."""
     prefix = top + "." if top else ""
-    return ".ic v(%s%s.vctrl)=%.5f v(%s%s.filter_r)=%.5f" % (prefix, FILTER, vctrl, prefix, FILTER, vctrl)
+    return ".ic v(vctrl)=%.5f v(%s%s.filter_r)=%.5f" % (vctrl, prefix, FILTER, vctrl)
 
 
-def replica_period_ns(env, vctrl, name):
+def replica_period_ns(env, vctrl, name, max_step=MAX_STEP):
     """Free-running period of the replica ring with the filter held at vctrl."""
     body = "\n".join([
         "vdd vdd vss {vdd}",
@@ -25,14 +25,14 @@ def replica_period_ns(env, vctrl, name):
         "xloop vss run en track pb nb ckr vctrl up dn vdd vss ramtof_loop",
         "cwire_ckr ckr vss 15f",
         filter_ic(vctrl, top=""),
-        ".tran 20p 60n 0 %s" % MAX_STEP,
+        ".tran 20p 60n 0 %s" % max_step,
         ".control",
         "set num_threads=1",
         "save v(ckr) v(vctrl)",
         "run",
-        "meas tran first when v(ckr)=%.4f rise=4" % (env["vdd"] / 2),
-        "meas tran last when v(ckr)=%.4f rise=14" % (env["vdd"] / 2),
-        "let period_ns = (last - first) / 10 * 1e9",
+        "meas tran first when v(ckr)=%.4f rise=3" % (env["vdd"] / 2),
+        "meas tran last when v(ckr)=%.4f rise=11" % (env["vdd"] / 2),
+        "let period_ns = (last - first) / 8 * 1e9",
         'echo "replica_period_ns = $&period_ns"',
         ".endc",
     ])
@@ -42,20 +42,21 @@ def replica_period_ns(env, vctrl, name):
     return figures["replica_period_ns"]
 
 
-def locked_vctrl(env, iterations=6):
+def locked_vctrl(env, iterations=8, max_step=MAX_STEP):
     """Secant search of VCTRL for a 4 ns replica period, a fixed number of steps."""
-    points = [(v, replica_period_ns(env, v, "replica_%d" % i)) for i, v in enumerate((0.85, 0.95))]
+    # Step on frequency, which is closer to linear in VCTRL than the period
+    points = [(v, 1 / replica_period_ns(env, v, "replica_%d" % i, max_step)) for i, v in enumerate((0.80, 0.85))]
     for step in range(iterations):
-        (v0, p0), (v1, p1) = points[-2], points[-1]
-        if abs(p1 - TARGET_PERIOD_NS) < 1e-3:
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(1 / f1 - TARGET_PERIOD_NS) < 1e-3:
             break
-        if p1 == p0:
+        if f1 == f0:
             raise SimulationError("replica period does not move with VCTRL near %.3f V" % v1)
-        v2 = v1 + (TARGET_PERIOD_NS - p1) * (v1 - v0) / (p1 - p0)
-        v2 = min(max(v2, 0.2), env["vdd"] - 0.2)
-        points.append((v2, replica_period_ns(env, v2, "replica_%d" % (step + 2))))
-    vctrl, period = points[-1]
-    if abs(period - TARGET_PERIOD_NS) > 4e-3:
-        raise SimulationError("replica search ended at %.4f ns, VCTRL %.4f V" % (period, vctrl))
-    print("%s: replica locks at VCTRL = %.4f V (period %.5f ns)" % (env["corner"], vctrl, period), flush=True)
+        v2 = v1 + (1 / TARGET_PERIOD_NS - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, v1 - 0.08, 0.2), v1 + 0.08, env["vdd"] - 0.2)
+        points.append((v2, 1 / replica_period_ns(env, v2, "replica_%d" % (step + 2), max_step)))
+    vctrl, frequency = points[-1]
+    if abs(1 / frequency - TARGET_PERIOD_NS) > 4e-3:
+        raise SimulationError("replica search ended at %.4f ns, VCTRL %.4f V" % (1 / frequency, vctrl))
+    print("%s: replica locks at VCTRL = %.4f V (period %.5f ns)" % (env["corner"], vctrl, 1 / frequency), flush=True)
     return vctrl

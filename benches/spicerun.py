@@ -1,6 +1,7 @@
 """ngspice runs for the command benches"""
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -49,7 +50,6 @@ def run(env, name, text, log=True):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     path = folder / (name + ".sp")
     path.write_text(text)
-    started = time.process_time()
     wall = time.time()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(
@@ -58,11 +58,10 @@ def run(env, name, text, log=True):
     )
     output = result.stdout + result.stderr
     (folder / (name + ".log")).write_text(output)
-    cpu = _child_cpu_seconds(result)
     if log:
         print("%s: ngspice %s done in %.1f s" % (env["corner"], name, time.time() - wall), flush=True)
-    errors = [l for l in output.splitlines() if re.search(r"\berror\b|Timestep too small|singular matrix", l, re.I)
-              and "no error" not in l.lower()]
+    errors = [l for l in output.splitlines()
+              if re.match(r"\s*(error|fatal)\b", l, re.I) or re.search(r"timestep too small|singular matrix", l, re.I)]
     if result.returncode != 0 or errors:
         tail = "\n".join((errors or output.splitlines())[-8:])
         raise SimulationError("ngspice %s failed (exit %d):\n%s" % (name, result.returncode, tail))
@@ -75,9 +74,13 @@ def run(env, name, text, log=True):
     return figures
 
 
-def _child_cpu_seconds(result):
-    usage = os.times()
-    return usage.children_user + usage.children_system
+def cpu_seconds():
+    """CPU time of this bench and every simulation that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def read_wrdata(path, columns):
@@ -116,6 +119,7 @@ def main(function):
     """Run a bench body; any failure exits non-zero so that signoff fails the run."""
     try:
         function(corner())
+        report("bench_cpu_s", cpu_seconds(), "%.1f")
     except SimulationError as error:
         print("bench failed: %s" % error, file=sys.stderr, flush=True)
         sys.exit(1)

@@ -22,7 +22,7 @@ def bench(env):
         ".tran 20p %.1fn 0 %s" % (LIMIT_NS, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(xana.vctrl) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) v(ready_mon) v(valid_mon)",
+        "save v(ref) v(vctrl) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) v(ready_mon) v(valid_mon)",
         "stop when v(valid_mon) > %.4f" % (vdd / 2),
         "run",
         "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",

@@ -62,7 +62,7 @@ def bench(env):
         ".tran 20p %.1fn 0 %s" % (END_NS, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(stop) v(xana.vctrl) v(ck0) v(sckl) v(lock) v(ready_mon)",
+        "save v(ref) v(stop) v(vctrl) v(ck0) v(sckl) v(lock) v(ready_mon)",
         "run",
         ".endc",
     ])

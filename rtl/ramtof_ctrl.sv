@@ -36,14 +36,17 @@ module ramtof_ctrl #(
   logic [1:0]  low_count;
   logic [1:0]  high_count;
 
-  // REF loss, counted on the replica clock
+  // Count replica cycles in each REF phase once the loop has locked. CKR glitches while the
+  // replica leaves reset, so the detector only watches from the main ring's release on.
+  logic watching;
+
   always_ff @(posedge CKR or posedge REF)
     if (REF) low_count <= 2'd0;
-    else if (low_count != 2'd3) low_count <= low_count + 2'd1;
+    else if (watching && low_count != 2'd3) low_count <= low_count + 2'd1;
 
   always_ff @(posedge CKR or negedge REF)
     if (!REF) high_count <= 2'd0;
-    else if (high_count != 2'd3) high_count <= high_count + 2'd1;
+    else if (watching && high_count != 2'd3) high_count <= high_count + 2'd1;
 
   assign ref_lost = low_count[1] | high_count[1];
   assign down = PD | ref_lost;
@@ -124,6 +127,7 @@ module ramtof_ctrl #(
   assign RUNM  = state == MAIN || state == CONVERT;
   assign TRACK = RUN && !down;
   assign READY = state == CONVERT;
+  assign watching = RUNM;
 
   // Release counter A from REF and counter B from A's flag
   logic       release_a;
