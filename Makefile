@@ -23,11 +23,9 @@ mc fine:
 wake loop startup power pd lockrange:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-layout model logic:
+layout model logic datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
-datasheet:
-	$(PYTHON) doc/datasheet.py
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest

@@ -216,6 +216,7 @@ def bench(env):
     report("lock_drift_ps", drift * 1e12, "%.3f")
     report("e_pct", figures["e_pct"], "%.4f")
     report("vctrl_v", figures["vctrl_v"], "%.4f")
+    report("replica_period_ps", figures["replica_period_ps"], "%.2f")
     report("supply_ma", figures["supply_ma"], "%.4f")
     report("pulse_ps", figures["pulse_ps"], "%.1f")
     report("sampler_offset_max_mv", np.abs(offsets).max() * 1e3, "%.2f")

@@ -1,4 +1,28 @@
-* placeholder
-.subckt ramtof_filter A VDD VSS
-R1 A VSS 1k
-.ends
+* ramtof loop filter and hold switch
+.subckt ramtof_filter CPOUT TRACK VCTRL VDD VSS
+
+* track inverse
+XNTRACKB track_b TRACK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static
+XPTRACKB track_b TRACK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, static
+
+* hold switch
+* Small, long devices keep the junction leakage on VCTRL to a few pA when open.
+XNH VCTRL TRACK CPOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum diffusion on VCTRL
+XPH VCTRL track_b CPOUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum diffusion, long for leakage
+
+* second-order filter
+XR1 VCTRL filter_r VSS sky130_fd_pr__res_high_po W=2 L=18   $ zero resistor, about 3k
+XC1 filter_r VSS sky130_fd_pr__cap_mim_m3_1 W=109 L=109   $ integrating capacitor
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23   $ ripple capacitor, C1/C2 about 22
+
+* hold keeper
+* Two subthreshold diodes on each side keep CPOUT inside the rails while the hold
+* switch is open, so both of its junctions stay reverse-biased, at under 1 nA.
+XPKE keep_p1 TRACK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable, off while tracking; the 0.42 by 0.5 hvt bin fails its model check at ss
+XPK1 keep_p2 keep_p2 keep_p1 VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ subthreshold diode
+XPK2 CPOUT CPOUT keep_p2 VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ subthreshold diode
+XNK2 CPOUT CPOUT keep_n2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ subthreshold diode
+XNK1 keep_n2 keep_n2 keep_n1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ subthreshold diode
+XNKE keep_n1 track_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable, off while tracking
+Cvctrl VCTRL VSS 5f   $ wire
+.ends ramtof_filter

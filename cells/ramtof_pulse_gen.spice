@@ -1,4 +1,26 @@
-* placeholder
-.subckt ramtof_pulse_gen A VDD VSS
-R1 A VSS 1k
+* ramtof injection pulse generator
+.subckt ramtof_pulse_gen REF RUN PB NB INJ VDD VSS
+
+* starved delay
+XM1 VP PB VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=0.6 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ a third of a ring starve, pulse width trades lock range against PH0 skew
+XM2 VN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=1.25 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ a third of a ring starve
+XM3 DLY REF VP VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light delay node
+XM4 DLY REF VN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+
+* hold the delay node high while stopped
+* The starve devices are off in power-down, so without this the node floats and the NAND after it draws current.
+XM5 DLY RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, on only while stopped
+
+* edge detector gated by RUN
+* Its pull-ups see no voltage in power-down, where RUN holds PULSEB at VDD, so they need not be hvt.
+XM6 PULSEB REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast pulse end
+XM7 PULSEB DLY VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast pulse end, small load on the delay node
+XM8 PULSEB RUN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM6
+XM9 PULSEB REF S1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three, fast pulse start
+XM10 S1 DLY S2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
+XM11 S2 RUN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
+
+* injector gate driver
+XM12 INJ PULSEB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hvt, off in power-down
+XM13 INJ PULSEB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the injector off between pulses
 .ends
