@@ -36,6 +36,6 @@ test:
 signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run -j $(shell nproc) $(CONFIG)
 
 ci: test signoff

@@ -49,7 +49,9 @@ def logic_shell(env, vvp):
     digital_in = " ".join("d_%s" % n.lower() for n in LOGIC_IN)
     analog_in = " ".join("%s_b" % n.lower() for n in LOGIC_IN)
     lines += [
-        ".model logic_in adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1e-12 fall_delay=1e-12)" % (0.49 * vdd, 0.51 * vdd),
+        # Give the input bridge one threshold: an unknown band between two thresholds turns a slow
+        # edge into 0-X-1, which Verilog counts as two rising edges.
+        ".model logic_in adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1e-12 fall_delay=1e-12)" % (0.5 * vdd, 0.5 * vdd),
         ".model logic_out dac_bridge(out_low=0 out_high=%.4f out_undef=%.4f input_load=1e-15 t_rise=50e-12 t_fall=50e-12)" % (vdd, vdd / 2),
         '.model logic d_cosim simulation="ivlng" sim_args=["%s"] delay=1e-12' % vvp,
         "abridge_in [%s] [%s] logic_in" % (analog_in, digital_in),
@@ -83,9 +85,11 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
     """Sources, the analog macro and its supply."""
     vdd = env["vdd"]
     half = 0.05
+    # KLU cuts the CPU time of a whole-macro step by about a quarter; no whole-macro deck runs .noise
     # Raise PD from low first, so the logic's asynchronous clear sees an edge
     pd_points = "0 0 0.2n 0 0.3n %.4f %.4fn %.4f %.4fn 0" % (vdd, pd_release_ns - half, vdd, pd_release_ns + half)
     lines = [
+        ".options klu",
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
         "* reference, 100 ps edges through 50 ohm",

@@ -38,12 +38,12 @@ XN6 pc nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58
 XPCD pc pc VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ narrow diode lowers cascode gate by one Vov
 
 * pump
-XPU1 up_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 20 uA source, five fingers
-XPU2 up_2 up_b up_1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ switch, long for power-down leakage
-XPU3 OUT pc up_2 VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ cascode, five fingers
-XND3 OUT nc dn_2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ cascode, five fingers
-XND2 dn_2 DN dn_1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch
-XND1 dn_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20 uA sink, five fingers
+XPU1 up_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA source, half a reference finger, so the loop crosses below the bias-line pole
+XPU2 up_2 up_b up_1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=0.35 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ switch, as the reference replica, long for power-down leakage
+XPU3 OUT pc up_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, half a reference finger
+XND3 OUT nc dn_2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode, half a reference finger
+XND2 dn_2 DN dn_1 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ switch, as the reference replica
+XND1 dn_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA sink, half a reference finger
 
 * power-down clamps
 XPC1 core_c RUN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum clamp

@@ -11,7 +11,7 @@ XNH VCTRL TRACK CPOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as
 XPH VCTRL track_b CPOUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum diffusion, long for leakage
 
 * second-order filter
-XR1 VCTRL filter_r VSS sky130_fd_pr__res_high_po W=2 L=18   $ zero resistor, about 3k
+XR1 VCTRL filter_r VSS sky130_fd_pr__res_high_po W=2 L=54   $ zero resistor, about 9k, zero near a fifth of the 2.5 MHz crossover
 XC1 filter_r VSS sky130_fd_pr__cap_mim_m3_1 W=109 L=109   $ integrating capacitor
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23   $ ripple capacitor, C1/C2 about 22
 

@@ -21,6 +21,12 @@ XM10 S1 DLY S2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XM11 S2 RUN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
 
 * injector gate driver
-XM12 INJ PULSEB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ hvt, off in power-down
+* A standard-threshold pull-up is used because an hvt one let the pulse reach only about 1.2 V at ss_1v62_m40. The series switch keeps its leakage out of power-down.
+XM12 INJ PULSEB SUPPLY VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full pulse height at ss
 XM13 INJ PULSEB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the injector off between pulses
+XM14 SUPPLY RUNB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ hvt, off in power-down; wide, so little drop during the pulse
+
+* run inverse for the switch
+XM15 RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XM16 RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 .ends
