@@ -8,9 +8,9 @@ from replica import MAX_STEP, filter_ic, locked_vctrl
 from spicerun import ROOT, SimulationError, deck, main, report, run
 
 PD_RELEASE_NS = 6.0
-BASE_WINDOW_NS = (260.0, 330.0)
-STOP_NS = 340.0
-STOP_WINDOW_NS = (338.0, 378.0)
+BASE_WINDOW_NS = (300.0, 360.0)
+STOP_NS = 370.0
+STOP_WINDOW_NS = (368.0, 408.0)
 STOP_RATE_HZ = 1e6
 STATE_CONVERT = 4
 

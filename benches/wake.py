@@ -7,10 +7,10 @@ from spicerun import SimulationError, deck, main, report, run
 
 HOLD_MS = 1.0
 PD_RELEASE_NS = 6.0
-TRAIN = [60.0 + 8.0625 * k for k in range(34)]
-LONG_STOP_NS = 360.0
-DEAD_PAIR_NS = (400.0, 406.0)
-END_NS = 430.0
+TRAIN = [60.0 + 8.0625 * k for k in range(40)]
+LONG_STOP_NS = 400.0
+DEAD_PAIR_NS = (440.0, 446.0)
+END_NS = 470.0
 STATE_CONVERT = 4
 
 

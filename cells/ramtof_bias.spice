@@ -7,13 +7,12 @@ XM2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 
 * control voltage to current
 * PB sits near 0.3 V at ss_1v62_m40, so the converter is a wide lvt device with a small degeneration drop.
-XM3 PB VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ low overdrive, stays saturated at ss; twice the current for the PB pole
-XR1 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 l=3 $ about 2.8 kohm, with XR2 sets Kvco
-XR2 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 l=3 $ same as XR1, halves the degeneration with XM3 doubled
-XM4 S2 EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, 20 mV drop
+XM3 PB VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ low overdrive, stays saturated at ss
+XR1 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 l=3 $ about 2.8 kohm, sets Kvco
+XM4 S2 EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, 20 mV drop
 
 * PMOS starve reference
-XM5 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.6 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 1.2 of a ring starve, gm for a PB pole near 25 MHz
+XM5 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.6 of a ring starve, gm for the PB pole
 XM6 PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls PB to VDD in power-down
 
 * NMOS starve reference

@@ -88,6 +88,28 @@ module ramtof_ctrl #(
 
   assign main_step = main_seen ^ main_prev;
 
+  // Sample the replica's cycle toggle on REF falling, away from its locked edge. The lock
+  // detector's threshold comes from the ring bias, so it cannot see a replica that has not started.
+  logic replica_toggle;
+  logic replica_seen;
+  logic replica_prev;
+  logic replica_step;
+
+  always_ff @(posedge CKR or posedge down)
+    if (down) replica_toggle <= 1'b0;
+    else if (RUN) replica_toggle <= ~replica_toggle;
+
+  always_ff @(negedge REF or posedge down)
+    if (down) begin
+      replica_seen <= 1'b0;
+      replica_prev <= 1'b0;
+    end else begin
+      replica_seen <= replica_toggle;
+      replica_prev <= replica_seen;
+    end
+
+  assign replica_step = replica_seen ^ replica_prev;
+
   // Sequence wake-up
   always_ff @(posedge REF or posedge down)
     if (down) begin
@@ -106,7 +128,7 @@ module ramtof_ctrl #(
             cycles <= '0;
           end else cycles <= cycles + 5'd1;
         ACQUIRE:
-          if (!lock_sync[1]) cycles <= '0;
+          if (!lock_sync[1] || !replica_step) cycles <= '0;
           else if (cycles == 5'(LOCK_CYCLES - 1)) begin
             state  <= MAIN;
             cycles <= '0;

@@ -4,7 +4,7 @@ The rings did not start when RUN rose at the end of the 48 ns wake hold. In a sc
 
 The same rings released with the bias already settled (EN high from the start) begin to oscillate within about 0.3 ns of RUN at all three corners, and releasing the second ring does not stop the first. The ring stage was therefore left as it is.
 
-The bias cell now has a start-up pull-down on PB. An inverter with a weak, long PMOS watches NB and turns on an NMOS from PB to the converter's EN switch while NB is below about 0.5 V. When EN rises, PB is pulled down at once, NB follows through the NMOS reference branch and the pull-down releases itself. PB and NB overshoot and settle back through their diodes, which are strongly on on that side. The operating NB is 0.84 to 0.91 V at the three corners, so the pull-down stays off in normal operation. The PB branch also runs at twice its former current (see the bias-line pole note), which shortens the settling further.
+The bias cell now has a start-up pull-down on PB. An inverter with a weak, long PMOS watches NB and turns on an NMOS from PB to the converter's EN switch while NB is below about 0.5 V. When EN rises, PB is pulled down at once, NB follows through the NMOS reference branch and the pull-down releases itself. PB and NB overshoot and settle back through their diodes, which are strongly on on that side. The operating NB is 0.84 to 0.91 V at the three corners, so the pull-down stays off in normal operation.
 
 Results of the same wake sequence with VCTRL held at each corner's lock value (hold switch open), so that the loop's own transient does not mix in:
 

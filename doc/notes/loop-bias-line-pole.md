@@ -6,14 +6,15 @@ The crossover cannot be moved down far enough from the filter side. For 45 degre
 
 The bias lines must be driven harder so that their pole lies at least five times above the crossover, about 35 MHz or more at every corner. The NB diode (W/L 2/1.25, driving about 2.7 pF of starve gate in the two rings) is the first to speed up.
 
-## Faster PB line
 
-The PB branch of ramtof_bias now carries twice its former current. The converter is twice as wide with half the degeneration (two equal res_high_po resistors in parallel), and the PB diode is 1.2 of a ring starve device, so PB against VCTRL and Kvco are unchanged. A scratch .ac run of the bias loaded by both rings, with the same VCTRL-to-line transfer as the loop bench, gives these -3 dB points:
+## Doubled PB branch, not adopted
 
-| Corner | VCTRL | Before | After | Bias cell power before | After |
+Doubling the PB branch was simulated and then taken back. The converter was made twice as wide with half the degeneration (two equal res_high_po resistors in parallel) and the PB diode was made 1.2 of a ring starve device, so PB against VCTRL and Kvco stayed the same. A scratch .ac run of the bias loaded by both rings, with the same VCTRL-to-line transfer as the loop bench, gave these -3 dB points:
+
+| Corner | VCTRL | Present cell | Doubled PB branch | Bias cell power, present | Doubled |
 |---|---|---|---|---|---|
 | tt_1v80_25 | 0.824 V | 11.9 MHz | 20.0 MHz | 232 uW | 323 uW |
 | ss_1v62_m40 | 0.922 V | 15.0 MHz | 23.8 MHz | 219 uW | 306 uW |
 | ff_1v98_105 | 0.801 V | 11.9 MHz | 18.9 MHz | 304 uW | 419 uW |
 
-The NB line is now the slower one (17.8 MHz at tt_1v80_25, with PB at 26.7 MHz). Also doubling the NB branch reached only 22.5 MHz at tt_1v80_25 for 164 uW more than the first version, so it was not done. Five times the crossover is still not reached, and the remaining step needs either more bias current or a lower crossover.
+With it, the lock-range bench slipped at -3% at ff_1v98_105 (`signoff sim signoff/ramtof.toml lockrange --corner ff_1v98_105`, lock_drift_ps_minus3 = 4124 against 1.65 with the present cell), although fine DNL at tt_1v80_25 improved from 0.096 to 0.090 and lock_drift_ps from 3.7 to 0.5. The -3% side at ff_1v98_105 has little margin and is probably helped by the slow settling of the lines in the bench window, so faster lines need more injection at that corner first. The NB line then becomes the slower one (17.8 MHz at tt_1v80_25, with PB at 26.7 MHz), and also doubling the NB branch reached only 22.5 MHz for 164 uW more than the present cell.
