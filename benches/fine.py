@@ -225,4 +225,5 @@ def bench(env):
     print("ring run %.1f s wall, offset run %.1f s wall" % (figures["_wall_s"], offset_wall), flush=True)
 
 
-main(bench)
+if __name__ == "__main__":
+    main(bench)

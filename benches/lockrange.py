@@ -12,6 +12,7 @@ OFFSETS = {"minus3": -0.03, "plus3": 0.03}
 REF_CYCLES = 40
 TAIL_CYCLES = 16
 LIMIT_PS = 5.0
+PHASE_LIMIT_PS = 1000.0
 
 
 def body(env):
@@ -78,7 +79,7 @@ def control(env):
 
 
 def drift(env, name, offset):
-    """Spread of the PH0 delay from REF over the last cycles, in ps."""
+    """Spread and mean of the PH0 delay from REF over the last cycles, in ps."""
     waves = read_wrdata(env["dir"] / (name + ".txt"), ["ref", "ph"])
     period = PERIOD / (1 + offset)
     refs = crossings(waves["time"], waves["ref"], env["vdd"] / 2)
@@ -92,8 +93,12 @@ def drift(env, name, offset):
         delays.append(after[0] - ref if len(after) == 1 else np.nan)
     delays = np.array(delays)
     if np.isnan(delays).any():
-        return period * 1e12
-    return (delays.max() - delays.min()) * 1e12
+        return period * 1e12, np.nan
+
+    # Wrap the mean delay into half a period either side of REF
+    mean = delays.mean()
+    mean = mean - period if mean > period / 2 else mean
+    return (delays.max() - delays.min()) * 1e12, mean * 1e12
 
 
 def bench(env):
@@ -102,9 +107,15 @@ def bench(env):
         raise SimulationError("replica search gave no bias")
     results = {name: drift(env, name, offset) for name, offset in OFFSETS.items()}
     report("vctrl_v", figures["vctrl_v"], "%.4f")
-    for name, value in results.items():
-        report("lock_drift_ps_" + name, value, "%.2f")
-    report("lock_range_ok", int(all(value < LIMIT_PS for value in results.values())), "%d")
+    for name, (spread, phase) in results.items():
+        report("lock_drift_ps_" + name, spread, "%.2f")
+        if not np.isnan(phase):
+            report("lock_phase_ps_" + name, phase, "%.1f")
+
+    # Count a lock on the wrong crossing, half a period away from REF, as a failure
+    held = all(spread < LIMIT_PS and abs(phase) < PHASE_LIMIT_PS for spread, phase in results.values())
+    report("lock_range_ok", int(held), "%d")
 
 
-main(bench)
+if __name__ == "__main__":
+    main(bench)

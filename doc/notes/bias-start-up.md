@@ -8,13 +8,13 @@ The bias cell now has a start-up pull-down on PB. An inverter with a weak, long 
 
 Results of the same wake sequence with VCTRL held at each corner's lock value (hold switch open), so that the loop's own transient does not mix in:
 
-| Corner | PH0 - PH8 resolved after RUN (replica, main) | First CK0 rise after RUN (replica, main) | Replica period before and after the main release | Main ring PH0 after REF, locked |
+| Corner | PH0 - PH8 resolved after RUN (replica, main) | First CK0 rise after RUN (replica, main) | Replica period in the 10 ns before the main release, and largest in the 18 ns after | Main ring PH0 after REF, locked |
 |---|---|---|---|---|
-| tt_1v80_25 | 0.37 ns, 0.36 ns | 4.31 ns, 4.23 ns | 4.01 to at most 4.03 ns | 156 ps |
-| ss_1v62_m40 | 0.21 ns, 0.17 ns | 4.37 ns, 4.36 ns | 4.00 to at most 4.02 ns | 227 ps |
-| ff_1v98_105 | 0.42 ns, 0.40 ns | 4.23 ns, 4.12 ns | 4.04 to at most 4.07 ns | 131 ps |
+| tt_1v80_25 | 0.32 ns, 0.36 ns | 3.99 ns, 4.20 ns | 3.85 to 3.90 ns, then 3.99 ns | 157 ps |
+| ss_1v62_m40 | 0.17 ns, 0.17 ns | 4.21 ns, 4.36 ns | 3.95 to 4.00 ns, then 4.02 ns | 231 ps |
+| ff_1v98_105 | 0.38 ns, 0.39 ns | 3.85 ns, 4.11 ns | 3.80 to 3.90 ns, then 4.02 ns | 132 ps |
 
-The first CK0 rise comes one ring period after RUN, because the pick-off output rises at RUN itself and the first falling edge follows half a period later. With the loop closed the replica still starts at once, but at ff_1v98_105 its period then stretches to as much as 7.1 ns over the next 20 ns. That comes from VCTRL, which drops by about 0.16 V at that corner when the detector is released (see below), not from the bias lines.
+The replica period is still rising toward 4 ns from its own release when the main ring is released, and it keeps that trend, so the main release adds a few percent at most. The first CK0 rise comes one ring period after RUN, because the pick-off output rises at RUN itself and the first falling edge follows half a period later. With the loop closed the replica still starts at once, but at ff_1v98_105 its period then stretches to as much as 4.6 ns over the next 20 ns. That comes from VCTRL, which drops by about 0.16 V at that corner when the detector is released (see below), not from the bias lines.
 
 Note that with VCTRL near 0 V (a discharged filter) the converter carries no current, so NB decays slowly after the pull-down releases and the pull-down fires again about every 100 ns. The ring does not oscillate at a VCTRL of 0.5 V or below at tt_1v80_25, so on a cold start the pump must first raise VCTRL that far.
 

@@ -8,6 +8,8 @@ The INJ pull-up is now a standard-threshold pfet_01v8 of W=2 behind a wide hvt s
 
 | Corner | lock_drift_ps_minus3 | lock_drift_ps_plus3 | pulse_ps (fine bench) | dnl_lsb, no mismatch |
 |---|---|---|---|---|
-| tt_1v80_25 | 0.07 | 0.01 | 175.5 | 0.090 |
-| ss_1v62_m40 | 0.06 | 0.03 | | |
-| ff_1v98_105 | 1.65 | 0.01 | | |
+| tt_1v80_25 | 0.07 | 0.01 | 175.2 | 0.096 |
+| ss_1v62_m40 | 0.06 | 0.03 | 219.1 | 0.137 |
+| ff_1v98_105 | 1.65 | 0.01 | 132.1 | 0.150 |
+
+The stronger pulse at ss_1v62_m40 moves PH0 there by about 35 ps (skew_0_ps = -35.0), so dnl_lsb at that corner rose from 0.03 to 0.14. The ff_1v98_105 fine figure is not a locked one with either pulse generator. PH0 swings to about 230 ps before REF (320 ps with the earlier driver) and is still returning in the 32 to 48 ns window, so the earlier 0.03 and the present 0.15 both depend on where the window falls. The -3% run at ff_1v98_105 locks with the wrong polarity (see the note on lock polarity at that corner).

@@ -17,4 +17,4 @@ Doubling the PB branch was simulated and then taken back. The converter was made
 | ss_1v62_m40 | 0.922 V | 15.0 MHz | 23.8 MHz | 219 uW | 306 uW |
 | ff_1v98_105 | 0.801 V | 11.9 MHz | 18.9 MHz | 304 uW | 419 uW |
 
-With it, the lock-range bench slipped at -3% at ff_1v98_105 (`signoff sim signoff/ramtof.toml lockrange --corner ff_1v98_105`, lock_drift_ps_minus3 = 4124 against 1.65 with the present cell), although fine DNL at tt_1v80_25 improved from 0.096 to 0.090 and lock_drift_ps from 3.7 to 0.5. The -3% side at ff_1v98_105 has little margin and is probably helped by the slow settling of the lines in the bench window, so faster lines need more injection at that corner first. The NB line then becomes the slower one (17.8 MHz at tt_1v80_25, with PB at 26.7 MHz), and also doubling the NB branch reached only 22.5 MHz for 164 uW more than the present cell.
+With it, the lock-range bench slipped at -3% at ff_1v98_105 (`signoff sim signoff/ramtof.toml lockrange --corner ff_1v98_105`, lock_drift_ps_minus3 = 4124 against 1.65 with the present cell), although the fine bench improved. At tt_1v80_25 dnl_lsb went from 0.096 to 0.090 and lock_drift_ps from 3.7 to 0.5, and at ff_1v98_105 the main ring was locked inside the bench window (t_inj_ps = 120, lock_drift_ps = 1.9, dnl_lsb = 0.042), which it is not with the present cell. With the present cell that -3% run already ends locked with the wrong polarity (see the note on lock polarity at ff_1v98_105), so the faster lines expose a weakness rather than cause it. The doubled branch should go in once that is fixed. The NB line then becomes the slower one (17.8 MHz at tt_1v80_25, with PB at 26.7 MHz), and also doubling the NB branch reached only 22.5 MHz for 164 uW more than the present cell.
