@@ -11,8 +11,8 @@ STOP = 48e-9
 WINDOW = 32e-9
 CYCLES = 2
 GUESS = {"tt": (0.78, 0.84), "ss": (0.88, 0.94), "ff": (0.74, 0.80)}
-RAMP_MV = 60.0
-RAMP_CLOCKS = 25
+RAMP_MV = 120.0
+RAMP_CLOCKS = 48
 CLOCK = 2.5e-9
 
 

@@ -49,10 +49,11 @@ def logic_shell(env, vvp):
     digital_in = " ".join("d_%s" % n.lower() for n in LOGIC_IN)
     analog_in = " ".join("%s_b" % n.lower() for n in LOGIC_IN)
     lines += [
-        # Give the input bridge one threshold: an unknown band between two thresholds turns a slow
-        # edge into 0-X-1, which Verilog counts as two rising edges.
-        ".model logic_in adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1e-12 fall_delay=1e-12)" % (0.5 * vdd, 0.5 * vdd),
-        ".model logic_out dac_bridge(out_low=0 out_high=%.4f out_undef=%.4f input_load=1e-15 t_rise=50e-12 t_fall=50e-12)" % (vdd, vdd / 2),
+        # Keep a narrow unknown band at the inputs, so a node near half supply cannot flip the logic
+        # back and forth inside one timepoint; the wrapper holds the last known level through it.
+        ".model logic_in adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1e-12 fall_delay=1e-12)" % (0.45 * vdd, 0.55 * vdd),
+        # Drive an unknown output low, which is the macro's power-down state, and not at half supply
+        ".model logic_out dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=50e-12 t_fall=50e-12)" % vdd,
         '.model logic d_cosim simulation="ivlng" sim_args=["%s"] delay=1e-12' % vvp,
         "abridge_in [%s] [%s] logic_in" % (analog_in, digital_in),
         "alogic [%s] [%s] null logic" % (digital_in, " ".join("d_%s" % n.lower() for n in LOGIC_OUT)),
@@ -123,17 +124,19 @@ def read_events(path):
 
 
 def lock_phase_ok(path, vdd, pulses=4):
-    """1 when PH0 crosses PH8 upwards during each of the last injection pulses, as in the wanted lock."""
+    """1 when the PH0-PH8 crossing nearest each of the last injection pulses is a rising one."""
     waves = read_wrdata(path, ["diff", "inj"])
     time_s, diff, inj = waves["time"], waves["diff"], waves["inj"]
-    starts = crossings(time_s, inj, vdd / 2, rising=True)[-pulses:]
-    if len(starts) < 2:
+    starts = crossings(time_s, inj, vdd / 2, rising=True)
+    ends = crossings(time_s, inj, vdd / 2, rising=False)
+    middles = [0.5 * (start + ends[ends > start][0]) for start in starts if np.any(ends > start)][-pulses:]
+    if len(middles) < 2:
         raise SimulationError("fewer than two injection pulses recorded in %s" % path)
     up = crossings(time_s, diff, 0.0, rising=True)
     down = crossings(time_s, diff, 0.0, rising=False)
-    for start in starts:
-        next_up = min([t for t in up if t > start - 0.3e-9], default=np.inf)
-        next_down = min([t for t in down if t > start - 0.3e-9], default=np.inf)
-        if not next_up < next_down:
+    if len(up) == 0 or len(down) == 0:
+        raise SimulationError("PH0 and PH8 do not cross in %s" % path)
+    for middle in middles:
+        if np.min(np.abs(up - middle)) > np.min(np.abs(down - middle)):
             return 0
     return 1

@@ -9,14 +9,22 @@ module ramtof_ctrl_cosim #(
   output [19:0] dout
 );
 
-  wire        ref_clk = din[22];
-  wire        ck0     = din[21];
-  wire        ck8     = din[20];
-  wire        ckr     = din[19];
-  wire        sckl    = din[18];
-  wire        pd      = din[17];
-  wire        lock    = din[16];
-  wire [15:0] sq      = din[15:0];
+  // Hold each input's last known level while its bridge reports unknown, so an edge through the
+  // unknown band reaches the logic once.
+  reg  [22:0] known = 23'b0;
+  integer     bit_index;
+  always @(din)
+    for (bit_index = 0; bit_index < 23; bit_index = bit_index + 1)
+      if (din[bit_index] === 1'b0 || din[bit_index] === 1'b1) known[bit_index] = din[bit_index];
+
+  wire        ref_clk = known[22];
+  wire        ck0     = known[21];
+  wire        ck8     = known[20];
+  wire        ckr     = known[19];
+  wire        sckl    = known[18];
+  wire        pd      = known[17];
+  wire        lock    = known[16];
+  wire [15:0] sq      = known[15:0];
 
   // Delay both counter clocks by the corner's Liberty clock-to-output, so each count changes when a
   // routed counter's would; transport delay keeps every edge.

@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R1
      - The whole macro holds over a thousand devices, so long runs at about 16 us per device per step take 30 to 40 CPU-minutes per corner and CI misses 120 minutes on a 2-core machine.
      - serious
-     - Logic power from Liberty with the run's activity, power from a locked window and one stop, replica loaded by the input devices of the samplers only, startup run stopped at READY, macro run at most about 1.2 us. All of CI is held to 200 CPU-minutes.
+     - Logic power from Liberty with the run's activity, power from a locked window and one stop, replica loaded by the input devices of the samplers only (``ramtof_sampler_dummy``), startup run on the replica loop with the main ring as load and stopped at READY, KLU in the whole-macro decks. All of CI is meant to stay within 200 CPU-minutes.
      - CPU table in the README, measured by ``signoff run``.
    * - R2
      - A fine bench with one core gives e = 0 when the bias is searched on that ring, and hides a main-to-replica mismatch.
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - READY after a fixed count comes before a cold loop has locked.
      - serious
      - READY needs the lock detector and the main ring's cycle count for 16 cycles.
-     - ``startup`` bench at each corner.
+     - ``startup`` bench at each corner. The logic also requires the replica clock to advance once per REF cycle before it counts LOCK, because the lock detector's bias-tracked threshold reads "locked" while the bias is still off.
    * - R12
      - REF stopping before PD leaves DN set and drags VCTRL.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The injector is near threshold at ss_1v62_m40, so the 3% lock range is at risk.
      - minor
      - Lock range measured at every corner.
-     - ``lockrange`` bench at each corner (project goal).
+     - ``lockrange`` bench at each corner, which also checks the lock polarity (project goal). It fails at ff_1v98_105 with REF 3% slow and is listed as pending.
    * - R16
      - The power budget left out the phase buffers and starve internal nodes.
      - minor
@@ -100,13 +100,13 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R18
      - The injector acts alike on both crossings, so the main ring has two lock phases 2 ns apart. After a cold start it may settle on the wrong one and every code is 8 LSB off while READY is high.
      - serious
-     - The main ring has its own run signal (RUNM). It stays in reset until the replica has locked and is released on a REF edge, so it starts at the right frequency and a known phase.
-     - ``startup`` bench converts one stop after READY and checks its code against the corner's offset.
+     - The main ring has its own run signal (RUNM). It stays in reset until the replica has locked and is released on a REF rising edge, so it starts at the right frequency and a known phase.
+     - ``macro`` and ``startup`` benches check that PH0 crosses PH8 upwards during the injection pulse (``lock_phase_ok``, project goals). The startup bench checks the lock phase rather than a code, because the offset of the corner comes from another bench.
    * - R19
      - No bench measures the lock range. An unlocked ring at equal frequencies passes every conversion row.
      - serious
-     - Lock range checked at every corner with the bias fixed and REF moved 3% each way.
-     - ``lockrange`` bench and its project goal.
+     - Lock range checked at every corner with the bias fixed and REF moved 3% each way, with the lock polarity checked too.
+     - ``lockrange`` bench and its project goal. Met at tt_1v80_25 and ss_1v62_m40 after the injection driver was strengthened; at ff_1v98_105 with REF 3% slow the ring locks on the wrong crossing, which stays open.
    * - R20
      - The logic sees only REF and CKR, so it cannot resolve a 0.2 ns phase error, and clock-tree skew would decide lock.
      - serious

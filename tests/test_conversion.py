@@ -102,20 +102,21 @@ def test_crossings_find_rising_and_falling():
     assert falling[0] == pytest.approx(expected_fall, abs=1e-13)
 
 
-def write_phase_file(path, up_first):
+def write_phase_file(path, crossing_s, rising):
+    """Injection pulses of 0.2 ns from 0.1 ns after each REF edge, and PH0-PH8 crossing at crossing_s."""
     time_s = np.linspace(0, 40e-9, 40001)
-    phase = 2 * np.pi * 250e6 * time_s
-    inj = np.where((time_s % 4e-9) < 0.25e-9, 1.8, 0.0)
-    shift = -0.1 if up_first else np.pi - 0.1
-    diff = np.sin(phase - 2 * np.pi * 250e6 * 0.1e-9 - shift + 0.1)
+    inj = np.where(((time_s - 0.1e-9) % 4e-9) < 0.2e-9, 1.8, 0.0)
+    sign = 1.0 if rising else -1.0
+    diff = sign * np.sin(2 * np.pi * 250e6 * (time_s - crossing_s))
     np.savetxt(path, np.column_stack([time_s, diff, time_s, inj]))
 
 
-def test_lock_phase_in_both_orders(tmp_path):
+@pytest.mark.parametrize("crossing_s", [0.15e-9, -0.3e-9, 0.6e-9])
+def test_lock_phase_in_both_orders(tmp_path, crossing_s):
     good = tmp_path / "good.txt"
     bad = tmp_path / "bad.txt"
-    write_phase_file(good, up_first=True)
-    write_phase_file(bad, up_first=False)
+    write_phase_file(good, crossing_s, rising=True)
+    write_phase_file(bad, crossing_s, rising=False)
     assert lock_phase_ok(good, 1.8) == 1
     assert lock_phase_ok(bad, 1.8) == 0
 
