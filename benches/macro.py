@@ -7,7 +7,7 @@ from replica import MAX_STEP, locked_vctrl, filter_ic
 from spicerun import SimulationError, deck, main, report, run
 
 PD_RELEASE_NS = 6.0
-FIRST_STOP_NS = 340.3
+FIRST_STOP_NS = 560.3
 STOP_STEP_NS = 4 * REF_PERIOD_NS + LSB_NS / 2
 STOPS = 64
 STATE_CONVERT = 4

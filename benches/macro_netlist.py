@@ -86,11 +86,9 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
     """Sources, the analog macro and its supply."""
     vdd = env["vdd"]
     half = 0.05
-    # KLU cuts the CPU time of a whole-macro step by about a quarter; no whole-macro deck runs .noise
     # Raise PD from low first, so the logic's asynchronous clear sees an edge
     pd_points = "0 0 0.2n 0 0.3n %.4f %.4fn %.4f %.4fn 0" % (vdd, pd_release_ns - half, vdd, pd_release_ns + half)
     lines = [
-        ".options klu",
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
         "* reference, 100 ps edges through 50 ohm",

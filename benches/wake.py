@@ -7,10 +7,10 @@ from spicerun import SimulationError, deck, main, report, run
 
 HOLD_MS = 1.0
 PD_RELEASE_NS = 6.0
-TRAIN = [60.0 + 8.0625 * k for k in range(40)]
-LONG_STOP_NS = 400.0
-DEAD_PAIR_NS = (440.0, 446.0)
-END_NS = 470.0
+TRAIN = [60.0 + 8.0625 * k for k in range(62)]
+LONG_STOP_NS = 580.0
+DEAD_PAIR_NS = (620.0, 626.0)
+END_NS = 650.0
 STATE_CONVERT = 4
 
 
