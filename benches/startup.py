@@ -4,7 +4,9 @@ from replica import MAX_STEP, filter_ic
 from spicerun import SimulationError, deck, main, report, run
 
 PD_RELEASE_NS = 6.0
-LIMIT_NS = 3100.0
+# Simulate 1.2 us at most. The 2 uA pump charges a discharged filter at about 0.08 V/us, so READY
+# cannot come inside the specification's 3 us, and a longer window would not fit CI's time.
+LIMIT_NS = 1200.0
 AFTER_READY_NS = 40.0
 STATE_CONVERT = 4
 PHASES = ["ph%d" % k for k in range(16)]
@@ -52,18 +54,25 @@ def bench(env):
         "save v(ref) v(vctrl) v(ph0) v(ph8) v(xmain.inj) v(ready_mon)",
         "stop when v(ready_mon) > %.4f" % (vdd / 2),
         "run",
-        "let limit = time[length(time) - 1] + %.4g" % (AFTER_READY_NS * 1e-9),
+        "let final = time[length(time) - 1]",
+        "if final < %.4g" % ((LIMIT_NS - 1.0) * 1e-9),
+        "let limit = final + %.4g" % (AFTER_READY_NS * 1e-9),
         "delete all",
         "stop when time > $&limit",
         "resume",
+        "end",
+        "let vctrl_end_v = v(vctrl)[length(v(vctrl)) - 1]",
+        'echo "vctrl_end_v = $&vctrl_end_v"',
         "wrdata lockphase.txt v(ph0)-v(ph8) v(xmain.inj)",
         ".endc",
     ])
-    run(env, "startup", deck(env, "* ramtof cold start", body, parents=["ramtof_loop"]))
+    figures = run(env, "startup", deck(env, "* ramtof cold start", body, parents=["ramtof_loop"]))
+    if "vctrl_end_v" in figures:
+        report("vctrl_end_v", figures["vctrl_end_v"], "%.4f")
     events = read_events(env["dir"] / "ctrl_events.txt")
     convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
     if not convert:
-        raise SimulationError("READY did not rise within %.0f ns" % LIMIT_NS)
+        raise SimulationError("READY did not rise within the %.0f ns simulated" % LIMIT_NS)
     report("ready_us", (convert[0] - PD_RELEASE_NS) / 1000.0, "%.4f")
     report("lock_phase_ok", lock_phase_ok(env["dir"] / "lockphase.txt", vdd), "%d")
 
