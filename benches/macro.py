@@ -23,10 +23,7 @@ def bench(env):
     stops = stop_times()
     stop_ns = stops[-1] + 3 * REF_PERIOD_NS + 4.0
 
-    # Use KLU, which halves the CPU time of this longest run. At ss_1v62_m40 its operating point
-    # does not converge, and the default solver there takes longer than CI allows.
     body = "\n".join([
-        ".options klu",
         macro_core(env, PD_RELEASE_NS, stops),
         logic_shell(env, vvp),
         filter_ic(vctrl),

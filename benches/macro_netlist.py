@@ -88,7 +88,10 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
     half = 0.05
     # Raise PD from low first, so the logic's asynchronous clear sees an edge
     pd_points = "0 0 0.2n 0 0.3n %.4f %.4fn %.4f %.4fn 0" % (vdd, pd_release_ns - half, vdd, pd_release_ns + half)
+    # Use KLU, which halves the CPU time of a whole-macro run. At ss_1v62_m40 the operating point of
+    # the macro bench does not converge with it, and the default solver there takes longer than CI allows.
     lines = [
+        ".options klu",
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
         "* reference, 100 ps edges through 50 ohm",

@@ -18,6 +18,7 @@ def netlist(env, vvp):
     loads = ["xload%d %s %s vdd vss ramtof_sampler_dummy" % (k, PHASES[k], PHASES[(k + 8) % 16]) for k in range(16)]
     idle = ["vidle_sckl sckl vss 0", "vidle_stop stop vss 0"] + ["vidle_%s %s vss 0" % (q, q) for q in PHASE_PORTS.lower().split()]
     return "\n".join([
+        ".options klu",
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
         "vref ref_src vss pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)",
