@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The whole macro holds over a thousand devices, so long runs at about 16 us per device per step take 30 to 40 CPU-minutes per corner and CI misses 120 minutes on a 2-core machine.
      - serious
      - Logic power from Liberty with the run's activity, power from a locked window and one stop, replica loaded by the input devices of the samplers only (``ramtof_sampler_dummy``), startup run on the replica loop with the main ring as load and stopped at READY, KLU in the whole-macro decks. All of CI is meant to stay within 200 CPU-minutes.
-     - CPU table in the README, measured by ``signoff run``.
+     - CPU table in the README. All of CI still takes several hundred CPU-minutes, which is listed in ``signoff/pending``.
    * - R2
      - A fine bench with one core gives e = 0 when the bias is searched on that ring, and hides a main-to-replica mismatch.
      - serious
