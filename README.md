@@ -21,13 +21,13 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Nothing is drawn or extracted yet and the error model does not exist yet, so every figure below is from the schematic, and the model and logic rows are not measured. The two tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md` from the bench logs of one CI run (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20). Each cell is the worst value over the corner's runs. In that run the whole-macro decks used the default solver, and the macro, wake, power and startup runs were stopped by their time limits before they printed a figure, so they show "not finished". The fine, loop, pd and lock-range figures are from the schematic at the same cells as now.
+Nothing is drawn or extracted yet and the error model does not exist yet, so every figure below is from the schematic, and the model and logic rows are not measured. The two tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md` from the bench logs of one CI run (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20). Each cell is the worst value over the corner's runs. In that run the whole-macro decks used the default solver, and the macro, wake, power and startup runs were stopped by their time limits before they printed a figure, so they show "not finished". The fine, loop and pd figures are from the same cells as now.
 
 The figures of the whole-macro benches come from separate runs of the same cells:
 
 | Bench | Run | Figures |
 |---|---|---|
-| macro | CI run with KLU, stopped by hand after 27 minutes | at tt_1v80_25, 32 stops converted, every code within 0.5 LSB of the true interval and all 16 fine codes seen; at ff_1v98_105, 25 stops within 0.5 LSB; at ss_1v62_m40 the operating point did not converge with KLU |
+| macro | a CI run with KLU, ended after 27 minutes | at tt_1v80_25, 32 stops converted, every code within 0.5 LSB of the true interval and all 16 fine codes seen; at ff_1v98_105, 25 stops within 0.5 LSB; at ss_1v62_m40 the operating point did not converge with KLU |
 | wake | `signoff sim -j 8 signoff/ramtof.toml wake power`, same cells as now, KLU | first valid code after PD release, from the logic's event log: 272 ns (tt_1v80_25), 216 ns (ss_1v62_m40), 492 ns (ff_1v98_105); READY at 256, 204 and 480 ns; VCTRL moved by under 0.03 mV in the 1 ms hold at every corner |
 | power | the same run, tt_1v80_25 | 2.32 mW in all: 1.33 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s, 0.99 mW logic from OpenSTA with the RTL workload's activity (43 pins annotated from the VCD, the rest propagated) |
 | startup | reasoning, not simulation | READY cannot rise within 3 us: the 2 uA pump charges a discharged 25 pF filter at about 0.08 V/us, so VCTRL needs about 10 us to reach its 0.8 to 0.9 V lock value |
