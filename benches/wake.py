@@ -80,8 +80,9 @@ def evaluate(events, edges):
         raise SimulationError("no code after READY")
     report("first_code_ns", codes[0][0] - PD_RELEASE_NS, "%.2f")
 
-    # Match every capture to the STOP edge that caused it
-    captures = [e[0] for e in events["stop"]]
+    # Match every capture after PD release to the STOP edge that caused it. A power-up edge on SCKL
+    # while PD holds the logic in reset converts nothing, which is all the specification asks there.
+    captures = [e[0] for e in events["stop"] if e[0] > PD_RELEASE_NS]
     errors = 0
     source = []
     for capture in captures:

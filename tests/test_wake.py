@@ -61,3 +61,13 @@ def test_no_ready_fails():
     events["state"] = []
     with pytest.raises(SimulationError):
         wake.evaluate(events, wake.stop_schedule()[0])
+
+
+def test_capture_while_powered_down_is_not_an_error(capsys):
+    wake.evaluate(converter(capture_extra=[0.3]), wake.stop_schedule()[0])
+    assert figures(capsys)["bad_input_errors"] == 0
+
+
+def test_capture_after_release_without_stop_is_an_error(capsys):
+    wake.evaluate(converter(capture_extra=[wake.PD_RELEASE_NS + 20.0]), wake.stop_schedule()[0])
+    assert figures(capsys)["bad_input_errors"] >= 1
