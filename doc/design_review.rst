@@ -86,7 +86,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The injector is near threshold at ss_1v62_m40, so the 3% lock range is at risk.
      - minor
      - Lock range measured at every corner.
-     - ``lockrange`` bench at each corner, which also checks the lock polarity (project goal). It fails at ff_1v98_105 with REF 3% slow and is listed as pending.
+     - ``lockrange`` bench at each corner, which also checks the lock polarity (a project row of the sign-off configuration). It fails at ff_1v98_105 with REF 3% slow and is listed as pending.
    * - R16
      - The power budget left out the phase buffers and starve internal nodes.
      - minor
@@ -101,12 +101,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The injector acts alike on both crossings, so the main ring has two lock phases 2 ns apart. After a cold start it may settle on the wrong one and every code is 8 LSB off while READY is high.
      - serious
      - The main ring has its own run signal (RUNM). It stays in reset until the replica has locked and is released on a REF rising edge, so it starts at the right frequency and a known phase.
-     - ``macro`` and ``startup`` benches check that PH0 crosses PH8 upwards during the injection pulse (``lock_phase_ok``, project goals). The startup bench checks the lock phase rather than a code, because the offset of the corner comes from another bench.
+     - ``macro`` and ``startup`` benches check that PH0 crosses PH8 upwards during the injection pulse (``lock_phase_ok``, a project row of the sign-off configuration). The startup bench checks the lock phase rather than a code, because the offset of the corner comes from another bench.
    * - R19
      - No bench measures the lock range. An unlocked ring at equal frequencies passes every conversion row.
      - serious
      - Lock range checked at every corner with the bias fixed and REF moved 3% each way, with the lock polarity checked too.
-     - ``lockrange`` bench and its project goal. Met at tt_1v80_25 and ss_1v62_m40 after the injection driver was strengthened; at ff_1v98_105 with REF 3% slow the ring locks on the wrong crossing, which stays open.
+     - ``lockrange`` bench and its project row. Met at tt_1v80_25 and ss_1v62_m40 after the injection driver was strengthened; at ff_1v98_105 with REF 3% slow the ring locks on the wrong crossing, which stays open.
    * - R20
      - The logic sees only REF and CKR, so it cannot resolve a 0.2 ns phase error, and clock-tree skew would decide lock.
      - serious
