@@ -104,7 +104,7 @@ def capture_margin(events, matched):
     changes = {"a": np.array([e[0] for e in events["count_a"]]), "b": np.array([e[0] for e in events["count_b"]])}
     worst = np.inf
     for _, _, capture, _, _, fine in matched:
-        counter = changes["a"] if 4 <= fine <= 11 else changes["b"]
+        counter = changes["a"] if 6 <= fine <= 13 else changes["b"]
         if counter.size == 0:
             raise SimulationError("no change of the selected counter was logged")
         worst = min(worst, np.min(np.abs(counter - capture)))

@@ -88,10 +88,11 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
     half = 0.05
     # Raise PD from low first, so the logic's asynchronous clear sees an edge
     pd_points = "0 0 0.2n 0 0.3n %.4f %.4fn %.4f %.4fn 0" % (vdd, pd_release_ns - half, vdd, pd_release_ns + half)
-    # Use KLU, which halves the CPU time of a whole-macro run. At ss_1v62_m40 the operating point of
-    # the macro bench does not converge with it, and the default solver there takes longer than CI allows.
+    # Use KLU, which halves the CPU time of a whole-macro run. With KLU alone the operating point at
+    # ss_1v62_m40 never settles, so every node also gets 1 Tohm to ground (1 pA/V, far below the
+    # devices' own leakage; it moves the 24 pF filter by under 0.1 uV in a run).
     lines = [
-        ".options klu",
+        ".options klu rshunt=1e12",
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
         "* reference, 100 ps edges through 50 ohm",

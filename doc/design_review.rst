@@ -40,7 +40,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R6
      - Selecting counter A for f = 8 to 15 captures it 20 ps before it changes.
      - serious
-     - Quadrant select (A for 4 to 11, B for 12 to 15, B + 1 for 0 to 3) and counter outputs delayed by the Liberty clock-to-output in d_cosim.
+     - Quadrant select (A for 6 to 13, B for 14 and 15, B + 1 for 0 to 5; a split at 4, 12 and 0 left no margin at ss_1v62_m40) and counter outputs delayed by the Liberty clock-to-output in d_cosim.
      - ``macro`` bench prints ``capture_margin_ns``.
    * - R7
      - Releasing both counters from REF puts B equal to A at ss, so codes under f = 8 are 16 LSB high.

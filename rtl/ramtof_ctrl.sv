@@ -214,9 +214,11 @@ module ramtof_ctrl #(
       if (corrected[k] && !corrected[(k + 1) % 16]) fine = 4'(k);
   end
 
+  // Take a count at least 1.5 ns after its clock. At ss_1v62_m40 a count settles about 1 ns after
+  // its ring edge, as late as the capture pulse of a stop 1 ns after that edge.
   always_comb begin
-    if (fine >= 4'd4 && fine <= 4'd11) coarse = gray_to_binary(captured_a);
-    else if (fine >= 4'd12) coarse = gray_to_binary(captured_b);
+    if (fine >= 4'd6 && fine <= 4'd13) coarse = gray_to_binary(captured_a);
+    else if (fine >= 4'd14) coarse = gray_to_binary(captured_b);
     else coarse = gray_to_binary(captured_b) + 9'd1;
   end
 
