@@ -40,7 +40,7 @@ def ring_body(env, netlist):
         "vref refsrc 0 pulse 0 {refamp} 1n 100p 100p 1.9n 4n",
         "rref refsrc ref 50",
         "vcp cpout 0 {vc}",
-        "xfilter cpout track vctrl vdd 0 ramtof_filter",
+        "xfilter cpout track 0 vctrl vdd 0 ramtof_filter",
         "xbias vctrl en pb nb vdd 0 ramtof_bias",
         "xmain ref run pb nb %s ck0m ck8m vddm 0 ramtof_ilo" % phases("m"),
         "xreplica 0 run pb nb %s ck0r ck8r vdd 0 ramtof_ilo" % phases("r"),

@@ -23,7 +23,7 @@ def filter_impedance(env, vlock):
         "vss vss 0 0",
         "vtrack track vss {vdd}",
         "ipump vss cpout dc 0 ac 1",
-        "xfilter cpout track vctrl vdd vss ramtof_filter",
+        "xfilter cpout track vss vctrl vdd vss ramtof_filter",
         # Give VCTRL a DC level without loading the filter in band
         "vlock lock vss %.5f" % vlock,
         "rlock lock vctrl 1e12",
@@ -84,7 +84,7 @@ def pump_current(env, vlock):
         "vup up vss pwl(0 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0)",
         "vdn dn vss pwl(0 0 450n 0 450.1n {vdd} 550n {vdd} 550.1n 0)",
         "vout out vss %.5f" % vlock,
-        "xcp up dn run out vdd vss ramtof_cp",
+        "xcp up dn run vss out out vdd vss ramtof_cp",
         ".tran 0.5n 560n",
         ".control",
         "set num_threads=1",
@@ -124,7 +124,7 @@ def detector_delay(env):
         # Feed the detector alone, so its power excludes the pump settling after RUN
         "vdd_pfd vdd_pfd vss {vdd}",
         "xpfd ref fb run up dn vdd_pfd vss ramtof_pfd",
-        "xcp up dn run out vdd vss ramtof_cp",
+        "xcp up dn run vss out out vdd vss ramtof_cp",
         "vout out vss {vdd/2}",
         ".tran 5p 24n",
         ".control",

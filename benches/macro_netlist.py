@@ -9,8 +9,8 @@ from spicerun import ROOT, SimulationError, crossings, read_wrdata
 REF_PERIOD_NS = 4.0
 LSB_NS = 0.25
 LOGIC_IN = ["REF", "CK0", "CK8", "CKR", "SCKL", "PD", "LOCK"] + ["SQ%d" % k for k in range(15, -1, -1)]
-LOGIC_OUT = ["EN", "RUN", "RUNM", "TRACK", "ARM", "VALID", "READY"] + ["CODE%d" % k for k in range(12, -1, -1)]
-ANALOG_DRIVEN = ["EN", "RUN", "RUNM", "TRACK", "ARM"]
+LOGIC_OUT = ["EN", "RUN", "RUNM", "TRACK", "FAST", "ARM", "VALID", "READY"] + ["CODE%d" % k for k in range(12, -1, -1)]
+ANALOG_DRIVEN = ["EN", "RUN", "RUNM", "TRACK", "FAST", "ARM"]
 PHASE_PORTS = " ".join("SQ%d" % k for k in range(16))
 
 
@@ -103,7 +103,7 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
         "rpd pd_src pd 50",
         pwl_pulses("stop", "stop", stops_ns, stop_widths or stop_width_ns, vdd),
         "cwire_stop stop vss 10f",
-        "xana ref stop en run runm track arm ck0 ck8 ckr sckl lock %s vctrl vdd vss ramtof_analog" % PHASE_PORTS.lower(),
+        "xana ref stop en run runm track fast arm ck0 ck8 ckr sckl lock %s vctrl vdd vss ramtof_analog" % PHASE_PORTS.lower(),
     ]
     return "\n".join(lines)
 

@@ -24,7 +24,7 @@ def bench(env):
         "cwire_stop stop vss 10f",
         "vpd pd_src vss pwl(0 0 0.2n 0 0.3n {vdd})",
         "rpd pd_src pd 50",
-        "xana ref stop en run runm track arm ck0 ck8 ckr sckl lock %s vctrl vdd vss ramtof_analog" % PHASE_PORTS.lower(),
+        "xana ref stop en run runm track fast arm ck0 ck8 ckr sckl lock %s vctrl vdd vss ramtof_analog" % PHASE_PORTS.lower(),
         logic_shell(env, vvp),
         filter_ic(vdd / 2),
         ".tran 0.1n %.0fn" % (SETTLE_NS + WINDOW_NS),

@@ -4,7 +4,7 @@
 module power_workload;
   reg         REF = 1'b0, CK0 = 1'b0, CK8 = 1'b0, CKR = 1'b0, SCKL = 1'b0, PD = 1'b0, LOCK = 1'b0;
   reg  [15:0] SQ = 16'h00ff;
-  wire        EN, RUN, RUNM, TRACK, ARM, VALID, READY;
+  wire        EN, RUN, RUNM, TRACK, FAST, ARM, VALID, READY;
   wire [12:0] CODE;
   integer     stop;
 

@@ -6,7 +6,7 @@ module ramtof_ctrl_cosim #(
   parameter bit CK0_ON_FALL = 1'b0
 ) (
   input  [22:0] din,
-  output [19:0] dout
+  output [20:0] dout
 );
 
   // Hold each input's last known level while its bridge reports unknown, so an edge through the
@@ -33,16 +33,17 @@ module ramtof_ctrl_cosim #(
   always @(ck0) ck0_late <= #(CLOCK_TO_Q_PS) ck0;
   always @(ck8) ck8_late <= #(CLOCK_TO_Q_PS) ck8;
 
-  wire        en, run, runm, track, arm, valid, ready;
+  wire        en, run, runm, track, fast, arm, valid, ready;
   wire [12:0] code;
 
   ramtof_ctrl #(.CK0_ON_FALL(CK0_ON_FALL)) dut (
     .REF(ref_clk), .CK0(ck0_late), .CK8(ck8_late), .CKR(ckr), .SCKL(sckl), .SQ(sq),
-    .PD(pd), .LOCK(lock), .EN(en), .RUN(run), .RUNM(runm), .TRACK(track), .ARM(arm),
+    .PD(pd), .LOCK(lock), .EN(en), .RUN(run), .RUNM(runm), .TRACK(track), .FAST(fast),
+    .ARM(arm),
     .CODE(code), .VALID(valid), .READY(ready)
   );
 
-  assign dout = {en, run, runm, track, arm, valid, ready, code};
+  assign dout = {en, run, runm, track, fast, arm, valid, ready, code};
 
   // Log events for the bench
   integer events;

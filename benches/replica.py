@@ -22,7 +22,7 @@ def replica_period_ns(env, vctrl, name, max_step=MAX_STEP):
         "ven en vss {vdd}",
         "vtrack track vss 0",
         "vrun run vss pwl(0 0 2n 0 2.1n {vdd})",
-        "xloop vss run en track pb nb ckr vctrl up dn vdd vss ramtof_loop",
+        "xloop vss run en track vss pb nb ckr vctrl up dn vdd vss ramtof_loop",
         "cwire_ckr ckr vss 15f",
         filter_ic(vctrl, top=""),
         ".tran 20p 60n 0 %s" % max_step,

@@ -4,9 +4,8 @@ from replica import MAX_STEP, filter_ic
 from spicerun import SimulationError, deck, main, report, run
 
 PD_RELEASE_NS = 6.0
-# Simulate 1.2 us at most. The 2 uA pump charges a discharged filter at about 0.08 V/us, so READY
-# cannot come inside the specification's 3 us, and a longer window would not fit CI's time.
-LIMIT_NS = 1200.0
+# Simulate well past the specification's 3 us, so a slow start still gives its figure
+LIMIT_NS = 4500.0
 AFTER_READY_NS = 40.0
 STATE_CONVERT = 4
 PHASES = ["ph%d" % k for k in range(16)]
@@ -26,7 +25,7 @@ def netlist(env, vvp):
         "cwire_ref ref vss 20f",
         "vpd pd_src vss pwl(0 0 0.2n 0 0.3n %.4f %.4fn %.4f %.4fn 0)" % (vdd, PD_RELEASE_NS - 0.05, vdd, PD_RELEASE_NS + 0.05),
         "rpd pd_src pd 50",
-        "xloop ref run en track pb nb ckr vctrl up dn vdd vss ramtof_loop",
+        "xloop ref run en track fast pb nb ckr vctrl up dn vdd vss ramtof_loop",
         "cwire_pb pb vss 30f",
         "cwire_nb nb vss 30f",
         "xmain ref runm pb nb %s ck0 ck8 vdd vss ramtof_ilo" % " ".join(PHASES),

@@ -20,7 +20,7 @@ def held_vctrl(env, vctrl):
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
         "vzero zero vss 0",
-        "xloop zero zero zero zero pb nb ckr vctrl up dn vdd vss ramtof_loop",
+        "xloop zero zero zero zero zero pb nb ckr vctrl up dn vdd vss ramtof_loop",
         "cwire_ckr ckr vss 15f",
         filter_ic(vctrl, top=""),
         ".tran 1u %.3fm 0 5u" % HOLD_MS,

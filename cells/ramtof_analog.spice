@@ -1,11 +1,11 @@
 * ramtof analog macro
 
-.subckt ramtof_analog REF STOP EN RUN RUNM TRACK ARM CK0 CK8 CKR SCKL LOCK
+.subckt ramtof_analog REF STOP EN RUN RUNM TRACK FAST ARM CK0 CK8 CKR SCKL LOCK
 + SQ0 SQ1 SQ2 SQ3 SQ4 SQ5 SQ6 SQ7 SQ8 SQ9 SQ10 SQ11 SQ12 SQ13 SQ14 SQ15 
 + VCTRL VDD VSS
 
 * replica loop and bias lines
-xloop REF RUN EN TRACK PB NB CKR VCTRL UP DN VDD VSS ramtof_loop
+xloop REF RUN EN TRACK FAST PB NB CKR VCTRL UP DN VDD VSS ramtof_loop
 cwire_pb PB VSS 30f $ 150 um to the main ring
 cwire_nb NB VSS 30f $ 150 um to the main ring
 cwire_up UP VSS 3f

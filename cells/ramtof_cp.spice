@@ -1,11 +1,13 @@
 * ramtof charge pump
-.subckt ramtof_cp UP DN RUN OUT VDD VSS
+.subckt ramtof_cp UP DN RUN FAST OUT BOOST VDD VSS
 
 * control inverters
 XNRUNB run_b RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static
 XPRUNB run_b RUN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, static
 XNUPB up_b UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives up switch
 XPUPB up_b UP VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ drives up switch
+XNFB fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static
+XPFB fast_b FAST VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, static
 
 * threshold-referenced 1 uA, Vgs over R
 * Low-threshold devices at 1 uA keep the follower saturated at ss_1v62_m40, where the
@@ -44,6 +46,17 @@ XPU3 OUT pc up_2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4
 XND3 OUT nc dn_2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode, half a reference finger
 XND2 dn_2 DN dn_1 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ switch, as the reference replica
 XND1 dn_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 uA sink, half a reference finger
+
+* cold-start boost
+* Seven more fingers follow UP and DN while FAST is high, 16 uA in all. They have no cascode,
+* because up and down matching does not matter before lock. BOOST goes straight to VCTRL, because
+* the small hold switch drops several hundred mV at 16 uA at ss_1v62_m40.
+XPF1 upf_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ seven up fingers
+XPF2 upf_2 up_b upf_1 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=0.35 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ switch, as the up switch
+XPF3 BOOST fast_b upf_2 VDD sky130_fd_pr__pfet_01v8 W=0.8 L=0.35 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ boost enable, small diffusion on VCTRL
+XNF3 BOOST FAST dnf_2 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ boost enable, small diffusion on VCTRL
+XNF2 dnf_2 DN dnf_1 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ switch, as the down switch
+XNF1 dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ seven down fingers
 
 * power-down clamps
 XPC1 core_c RUN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum clamp

@@ -1,9 +1,13 @@
 * ramtof loop filter and hold switch
-.subckt ramtof_filter CPOUT TRACK VCTRL VDD VSS
+.subckt ramtof_filter CPOUT TRACK FAST VCTRL VDD VSS
 
 * track inverse
 XNTRACKB track_b TRACK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static
 XPTRACKB track_b TRACK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, static
+
+* fast inverse
+XNFASTB fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static
+XPFASTB fast_b FAST VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum, static
 
 * hold switch
 * Small, long devices keep the junction leakage on VCTRL to a few pA when open.
@@ -12,6 +16,11 @@ XPH VCTRL track_b CPOUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 
 
 * second-order filter
 XR1 VCTRL filter_r VSS sky130_fd_pr__res_high_po W=2 L=54   $ zero resistor, about 9k, zero near a fifth of the 2.5 MHz crossover
+* Under the 8x boost the zero resistor drops to about a third, so the bandwidth rises by
+* about the square root of the boost and the phase margin stays near 35 degrees.
+XRF VCTRL fast_r VSS sky130_fd_pr__res_high_po W=2 L=27   $ about 4.5k, with the switch about 5k across R1
+XNF fast_r FAST filter_r VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch, about 0.5k on
+XPF fast_r fast_b filter_r VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ switch, covers VCTRL above 0.9 V
 XC1 filter_r VSS sky130_fd_pr__cap_mim_m3_1 W=109 L=109   $ integrating capacitor
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23   $ ripple capacitor, C1/C2 about 22
 

@@ -1,10 +1,10 @@
 * ramtof replica bias loop
-.subckt ramtof_loop REF RUN EN TRACK PB NB CKR VCTRL UP DN VDD VSS
+.subckt ramtof_loop REF RUN EN TRACK FAST PB NB CKR VCTRL UP DN VDD VSS
 
 * detector, pump and filter
 xpfd REF CKR RUN UP DN VDD VSS ramtof_pfd
-xcp UP DN RUN cpout VDD VSS ramtof_cp
-xfilter cpout TRACK VCTRL VDD VSS ramtof_filter
+xcp UP DN RUN FAST cpout VCTRL VDD VSS ramtof_cp
+xfilter cpout TRACK FAST VCTRL VDD VSS ramtof_filter
 
 * starve bias for both rings
 xbias VCTRL EN PB NB VDD VSS ramtof_bias

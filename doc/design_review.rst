@@ -65,7 +65,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R11
      - READY after a fixed count comes before a cold loop has locked.
      - serious
-     - READY needs the lock detector and the main ring's cycle count for 16 cycles.
+     - READY needs the lock detector and the main ring's cycle count for 16 cycles. A cold start, seen as four REF cycles without a replica step, boosts the pump eightfold and lowers the zero resistor until the replica has stepped once in each of 16 REF cycles.
      - ``startup`` bench at each corner. The logic also requires the replica clock to advance once per REF cycle before it counts LOCK, because the lock detector's bias-tracked threshold reads "locked" while the bias is still off.
    * - R12
      - REF stopping before PD leaves DN set and drags VCTRL.

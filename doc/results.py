@@ -79,6 +79,8 @@ def cpu_table(runs):
 def main(folder, readme):
     root = Path(__file__).resolve().parent.parent
     limits = tomllib.loads((root / "signoff" / "ramtof.limits.toml").read_text())
+    project = tomllib.loads((root / "signoff" / "ramtof.toml").read_text())
+    limits["spec"] = limits["spec"] + project.get("spec", [])
     runs = bench_runs(folder)
     block = "\n".join([BEGIN, "", results_table(runs, limits), "", cpu_table(runs), "", END])
     text = Path(readme).read_text()

@@ -19,6 +19,7 @@ module ramtof_ctrl #(
   output logic        RUN,
   output logic        RUNM,
   output logic        TRACK,
+  output logic        FAST,
   output logic        ARM,
   output logic [12:0] CODE,
   output logic        VALID,
@@ -110,6 +111,32 @@ module ramtof_ctrl #(
 
   assign replica_step = replica_seen ^ replica_prev;
 
+  // Boost the loop only on a cold start, which shows as four REF cycles in a row without a
+  // replica step, and end the boost after sixteen cycles in a row with one step each. LOCK plays
+  // no part, because it reads high while the ring has no bias.
+  logic [1:0] miss_run;
+  logic [3:0] step_run;
+  logic       boost;
+  logic       acquired;
+
+  always_ff @(posedge REF or posedge down)
+    if (down) begin
+      miss_run <= '0;
+      step_run <= '0;
+      boost    <= 1'b0;
+      acquired <= 1'b0;
+    end else if (state == ACQUIRE && !acquired) begin
+      if (replica_step) begin
+        miss_run <= '0;
+        if (step_run == 4'd15) acquired <= 1'b1;
+        else step_run <= step_run + 4'd1;
+      end else begin
+        step_run <= '0;
+        if (miss_run == 2'd3) boost <= 1'b1;
+        else miss_run <= miss_run + 2'd1;
+      end
+    end
+
   // Sequence wake-up
   always_ff @(posedge REF or posedge down)
     if (down) begin
@@ -148,6 +175,7 @@ module ramtof_ctrl #(
   assign RUN   = state == ACQUIRE || state == MAIN || state == CONVERT;
   assign RUNM  = state == MAIN || state == CONVERT;
   assign TRACK = RUN && !down;
+  assign FAST  = state == ACQUIRE && boost && !acquired;
   assign READY = state == CONVERT;
   assign watching = RUNM;
 
