@@ -1,6 +1,6 @@
 # ramtof
 
-ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR receiver in SKY130. It timestamps each rising edge on STOP against a 250 MHz reference (REF) with a 250 ps LSB over a 2.048 us range. A 9-bit coarse count of ring cycles is combined with a 4-bit fine code taken from an eight-stage injection-locked ring oscillator (ILO), whose 16 phases lie 250 ps apart. A replica ring in a phase-locked loop sets the starve bias that both rings share, so the ILO free-runs close to 250 MHz across PVT and injection lock holds with a small correction. The macro uses 1.8 V devices only, runs from 1.62 to 1.98 V and from -40 to 105 C, and is not trimmed.
+ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR receiver in SKY130. It timestamps each rising edge on STOP against a 250 MHz reference (REF) with a 250 ps LSB over a 2.048 us range. A 9-bit coarse count of ring cycles is combined with a 4-bit fine code taken from an eight-stage injection-locked ring oscillator (ILO), whose 16 phases lie 250 ps apart. A replica ring in a phase-locked loop sets the starve bias that both rings share, so the ILO free-runs close to 250 MHz across PVT and injection lock holds with a small correction. On a cold start, which shows as REF cycles without a replica step, the logic raises FAST, which boosts the pump eightfold and lowers the filter's zero resistor until the replica keeps step with REF. The macro uses 1.8 V devices only, runs from 1.62 to 1.98 V and from -40 to 105 C, and is not trimmed.
 
 ```
               +------------------------------- ramtof ---------------------------------+
@@ -9,7 +9,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
         |     |      v                                 v                               |
  STOP --|---->| stop_rx --SCK--> ramtof_samplers --SQ[15:0]--> ramtof_ctrl (RTL) ------|--> CODE[12:0]
         |     |    ^ ARM                 SCKL ------------------->  ^  ^               |--> VALID
- PD ----|---->|----+----------------------------- EN, RUN, RUNM, TRACK, ARM           |--> READY
+ PD ----|---->|----+----------------------- EN, RUN, RUNM, TRACK, FAST, ARM           |--> READY
         |     |                                                     |  | LOCK          |
         +---->| ramtof_pfd --> ramtof_cp --> ramtof_filter --VCTRL--> ramtof_bias      |
               |   ^ FB   |UP,DN                (hold switch,          | PB, NB       |
@@ -21,52 +21,60 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Nothing is drawn or extracted yet and the error model does not exist yet, so every figure below is from the schematic, and the model and logic rows are not measured. The two tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md` from the bench logs of one CI run (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20). Each cell is the worst value over the corner's runs. In that run the whole-macro decks used the default solver, and the macro, wake, power and startup runs were stopped by their time limits before they printed a figure, so they show "not finished". The fine, loop and pd figures are from the same cells as now.
+Nothing is drawn or extracted yet and the error model does not exist yet, so every figure below is from the schematic, and the model and logic rows are not measured. The two tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md` from the bench logs of one CI run (`bash .ci/run` on a clean clone, 8 cores, 2026-12-20, SIGNOFF OPEN). Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
 
-The figures of the whole-macro benches come from separate runs of the same cells:
+Other figures printed by the same run:
 
-| Bench | Run | Figures |
-|---|---|---|
-| macro | a CI run with KLU, ended after 27 minutes | at tt_1v80_25, 32 stops converted, every code within 0.5 LSB of the true interval and all 16 fine codes seen; at ff_1v98_105, 25 stops within 0.5 LSB; at ss_1v62_m40 the operating point did not converge with KLU |
-| wake | `signoff sim -j 8 signoff/ramtof.toml wake power`, same cells as now, KLU | first valid code after PD release, from the logic's event log: 272 ns (tt_1v80_25), 216 ns (ss_1v62_m40), 492 ns (ff_1v98_105); READY at 256, 204 and 480 ns; VCTRL moved by under 0.03 mV in the 1 ms hold at every corner |
-| power | the same run, tt_1v80_25 | 2.32 mW in all: 1.33 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s, 0.99 mW logic from OpenSTA with the RTL workload's activity (43 pins annotated from the VCD, the rest propagated) |
-| startup | reasoning, not simulation | READY cannot rise within 3 us: the 2 uA pump charges a discharged 25 pF filter at about 0.08 V/us, so VCTRL needs about 10 us to reach its 0.8 to 0.9 V lock value |
+| Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
+|---|---|---|---|
+| macro: stops converted of 64 | 64 | 64 | 64 |
+| macro: smallest capture margin of the selected counter | 0.95 ns | 0.48 ns | 0.88 ns |
+| wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.02 mV | 0.03 mV | 0.08 mV |
+| loop: crossover, Kvco | 2.49 MHz, 895 MHz/V | 1.22 MHz, 369 MHz/V | 2.70 MHz, 1077 MHz/V |
+| lockrange: PH0 after REF with REF 3% slow, 3% fast | 43 ps, 154 ps | 119 ps, 257 ps | -2027 ps (wrong crossing), 122 ps |
+| startup: VCTRL at the end of the run | 0.826 V (READY at 2.16 us) | 0.802 V (no READY in 4.5 us) | 0.803 V (no READY in 4.5 us) |
+
+Active power at tt_1v80_25 is 1.33 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 1.16 mW logic from OpenSTA with the RTL workload's activity, 2.49 mW in all, which leaves under 0.01 mW of the 2.5 mW limit. Power-down current at ff_1v98_105 is 0.04 uA analog (transient) and 3.82 uA logic leakage (Liberty).
 
 <!-- results: generated by doc/results.py -->
 
 | Row | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| function_typ | at most 1 LSB | no figure (not finished) |  |  |
-| conversion_error | at most 1 LSB | no figure (not finished) | no figure (not finished) | no figure (not finished) |
-| missing_codes | at most 0 | no figure (not finished) | no figure (not finished) | no figure (not finished) |
-| offset | reported (stretch) | no figure (not finished) | no figure (not finished) | no figure (not finished) |
-| fine_dnl | at most 0.3 LSB | 0.2941, 1 of 10 runs gave none | 0.3578 | 0.3482, 1 of 10 runs gave none |
-| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.2941, 1 of 10 runs gave none | 0.3578 | 0.3482, 1 of 10 runs gave none |
+| function_typ | at most 1 LSB | 0.25 |  |  |
+| conversion_error | at most 1 LSB | 0.25 | 0.25 | 0.25 |
+| missing_codes | at most 0 | 0 | 0 | 0 |
+| offset | reported (stretch) | 1.05 | 1.55 | 0.55 |
+| fine_dnl | at most 0.3 LSB | 0.2825 | 0.3429 | 0.2336, 1 of 10 runs gave none |
+| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.2825 | 0.3429 | 0.2336, 1 of 10 runs gave none |
 | inl | at most 0.5 LSB | not run | not run | not run |
 | model_agreement | at most 10 ps | not run | not run | not run |
 | precision | at most 80 ps (stretch) | not run | not run | not run |
-| wake | at most 500 ns | no figure (not finished) | no figure (not finished) | no figure (not finished) |
-| ready | reported (stretch) | no figure (not finished) | no figure (not finished) | no figure (not finished) |
-| active_power | at most 2.5 mW | no figure (not finished) |  |  |
-| pd_current | at most 5 uA |  |  | 3.525 |
-| loop_stability | at least 45 deg | 49.2 | 51.37 | 46.37 |
-| startup | at most 3 us | no figure (not finished) | no figure (not finished) | no figure (not finished) |
+| wake | at most 500 ns | 292.1 | 252.1 | 476.1 |
+| ready | reported (stretch) | 272.1 | 232.1 | 460.1 |
+| active_power | at most 2.5 mW | 2.493 |  |  |
+| pd_current | at most 5 uA |  |  | 3.864 |
+| loop_stability | at least 45 deg | 49.11 | 51.21 | 46.29 |
+| startup | at most 3 us | 2.156 | no figure (READY did not rise within the 4500 ns simulated) | no figure (READY did not rise within the 4500 ns simulated) |
 | logic_bench | at most 0 | not run |  |  |
 | logic_reset | at most 0 | not run |  |  |
 | logic_setup | at least 0 ns | not run |  |  |
 | logic_hold | at least 0 ns | not run |  |  |
 | logic_route | at most 0 | not run |  |  |
+| lock_range | at least 1 | 1 | 1 | 0 |
+| lock_phase | at least 1 | 1 | 1 | 1 |
+| bad_stop | at most 0 | 0 | 0 | 0 |
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 2.8 to 4.1 (2 without a figure) | 99 |
-| loop | 3 | 2.4 to 3.5 | 9 |
-| macro | 3 | none recorded (3 without a figure) | 0 |
-| pd | 1 | 2.2 to 2.2 | 2 |
-| power | 1 | none recorded (1 without a figure) | 0 |
-| startup | 3 | none recorded (3 without a figure) | 0 |
-| wake | 3 | none recorded (3 without a figure) | 0 |
-| recorded in all | | | 109 |
+| fine | 30 | 1.4 to 2.2 (1 without a figure) | 51 |
+| lockrange | 3 | 1.3 to 1.4 | 4 |
+| loop | 3 | 1.3 to 1.5 | 4 |
+| macro | 3 | 27.9 to 29.8 | 87 |
+| pd | 1 | 1.2 to 1.2 | 1 |
+| power | 1 | 8.1 to 8.1 | 8 |
+| startup | 3 | 16.1 to 16.1 (2 without a figure) | 16 |
+| wake | 3 | 11.4 to 12.5 | 36 |
+| recorded in all | | | 207 |
 
 <!-- end of results -->
 
@@ -110,4 +118,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine. All of CI is meant to stay within 200 CPU-minutes, so that a 2-core machine finishes inside 120 minutes. The CPU table in the results above gives the cost of each bench that finished. The whole-macro runs cost about 1 CPU-second per simulated nanosecond with KLU at tt_1v80_25 (about twice that without it), so one 1.6 us macro run takes close to an hour, and all of CI takes several hundred CPU-minutes. That misses the 200 CPU-minute aim and is listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine. All of CI is meant to stay within 200 CPU-minutes, so that a 2-core machine finishes inside 120 minutes. The CPU table in the results above gives the cost of each bench run that printed a figure. The whole-macro runs cost about 1 CPU-second per simulated nanosecond with KLU, so one 1.6 us macro run takes about 28 CPU-minutes. A startup run that misses READY simulates its full 4.5 us and prints no CPU figure, so the recorded 207 CPU-minutes leave out two such runs. The whole CI run took 65 minutes on 8 cores. The 200 CPU-minute aim is missed and listed in `signoff/pending`.
