@@ -17,7 +17,7 @@ XPH VCTRL track_b CPOUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 
 * second-order filter
 XR1 VCTRL filter_r VSS sky130_fd_pr__res_high_po W=2 L=54   $ zero resistor, about 9k, zero near a fifth of the 2.5 MHz crossover
 * Under the 8x boost the zero resistor drops to about a third, so the bandwidth rises by
-* about the square root of the boost and the phase margin stays near 35 degrees.
+* about the square root of the boost; the composed loop gain keeps about 35 degrees of margin.
 XRF VCTRL fast_r VSS sky130_fd_pr__res_high_po W=2 L=27   $ about 4.5k, with the switch about 5k across R1
 XNF fast_r FAST filter_r VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch, about 0.5k on
 XPF fast_r fast_b filter_r VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ switch, covers VCTRL above 0.9 V

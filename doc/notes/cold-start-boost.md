@@ -12,7 +12,7 @@ Seven more pump fingers (16 uA in all, no cascode) were switched in by a new log
 
 ## Gear shift on a cold start only
 
-The boost is now a gear shift. FAST adds the seven pump fingers and switches about 5 kohm (res_high_po and a transmission gate) across the 9 kohm zero resistor, so the zero resistor drops to about a third. The bandwidth then rises by about the square root of the boost, and the composed loop gain keeps 33 to 40 degrees of phase margin (estimate from the loop bench's Kvco, pump delay and bias-line pole at each corner). The logic asserts FAST only after four REF cycles in a row without a replica step, which a running replica never gives, and ends it after sixteen REF cycles in a row with one step each, when the replica is within a few percent of REF. A wake from a held filter therefore runs without the boost.
+The boost is now a gear shift. FAST adds the seven pump fingers and switches about 5 kohm (res_high_po and a transmission gate) across the 9 kohm zero resistor, so the zero resistor drops to about a third. The bandwidth then rises by about the square root of the boost, and the composed loop gain keeps 33 to 40 degrees of phase margin (estimate from the loop bench's Kvco, pump delay and bias-line pole at each corner). The logic asserts FAST only after four REF cycles in a row without a replica step, which a running replica never gives, and ends it after sixteen REF cycles in a row with one step each, when the replica is within a few percent of REF. A wake from a held filter should therefore run without the boost. No bench logs FAST yet, so this is not shown, although the wake times in CI (292, 252 and 476 ns) stayed close to those without the gear shift (272, 216 and 492 ns).
 
 The boost first went through the hold switch, like the main pump. At ss_1v62_m40 that small switch dropped up to 0.8 V at 16 uA, so CPOUT rose towards the pump's compliance limit and VCTRL gained only 0.43 V/us. The boost now has its own output, which goes straight to VCTRL.
 
