@@ -42,3 +42,32 @@ def leakage_ua(netlist, liberty, vdd):
     total_nw = sum(n * leakage_nw(text, cell) for cell, n in counts.items())
     flops = sum(n for cell, n in counts.items() if "df" in cell)
     return total_nw * 1e-3 / vdd, sum(counts.values()), flops
+
+
+CLOCK_PORTS = ("REF", "CK0", "CK8", "CKR", "SCKL")
+WIRE_PER_SINK_FF = 2.0
+BUFFERS = ((8, "sky130_fd_sc_hd__clkbuf_2"), (24, "sky130_fd_sc_hd__clkbuf_4"),
+           (48, "sky130_fd_sc_hd__clkbuf_8"), (None, "sky130_fd_sc_hd__clkbuf_16"))
+
+
+def add_clock_tree(text, ports=CLOCK_PORTS):
+    """Drive every load of each clock port from one kit clock buffer, as a clock tree would.
+
+    Returns the new netlist text and, for each port, its buffered net and sink count. The
+    buffer is sized by fanout; a routed tree has more stages, so this is an estimate.
+    """
+    if "endmodule" not in text:
+        raise SimulationError("netlist has no endmodule")
+    trees = {}
+    for port in ports:
+        pattern = re.compile(r"\.(\w+)\(%s\)" % re.escape(port))
+        sinks = len(pattern.findall(text))
+        if sinks == 0:
+            raise SimulationError("clock port %s drives no cell" % port)
+        net = port + "_tree"
+        text = pattern.sub(lambda match: ".%s(%s)" % (match.group(1), net), text)
+        cell = next(name for limit, name in BUFFERS if limit is None or sinks <= limit)
+        instance = "  wire %s;\n  %s tree_%s (\n    .A(%s),\n    .X(%s)\n  );\n" % (net, cell, port.lower(), port, net)
+        text = text.replace("endmodule", instance + "endmodule", 1)
+        trees[port] = (net, sinks)
+    return text, trees

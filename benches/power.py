@@ -2,7 +2,7 @@
 import re
 import subprocess
 
-from logic_netlist import synthesize
+from logic_netlist import WIRE_PER_SINK_FF, add_clock_tree, synthesize
 from macro_netlist import compile_logic, logic_shell, macro_core, read_events
 from replica import MAX_STEP, filter_ic, locked_vctrl
 from spicerun import ROOT, SimulationError, deck, main, report, run
@@ -51,9 +51,16 @@ def analog_power(env):
 
 
 def logic_power(env):
-    """OpenSTA power of the synthesised logic with the RTL's activity."""
+    """OpenSTA power of the synthesised logic with the RTL's activity and its clock nets."""
     netlist, liberty = synthesize(env, env["corner"])
     folder = env["dir"]
+
+    # Buffer each clock port, because OpenSTA counts no switching on a net that a port drives
+    text, trees = add_clock_tree(netlist.read_text())
+    netlist = folder / "ramtof_ctrl_tree.v"
+    netlist.write_text(text)
+    loads = ["set_load %.5f [get_nets %s]" % (sinks * WIRE_PER_SINK_FF * 1e-3, net) for net, sinks in trees.values()]
+    print("%s: clock nets %s" % (env["corner"], ", ".join("%s %d sinks" % (port, sinks) for port, (_, sinks) in trees.items())), flush=True)
     result = subprocess.run(
         ["iverilog", "-g2012", "-o", "workload.vvp", str(ROOT / "rtl" / "ramtof_ctrl.sv"),
          str(ROOT / "benches" / "power_workload.sv")],
@@ -71,6 +78,8 @@ def logic_power(env):
         "create_clock -name ck0 -period 4 [get_ports CK0]",
         "create_clock -name ck8 -period 4 [get_ports CK8]",
         "create_clock -name ckr -period 4 [get_ports CKR]",
+        "set_propagated_clock [all_clocks]",
+    ] + loads + [
         "read_vcd -scope power_workload/dut workload.vcd",
         "report_power",
         "exit",
