@@ -4,45 +4,86 @@ import numpy as np
 from macro_netlist import (LSB_NS, REF_PERIOD_NS, compile_logic, lock_phase_ok, logic_shell,
                            macro_core, read_events)
 from replica import MAX_STEP, locked_vctrl, filter_ic
-from spicerun import SimulationError, deck, main, report, run
+from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
 
 PD_RELEASE_NS = 6.0
-FIRST_STOP_NS = 560.3
-STOP_STEP_NS = 4 * REF_PERIOD_NS + LSB_NS / 2
 STOPS = 64
+FIRST_STOP_NS = 20.3
+STOP_STEP_NS = 4 * REF_PERIOD_NS + LSB_NS / 2
+STOP_WIDTH_NS = 4.0
+TAIL_NS = 20.0
+READY_BY_NS = 600.0
 STATE_CONVERT = 4
 
 
-def stop_times():
-    return [FIRST_STOP_NS + k * STOP_STEP_NS for k in range(STOPS)]
+def stop_sweep():
+    """Parameters of the stop sweep in the macro's d_cosim top."""
+    values = (("STOPS", STOPS), ("FIRST_PS", FIRST_STOP_NS * 1000), ("STEP_PS", STOP_STEP_NS * 1000),
+              ("WIDTH_PS", STOP_WIDTH_NS * 1000), ("TAIL_PS", TAIL_NS * 1000))
+    return [("macro_cosim.%s" % name, round(value)) for name, value in values]
+
+
+def stop_shell(env):
+    """STOP through 50 ohm with 100 ps edges, and DONE once the last stop has had time to convert."""
+    return "\n".join([
+        ".model stop_drive dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=100e-12 t_fall=100e-12)" % env["vdd"],
+        "abridge_stop [d_stop d_done] [stop_src done] stop_drive",
+        "rstop stop_src stop 50",
+        "rdone done vss 1meg",
+    ])
 
 
 def bench(env):
     vctrl = locked_vctrl(env)
-    vvp, tcq = compile_logic(env)
-    stops = stop_times()
-    stop_ns = stops[-1] + 3 * REF_PERIOD_NS + 4.0
+    vvp, tcq = compile_logic(env, top="macro_cosim", sources=("stop_source.sv", "macro_cosim.sv"),
+                             parameters=stop_sweep())
+    half = env["vdd"] / 2
+    longest_ns = READY_BY_NS + FIRST_STOP_NS + STOPS * STOP_STEP_NS + TAIL_NS
 
+    # End the run at DONE, so a corner with an early READY simulates no idle time
     body = "\n".join([
-        macro_core(env, PD_RELEASE_NS, stops),
-        logic_shell(env, vvp),
+        macro_core(env, PD_RELEASE_NS, None),
+        logic_shell(env, vvp, extra_out=("d_stop", "d_done")),
+        stop_shell(env),
         filter_ic(vctrl),
-        ".tran 20p %.1fn 0 %s" % (stop_ns, MAX_STEP),
+        ".tran 20p %.1fn 0 %s" % (longest_ns, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(stop) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
+        "save v(ref) v(stop) v(done) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
+        "stop when v(done) > %.4f" % half,
         "run",
-        "meas tran supply_avg avg i(vdd) from=%.1fn to=%.1fn" % (stops[0], stops[-1]),
+        "meas tran first_stop when v(stop)=%.4f rise=1" % half,
+        "meas tran last_stop when v(stop)=%.4f rise=%d" % (half, STOPS),
+        "meas tran supply_avg avg i(vdd) from=$&first_stop to=$&last_stop",
         "let active_uw = -supply_avg * %.4f * 1e6" % env["vdd"],
         'echo "macro_supply_uw = $&active_uw"',
+        "let sim_end_ns = time[length(time) - 1] * 1e9",
+        'echo "sim_end_ns = $&sim_end_ns"',
+        "wrdata stops.txt v(stop)",
         "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",
         ".endc",
     ])
     figures = run(env, "macro", deck(env, "* ramtof whole macro", body, parents=["ramtof_loop", "ramtof_analog"]))
+    stops = applied_stops(env["dir"] / "stops.txt", half)
     events = read_events(env["dir"] / "ctrl_events.txt")
     evaluate(env, events, stops, tcq)
     report("lock_phase_ok", lock_phase_ok(env["dir"] / "lockphase.txt", env["vdd"]), "%d")
+    report("sim_end_ns", figures.get("sim_end_ns", float("nan")), "%.1f")
     report("sim_wall_s", figures["_wall_s"], "%.1f")
+
+
+def nominal_stops(ready_ns):
+    """The sweep that the stop source applies after READY, as 50% crossings in ns."""
+    return [ready_ns + FIRST_STOP_NS + k * STOP_STEP_NS for k in range(STOPS)]
+
+
+def applied_stops(path, level):
+    """Rising STOP crossings at the macro pin, in ns; every stop of the sweep must be there."""
+    waves = read_wrdata(path, ["stop"])
+    edges = crossings(waves["time"], waves["stop"], level) * 1e9
+    if len(edges) != STOPS:
+        raise SimulationError("%d of %d stops applied; READY late or the run ended early" % (len(edges), STOPS))
+    return list(edges)
 
 
 def evaluate(env, events, stops, tcq):

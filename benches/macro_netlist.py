@@ -20,17 +20,20 @@ def clock_to_q_ps(env):
     return int(round(1000 * arc_delay_ns(text, "sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", 0.1, 0.005)))
 
 
-def compile_logic(env, ck0_on_fall=False):
-    """Compile the RTL for d_cosim with this corner's counter delay."""
+def compile_logic(env, ck0_on_fall=False, top="ramtof_ctrl_cosim", sources=(), parameters=()):
+    """Compile the RTL for d_cosim with this corner's counter delay; a bench may add its own top."""
     tcq = clock_to_q_ps(env)
     output = env["dir"] / "ctrl.vvp"
     command = [
         "iverilog", "-g2012", "-o", str(output),
-        "-P", "ramtof_ctrl_cosim.CLOCK_TO_Q_PS=%d" % tcq,
-        "-P", "ramtof_ctrl_cosim.CK0_ON_FALL=%d" % int(ck0_on_fall),
-        "-s", "ramtof_ctrl_cosim",
-        str(ROOT / "rtl" / "ramtof_ctrl.sv"), str(ROOT / "benches" / "ramtof_ctrl_cosim.sv"),
+        "-P", "%s.CLOCK_TO_Q_PS=%d" % (top, tcq),
+        "-P", "%s.CK0_ON_FALL=%d" % (top, int(ck0_on_fall)),
+        "-s", top,
     ]
+    for item in parameters:
+        command += ["-P", "%s=%d" % item]
+    command += [str(ROOT / "rtl" / "ramtof_ctrl.sv"), str(ROOT / "benches" / "ramtof_ctrl_cosim.sv")]
+    command += [str(ROOT / "benches" / name) for name in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError("iverilog failed:\n" + result.stderr)
@@ -38,8 +41,9 @@ def compile_logic(env, ck0_on_fall=False):
     return output, tcq
 
 
-def logic_shell(env, vvp):
-    """Kit buffers on both sides of the logic, bridges and the d_cosim instance."""
+def logic_shell(env, vvp, extra_out=()):
+    """Kit buffers on both sides of the logic, bridges and the d_cosim instance; extra_out names
+    further digital outputs of a bench's own top, after the logic's."""
     vdd = env["vdd"]
     lines = ["* logic inputs through kit buffers"]
     for name in LOGIC_IN:
@@ -56,7 +60,7 @@ def logic_shell(env, vvp):
         ".model logic_out dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=50e-12 t_fall=50e-12)" % vdd,
         '.model logic d_cosim simulation="ivlng" sim_args=["%s"] delay=1e-12' % vvp,
         "abridge_in [%s] [%s] logic_in" % (analog_in, digital_in),
-        "alogic [%s] [%s] null logic" % (digital_in, " ".join("d_%s" % n.lower() for n in LOGIC_OUT)),
+        "alogic [%s] [%s] null logic" % (digital_in, " ".join(["d_%s" % n.lower() for n in LOGIC_OUT] + list(extra_out))),
         "abridge_out [%s] [%s] logic_out" % (
             " ".join("d_%s" % n.lower() for n in ANALOG_DRIVEN),
             " ".join("%s_d" % n.lower() for n in ANALOG_DRIVEN)),
@@ -101,10 +105,12 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
         "cwire_ref ref vss 20f",
         "vpd pd_src vss pwl(%s)" % pd_points,
         "rpd pd_src pd 50",
-        pwl_pulses("stop", "stop", stops_ns, stop_widths or stop_width_ns, vdd),
         "cwire_stop stop vss 10f",
         "xana ref stop en run runm track fast arm ck0 ck8 ckr sckl lock %s vctrl vdd vss ramtof_analog" % PHASE_PORTS.lower(),
     ]
+    # Leave STOP to the caller when no stop times are given
+    if stops_ns is not None:
+        lines.append(pwl_pulses("stop", "stop", stops_ns, stop_widths or stop_width_ns, vdd))
     return "\n".join(lines)
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification, the plan and the locked limits. Findings R1 to R17 came from that review and were folded into the plan. Findings R18 to R22 came from a second reading of the plan and the specification, and were checked against the circuits as built. The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering part does not exist yet, the later run that will cover it is named and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification, the plan and the locked limits. Findings R1 to R17 came from that review and were folded into the plan. Findings R18 to R22 came from a second reading of the plan and the specification, and were checked against the circuits as built. Findings R23 to R32 came from reading the first build and rerunning four of its benches at one corner each, and each names the failing case seen in a run. The table gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering part does not exist yet, the later run that will cover it is named and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,53 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - serious
      - Routed CK0, CK8, SCKL and counter-data delays go into the macro run, and the capture and ARM paths get minimum and maximum delay constraints.
      - Not built yet: needs the OpenROAD flow. The macro bench uses the Liberty clock-to-output alone until then.
+   * - R23
+     - The injection pulse, not the ring mismatch, sets PH0's skew. With mismatch at ss_1v62_m40 the minimum-size pulse generator spreads the pulse from 173 to 270 ps and skew_0 to -79 ps, so two of ten samples pass 0.3 LSB.
+     - serious
+     - The pulse generator is sized for matching, the pulse kept as short as a 3% lock range allows, and the starve devices sized for a 3 sigma e of at most 0.5% from a sensitivity table by device group.
+     - ``fine`` bench, 10 samples at each corner, prints ``pulse_ps``, ``skew_0_ps`` and ``e_pct`` for every sample (``fine_dnl``).
+   * - R24
+     - The fine bench measured rings whose bias lines were still settling. One sample's PH0 wandered by 60 ps in the window and still printed a passing DNL, and the replica search stopped up to 7.5 ps off 4 ns.
+     - serious
+     - Measure after the bias has settled, give no figure for a sample whose PH0 drifts by more than 1 ps, search the replica to 1 ps, and drive the offset samplers through 50 ohm.
+     - ``fine`` bench and the unit tests of its phase measurement (a drifting phase set fails).
+   * - R25
+     - The two lock polarities hold different ranges. At ff_1v98_105 with REF 3% slow the ring slipped out of the wanted lock and was caught in the other one, 2 ns away.
+     - serious
+     - Lock range measured by stepping REF both ways to the first slip, in the wanted polarity, with VCTRL through the filter cell.
+     - ``lockrange`` bench at each corner (``lock_range``, a project row).
+   * - R26
+     - The logic released the main ring, so its cell delays set the first injection phase. At ss_1v62_m40 the first PH0 landed 0.45 ns from the wrong lock point, which the 1 ps d_cosim outputs hid. READY also reached counter A's release 0.14 ns after CK0 at ff_1v98_105.
+     - serious
+     - The main ring's release is timed from REF next to the core, or the polarity is checked before READY. Logic outputs in d_cosim carry their corner's Liberty delay.
+     - ``startup`` and ``macro`` benches (``lock_phase``), and a wrong-polarity start in the startup bench.
+   * - R27
+     - The pump's up and down currents differed by 24% at ff_1v98_105, so a static phase error of 0.3 ns kept LOCK low and a cold start never gave READY.
+     - serious
+     - Pump halves matched within 5% at the locked VCTRL at every corner, and lock judged on the replica's frequency.
+     - ``loop`` bench prints the pump mismatch; ``startup`` and ``wake`` print the replica period after READY.
+   * - R28
+     - The boost fingers had three PMOS in series, so a cold start at ss_1v62_m40 stalled near 0.73 V, and FAST followed the replica's frequency, so a part-charged filter started at the slow rate.
+     - serious
+     - A boost path with headroom at 1.62 V and -40 C, and FAST raised on a count of missed replica steps.
+     - ``startup`` bench at each corner, and a run from a part-charged filter recorded in the notes.
+   * - R29
+     - The boosted gear was never composed. Its margin came to about 28 degrees at tt_1v80_25 and 23 at ff_1v98_105, and FAST could fall on the edge that released the main ring.
+     - serious
+     - The loop bench composes both gears at every corner, and the main ring waits for the end of the boost.
+     - ``loop`` bench (``loop_stability`` takes the worse gear).
+   * - R30
+     - REF loss was watched only after the main ring ran. REF stopping during acquisition left DN set and drained the filter.
+     - serious
+     - REF loss watched from RUN on.
+     - ``wake`` bench case with REF stopped during acquisition.
+   * - R31
+     - Active power left out the logic's clock nets, which OpenSTA does not count when a port drives them.
+     - serious
+     - Each clock port drives its loads through a kit clock buffer in the power netlist, with an estimated 2 fF of wire per sink, and the REF-domain logic that serves only wake and acquisition is clock-gated after READY.
+     - ``power`` bench at tt_1v80_25 (``active_power``).
+   * - R32
+     - One CI run took 65 minutes on 8 cores, with extraction, faults and the model still to come.
+     - serious
+     - The macro sweep starts from READY and the run ends when the last stop has converted, and every bench stops once its figure is known.
+     - CPU table in the README, measured on a clean clone.

@@ -19,7 +19,7 @@ def ideal_events(offset_lsb=3.4, errors=None, drop=()):
     for k in range(200, 400):
         events["count_a"].append([2.0 + 1.0 + 4.0 * k, k])
         events["count_b"].append([2.0 + 3.0 + 4.0 * k, k])
-    for index, stop in enumerate(macro.stop_times()):
+    for index, stop in enumerate(macro.nominal_stops(EPOCH_NS)):
         if index in drop:
             continue
         code = math.floor((stop - EPOCH_NS) / 0.25 + offset_lsb) + errors.get(index, 0)
@@ -29,38 +29,38 @@ def ideal_events(offset_lsb=3.4, errors=None, drop=()):
 
 
 def test_ideal_sweep_gives_quantisation_error_only():
-    figures = macro.conversion_figures(ideal_events(), macro.stop_times())
+    figures = macro.conversion_figures(ideal_events(), macro.nominal_stops(EPOCH_NS))
     assert figures["error_lsb"] == pytest.approx(0.25, abs=0.02)
     # Half-LSB steps sample two phases of each step, so the offset is known to a quarter LSB
     assert figures["offset_lsb"] == pytest.approx(3.4, abs=0.26)
-    shifted = macro.conversion_figures(ideal_events(offset_lsb=5.4), macro.stop_times())
+    shifted = macro.conversion_figures(ideal_events(offset_lsb=5.4), macro.nominal_stops(EPOCH_NS))
     assert shifted["offset_lsb"] - figures["offset_lsb"] == pytest.approx(2.0, abs=1e-9)
     assert figures["missing_codes"] == 0
     assert figures["lost_stops"] == 0
 
 
 def test_coarse_slip_shows_as_sixteen_lsb():
-    figures = macro.conversion_figures(ideal_events(errors={17: 16}), macro.stop_times())
+    figures = macro.conversion_figures(ideal_events(errors={17: 16}), macro.nominal_stops(EPOCH_NS))
     assert figures["error_lsb"] > 15.0
-    low = macro.conversion_figures(ideal_events(errors={40: -16}), macro.stop_times())
+    low = macro.conversion_figures(ideal_events(errors={40: -16}), macro.nominal_stops(EPOCH_NS))
     assert low["error_lsb"] > 15.0
 
 
 def test_lost_stop_counts_as_missing():
-    figures = macro.conversion_figures(ideal_events(drop=(5,)), macro.stop_times())
+    figures = macro.conversion_figures(ideal_events(drop=(5,)), macro.nominal_stops(EPOCH_NS))
     assert figures["lost_stops"] == 1
     assert figures["missing_codes"] >= 1
 
 
 def test_capture_margin_is_nearest_change_of_selected_counter():
     events = ideal_events()
-    figures = macro.conversion_figures(events, macro.stop_times())
+    figures = macro.conversion_figures(events, macro.nominal_stops(EPOCH_NS))
     assert 0.0 < figures["capture_margin_ns"] < 2.0
     # Move counter B's changes onto the captures that select it: the margin must collapse
     for stop in events["stop"]:
         events["count_b"].append([stop[0] + 0.01, 0])
         events["count_a"].append([stop[0] - 0.02, 0])
-    squeezed = macro.conversion_figures(events, macro.stop_times())
+    squeezed = macro.conversion_figures(events, macro.nominal_stops(EPOCH_NS))
     assert squeezed["capture_margin_ns"] == pytest.approx(0.01, abs=1e-6)
 
 
@@ -68,7 +68,7 @@ def test_no_ready_fails():
     events = ideal_events()
     events["state"] = []
     with pytest.raises(SimulationError):
-        macro.conversion_figures(events, macro.stop_times())
+        macro.conversion_figures(events, macro.nominal_stops(EPOCH_NS))
 
 
 def test_event_log_garbled_line_fails(tmp_path):
@@ -128,3 +128,26 @@ def test_truncated_waveform_fails(tmp_path):
         read_wrdata(path, ["diff", "inj"])
     with pytest.raises(SimulationError):
         read_wrdata(tmp_path / "none.txt", ["diff"])
+
+
+def write_stop_wave(path, edges_ns, vdd=1.8):
+    """A wrdata file of STOP with 100 ps edges at the given 50% crossings."""
+    rows = [(0.0, 0.0)]
+    for edge in edges_ns:
+        rows += [((edge - 0.05) * 1e-9, 0.0), ((edge + 0.05) * 1e-9, vdd),
+                 ((edge + 3.95) * 1e-9, vdd), ((edge + 4.05) * 1e-9, 0.0)]
+    path.write_text("".join("%.6e %.6e\n" % row for row in rows))
+
+
+def test_applied_stops_read_at_the_pin(tmp_path):
+    wave = tmp_path / "stops.txt"
+    edges = macro.nominal_stops(EPOCH_NS)
+    write_stop_wave(wave, edges)
+    read = macro.applied_stops(wave, 0.9)
+    assert np.allclose(read, edges, atol=1e-6)
+    # A sweep cut short, or no file, gives no figure
+    write_stop_wave(wave, edges[:-1])
+    with pytest.raises(SimulationError):
+        macro.applied_stops(wave, 0.9)
+    with pytest.raises(SimulationError):
+        macro.applied_stops(tmp_path / "missing.txt", 0.9)
