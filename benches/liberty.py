@@ -17,14 +17,35 @@ class LibertyError(ValueError):
 
 
 def liberty_path(corner, pdk_root=None):
+    """The hd Liberty file of a locked corner, or for another corner the nearest one of its process."""
     import os
     root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    if corner not in CORNER_LIBERTY:
+    folder = root / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    if corner in CORNER_LIBERTY:
+        path = folder / CORNER_LIBERTY[corner]
+    elif corner == os.environ.get("SIGNOFF_CORNER") and os.environ.get("SIGNOFF_PROCESS"):
+        path = nearest_liberty(folder, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"]),
+                               float(os.environ["SIGNOFF_VDD"]))
+    else:
         raise LibertyError("no Liberty file for corner %s" % corner)
-    path = root / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / CORNER_LIBERTY[corner]
     if not path.exists():
         raise LibertyError("Liberty file %s missing" % path)
     return path
+
+
+def nearest_liberty(folder, process, temp, vdd):
+    """The library of the same process nearest in temperature, then in supply."""
+    pattern = re.compile(r"sky130_fd_sc_hd__%s_(n?)(\d+)C_(\d)v(\d+)\.lib$" % re.escape(process))
+    choices = []
+    for path in Path(folder).glob("sky130_fd_sc_hd__%s_*.lib" % process):
+        match = pattern.match(path.name)
+        if match:
+            lib_temp = float(match.group(2)) * (-1 if match.group(1) else 1)
+            lib_vdd = float("%s.%s" % (match.group(3), match.group(4)))
+            choices.append((abs(lib_temp - temp), abs(lib_vdd - vdd), path))
+    if not choices:
+        raise LibertyError("no Liberty file for process %s in %s" % (process, folder))
+    return min(choices)[2]
 
 
 def _block(text, start):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from liberty import LibertyError, arc_delay_ns, leakage_nw
+from liberty import LibertyError, arc_delay_ns, leakage_nw, nearest_liberty
 
 TEXT = (Path(__file__).parent / "cases" / "tiny.lib").read_text()
 
@@ -48,3 +48,16 @@ def test_leakage_takes_worst_state_in_both_orders():
 def test_leakage_missing_fails():
     with pytest.raises(LibertyError):
         leakage_nw(TEXT, "broken_dff")
+
+
+def test_nearest_liberty_follows_temperature_then_supply(tmp_path):
+    for name in ("ss_100C_1v60", "ss_n40C_1v60", "ss_n40C_1v76", "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v95"):
+        (tmp_path / ("sky130_fd_sc_hd__%s.lib" % name)).write_text("")
+    pick = lambda *corner: nearest_liberty(tmp_path, *corner).name
+    assert pick("ss", 105, 1.62) == "sky130_fd_sc_hd__ss_100C_1v60.lib"
+    assert pick("ss", -40, 1.62) == "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+    assert pick("ss", -40, 1.78) == "sky130_fd_sc_hd__ss_n40C_1v76.lib"
+    assert pick("ff", 105, 1.62) == "sky130_fd_sc_hd__ff_100C_1v65.lib"
+    assert pick("ff", -40, 1.98) == "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+    with pytest.raises(LibertyError):
+        nearest_liberty(tmp_path, "nokit", 25, 1.8)
