@@ -67,7 +67,9 @@ def add_clock_tree(text, ports=CLOCK_PORTS):
         net = port + "_tree"
         text = pattern.sub(lambda match: ".%s(%s)" % (match.group(1), net), text)
         cell = next(name for limit, name in BUFFERS if limit is None or sinks <= limit)
-        instance = "  wire %s;\n  %s tree_%s (\n    .A(%s),\n    .X(%s)\n  );\n" % (net, cell, port.lower(), port, net)
+        instance = "  %s tree_%s (\n    .A(%s),\n    .X(%s)\n  );\n" % (cell, port.lower(), port, net)
         text = text.replace("endmodule", instance + "endmodule", 1)
+        header = text.index(";") + 1
+        text = text[:header] + "\n  wire %s;" % net + text[header:]
         trees[port] = (net, sinks)
     return text, trees

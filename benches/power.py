@@ -51,7 +51,8 @@ def analog_power(env):
 
 
 def logic_power(env):
-    """OpenSTA power of the synthesised logic with the RTL's activity and its clock nets."""
+    """OpenSTA power of the synthesised logic and its clock nets, every net annotated from a
+    gate-level run of the workload."""
     netlist, liberty = synthesize(env, env["corner"])
     folder = env["dir"]
 
@@ -61,12 +62,16 @@ def logic_power(env):
     netlist.write_text(text)
     loads = ["set_load %.5f [get_nets %s]" % (sinks * WIRE_PER_SINK_FF * 1e-3, net) for net, sinks in trees.values()]
     print("%s: clock nets %s" % (env["corner"], ", ".join("%s %d sinks" % (port, sinks) for port, (_, sinks) in trees.items())), flush=True)
+
+    # Run the workload on the gate netlist, with 300 ps flop delays so that no clock race decides it
+    models = liberty.parent.parent / "verilog"
     result = subprocess.run(
-        ["iverilog", "-g2012", "-o", "workload.vvp", str(ROOT / "rtl" / "ramtof_ctrl.sv"),
+        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.3", "-o", "workload.vvp", "-s", "power_workload",
+         str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(netlist),
          str(ROOT / "benches" / "power_workload.sv")],
         cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
-        raise SimulationError("workload compile failed:\n" + result.stderr)
+        raise SimulationError("workload compile failed:\n" + result.stderr[-2000:])
     result = subprocess.run(["vvp", "-n", "workload.vvp"], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or "workload done" not in result.stdout:
         raise SimulationError("workload run failed:\n" + result.stdout[-1000:] + result.stderr[-1000:])
@@ -78,20 +83,29 @@ def logic_power(env):
         "create_clock -name ck0 -period 4 [get_ports CK0]",
         "create_clock -name ck8 -period 4 [get_ports CK8]",
         "create_clock -name ckr -period 4 [get_ports CKR]",
-        "set_propagated_clock [all_clocks]",
     ] + loads + [
         "read_vcd -scope power_workload/dut workload.vcd",
+        "report_activity_annotation",
         "report_power",
         "exit",
     ])
     (folder / "power.tcl").write_text(script + "\n")
     result = subprocess.run(["sta", "-no_init", "-exit", "power.tcl"], cwd=folder, capture_output=True, text=True)
     (folder / "sta_power.log").write_text(result.stdout + result.stderr)
-    match = re.search(r"^Total\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", result.stdout, re.M)
-    if result.returncode != 0 or not match:
+    return sta_total_uw(result.stdout, result.returncode)
+
+
+def sta_total_uw(report, returncode=0):
+    """Total power from an OpenSTA report, in uW; the activity of nearly every pin must come from the run."""
+    match = re.search(r"^Total\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", report, re.M)
+    annotated = re.search(r"^vcd\s+(\d+)\s*$", report, re.M)
+    missing = re.search(r"^unannotated\s+(\d+)\s*$", report, re.M)
+    if returncode != 0 or not match or not annotated or not missing:
         raise SimulationError("OpenSTA power report unreadable, see sta_power.log")
-    annotated = re.search(r"Annotated\s+(\d+)", result.stdout)
-    print("%s: OpenSTA power read, %s" % (env["corner"], annotated.group(0) if annotated else "annotation count not printed"), flush=True)
+    annotated, missing = int(annotated.group(1)), int(missing.group(1))
+    if missing > 0.02 * (annotated + missing):
+        raise SimulationError("only %d of %d pins annotated from the workload" % (annotated, annotated + missing))
+    print("power activity annotated on %d of %d pins" % (annotated, annotated + missing), flush=True)
     return float(match.group(4)) * 1e6
 
 

@@ -25,13 +25,14 @@ module power_workload;
     #100000;
     $dumpfile("workload.vcd");
     $dumpvars(0, power_workload.dut);
+    // Fill each microsecond exactly, so the window holds four stops in 4 us
     for (stop = 0; stop < 4; stop = stop + 1) begin
-      #(997000 + 1250 * stop);
+      #(990000 + 1250 * stop);
       SQ = {SQ[14:0], SQ[15]} ^ 16'h0001;
       SCKL = 1'b1;
       #1000 SCKL = 1'b0;
+      #(1000000 - 991000 - 1250 * stop);
     end
-    #(1000000 - 997000 - 5000);
     $dumpoff;
     $display("workload done at %0t ps", $time);
     $finish;
