@@ -11,40 +11,43 @@ STOPS = 64
 FIRST_STOP_NS = 20.3
 STOP_STEP_NS = 4 * REF_PERIOD_NS + LSB_NS / 2
 STOP_WIDTH_NS = 4.0
-TAIL_NS = 20.0
+AFTER_READY_NS = 8.0
 READY_BY_NS = 600.0
 STATE_CONVERT = 4
 
 
-def stop_sweep():
-    """Parameters of the stop sweep in the macro's d_cosim top."""
-    values = (("STOPS", STOPS), ("FIRST_PS", FIRST_STOP_NS * 1000), ("STEP_PS", STOP_STEP_NS * 1000),
-              ("WIDTH_PS", STOP_WIDTH_NS * 1000), ("TAIL_PS", TAIL_NS * 1000))
-    return [("macro_cosim.%s" % name, round(value)) for name, value in values]
-
-
-def stop_shell(env):
-    """STOP through 50 ohm with 100 ps edges, and DONE once the last stop has had time to convert."""
+def stop_source(env):
+    """STOP every 16.125 ns from the start through 50 ohm, so successive stops step half an LSB
+    against REF; stops before READY must be ignored by the macro."""
     return "\n".join([
-        ".model stop_drive dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=100e-12 t_fall=100e-12)" % env["vdd"],
-        "abridge_stop [d_stop d_done] [stop_src done] stop_drive",
+        "vstop stop_src vss pulse(0 %.4f %.4fn 100p 100p %.4fn %.4fn)"
+        % (env["vdd"], FIRST_STOP_NS - 0.05, STOP_WIDTH_NS - 0.1, STOP_STEP_NS),
         "rstop stop_src stop 50",
+    ])
+
+
+def done_shell(env):
+    """DONE from the logic's top once the sweep's codes are out, to end the run there."""
+    return "\n".join([
+        ".model done_drive dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=100e-12 t_fall=100e-12)" % env["vdd"],
+        "abridge_done [d_done] [done] done_drive",
         "rdone done vss 1meg",
     ])
 
 
 def bench(env):
     vctrl = locked_vctrl(env)
-    vvp, tcq = compile_logic(env, top="macro_cosim", sources=("stop_source.sv", "macro_cosim.sv"),
-                             parameters=stop_sweep())
+    vvp, tcq = compile_logic(env, top="macro_cosim", sources=("macro_cosim.sv",),
+                             parameters=[("macro_cosim.CODES", STOPS + 1)])
     half = env["vdd"] / 2
-    longest_ns = READY_BY_NS + FIRST_STOP_NS + STOPS * STOP_STEP_NS + TAIL_NS
+    longest_ns = READY_BY_NS + (STOPS + 2) * STOP_STEP_NS
 
     # End the run at DONE, so a corner with an early READY simulates no idle time
     body = "\n".join([
         macro_core(env, PD_RELEASE_NS, None),
-        logic_shell(env, vvp, extra_out=("d_stop", "d_done")),
-        stop_shell(env),
+        stop_source(env),
+        logic_shell(env, vvp, extra_out=("d_done",)),
+        done_shell(env),
         filter_ic(vctrl),
         ".tran 20p %.1fn 0 %s" % (longest_ns, MAX_STEP),
         ".control",
@@ -52,38 +55,53 @@ def bench(env):
         "save v(ref) v(stop) v(done) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
         "stop when v(done) > %.4f" % half,
         "run",
-        "meas tran first_stop when v(stop)=%.4f rise=1" % half,
-        "meas tran last_stop when v(stop)=%.4f rise=%d" % (half, STOPS),
-        "meas tran supply_avg avg i(vdd) from=$&first_stop to=$&last_stop",
-        "let active_uw = -supply_avg * %.4f * 1e6" % env["vdd"],
-        'echo "macro_supply_uw = $&active_uw"',
         "let sim_end_ns = time[length(time) - 1] * 1e9",
         'echo "sim_end_ns = $&sim_end_ns"',
         "wrdata stops.txt v(stop)",
+        "wrdata supply.txt i(vdd)",
         "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",
         ".endc",
     ])
     figures = run(env, "macro", deck(env, "* ramtof whole macro", body, parents=["ramtof_loop", "ramtof_analog"]))
-    stops = applied_stops(env["dir"] / "stops.txt", half)
     events = read_events(env["dir"] / "ctrl_events.txt")
+    stops = applied_stops(env["dir"] / "stops.txt", half, ready_ns(events))
     evaluate(env, events, stops, tcq)
+    report("macro_supply_uw", supply_uw(env["dir"] / "supply.txt", stops, env["vdd"]), "%.1f")
     report("lock_phase_ok", lock_phase_ok(env["dir"] / "lockphase.txt", env["vdd"]), "%d")
     report("sim_end_ns", figures.get("sim_end_ns", float("nan")), "%.1f")
     report("sim_wall_s", figures["_wall_s"], "%.1f")
 
 
+def ready_ns(events):
+    convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
+    if not convert:
+        raise SimulationError("READY never rose")
+    return convert[0]
+
+
 def nominal_stops(ready_ns):
-    """The sweep that the stop source applies after READY, as 50% crossings in ns."""
-    return [ready_ns + FIRST_STOP_NS + k * STOP_STEP_NS for k in range(STOPS)]
+    """A sweep of stops like the bench's, starting shortly after READY, as 50% crossings in ns."""
+    return [ready_ns + AFTER_READY_NS + 0.3 + k * STOP_STEP_NS for k in range(STOPS)]
 
 
-def applied_stops(path, level):
-    """Rising STOP crossings at the macro pin, in ns; every stop of the sweep must be there."""
+def applied_stops(path, level, ready):
+    """The first 64 rising STOP crossings at the macro pin after READY, in ns."""
     waves = read_wrdata(path, ["stop"])
     edges = crossings(waves["time"], waves["stop"], level) * 1e9
+    edges = edges[edges > ready + AFTER_READY_NS][:STOPS]
     if len(edges) != STOPS:
-        raise SimulationError("%d of %d stops applied; READY late or the run ended early" % (len(edges), STOPS))
+        raise SimulationError("%d of %d stops after READY; the run ended early" % (len(edges), STOPS))
     return list(edges)
+
+
+def supply_uw(path, stops, vdd):
+    """Mean supply power over the sweep."""
+    waves = read_wrdata(path, ["current"])
+    inside = (waves["time"] >= stops[0] * 1e-9) & (waves["time"] <= stops[-1] * 1e-9)
+    if inside.sum() < 2:
+        raise SimulationError("supply current not recorded over the sweep")
+    time_s, current = waves["time"][inside], waves["current"][inside]
+    return -np.trapz(current, time_s) / (time_s[-1] - time_s[0]) * vdd * 1e6
 
 
 def evaluate(env, events, stops, tcq):

@@ -1,32 +1,30 @@
-// ramtof_ctrl and the stop sweep in one d_cosim
+// ramtof_ctrl in d_cosim, with the end of the macro bench's sweep
 `timescale 1ps/1ps
 
 module macro_cosim #(
   parameter integer CLOCK_TO_Q_PS = 300,
   parameter bit CK0_ON_FALL = 1'b0,
-  parameter integer STOPS = 64,
-  parameter integer FIRST_PS = 20300,
-  parameter integer STEP_PS = 16125,
-  parameter integer WIDTH_PS = 4000,
-  parameter integer TAIL_PS = 20000
+  parameter integer CODES = 65
 ) (
   input  [22:0] din,
-  output [22:0] dout
+  output [21:0] dout
 );
 
   wire [20:0] ctrl_out;
-  wire        stop;
-  wire        done;
+  reg         done = 1'b0;
+  integer     valid_count = 0;
 
-  // Share one Icarus run, because d_cosim loads the Icarus runtime once per ngspice process
   ramtof_ctrl_cosim #(.CLOCK_TO_Q_PS(CLOCK_TO_Q_PS), .CK0_ON_FALL(CK0_ON_FALL)) ctrl (
     .din(din), .dout(ctrl_out)
   );
 
-  stop_source #(
-    .STOPS(STOPS), .FIRST_PS(FIRST_PS), .STEP_PS(STEP_PS), .WIDTH_PS(WIDTH_PS), .TAIL_PS(TAIL_PS)
-  ) sweep (.ready(ctrl.ready), .stop(stop), .done(done));
+  // Raise DONE on the VALID edge itself, because an output scheduled later than an input event
+  // makes the d_cosim shim step back in time
+  always @(posedge ctrl.valid) begin
+    valid_count = valid_count + 1;
+    if (valid_count == CODES) done = 1'b1;
+  end
 
-  assign dout = {ctrl_out, stop, done};
+  assign dout = {ctrl_out, done};
 
 endmodule

@@ -142,12 +142,24 @@ def write_stop_wave(path, edges_ns, vdd=1.8):
 def test_applied_stops_read_at_the_pin(tmp_path):
     wave = tmp_path / "stops.txt"
     edges = macro.nominal_stops(EPOCH_NS)
-    write_stop_wave(wave, edges)
-    read = macro.applied_stops(wave, 0.9)
+    early = [EPOCH_NS - 40.0 + k * macro.STOP_STEP_NS for k in range(3)]
+    write_stop_wave(wave, early + edges)
+    read = macro.applied_stops(wave, 0.9, EPOCH_NS)
     assert np.allclose(read, edges, atol=1e-6)
     # A sweep cut short, or no file, gives no figure
-    write_stop_wave(wave, edges[:-1])
+    write_stop_wave(wave, early + edges[:-1])
     with pytest.raises(SimulationError):
-        macro.applied_stops(wave, 0.9)
+        macro.applied_stops(wave, 0.9, EPOCH_NS)
     with pytest.raises(SimulationError):
-        macro.applied_stops(tmp_path / "missing.txt", 0.9)
+        macro.applied_stops(tmp_path / "missing.txt", 0.9, EPOCH_NS)
+
+
+def test_supply_power_averages_over_the_sweep(tmp_path):
+    path = tmp_path / "supply.txt"
+    time_s = np.linspace(0, 100e-9, 1001)
+    current = np.where(time_s < 50e-9, -1e-3, -2e-3)
+    path.write_text("".join("%.6e %.6e\n" % row for row in zip(time_s, current)))
+    assert macro.supply_uw(path, [60.0, 90.0], 1.8) == pytest.approx(3600.0, rel=1e-6)
+    assert macro.supply_uw(path, [10.0, 40.0], 1.8) == pytest.approx(1800.0, rel=1e-6)
+    with pytest.raises(SimulationError):
+        macro.supply_uw(path, [200.0, 300.0], 1.8)
