@@ -101,7 +101,7 @@ def supply_uw(path, stops, vdd):
     if inside.sum() < 2:
         raise SimulationError("supply current not recorded over the sweep")
     time_s, current = waves["time"][inside], waves["current"][inside]
-    return -np.trapz(current, time_s) / (time_s[-1] - time_s[0]) * vdd * 1e6
+    return -np.trapezoid(current, time_s) / (time_s[-1] - time_s[0]) * vdd * 1e6
 
 
 def evaluate(env, events, stops, tcq):
