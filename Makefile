@@ -5,7 +5,7 @@ CORNER  ?= tt_1v80_25
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_105
 PYTHON  ?= python3
 
-.PHONY: typ corners mc wake loop startup power pd lockrange fine layout model logic datasheet test signoff ci setup
+.PHONY: typ corners mc wake loop startup power pd lockrange fine crossed layout model logic datasheet test signoff ci setup
 
 typ:
 	signoff sim $(CONFIG) macro --corner tt_1v80_25
@@ -22,6 +22,12 @@ mc fine:
 
 wake loop startup power pd lockrange:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# crossed process, supply, temperature and passive corners, outside CI
+CROSSED := ss_1v62_105,ff_1v98_m40,ff_1v62_105,ss_1v62_m40_lowrc,ff_1v98_105_highrc
+
+crossed:
+	signoff sim benches/crossed.toml loop lockrange fine pd wake --corner $(CROSSED) --samples 1 --out build/crossed
 
 layout model logic datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
