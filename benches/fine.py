@@ -3,14 +3,17 @@ import re
 
 import numpy as np
 
+import finephase
+import ringsearch
 from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
 
-PERIOD = 4e-9
-STEP = PERIOD / 16
-STOP = 48e-9
-WINDOW = 32e-9
-CYCLES = 2
-GUESS = {"tt": (0.78, 0.84), "ss": (0.88, 0.94), "ff": (0.74, 0.80)}
+PERIOD = finephase.PERIOD
+# The bias lines take about 50 ns to settle after the rings start, so every run is measured late
+SEARCH_STOP = 68e-9
+LOCK_STOP = 80e-9
+SEARCH_CYCLES = 2
+LOCK_CYCLES = 4
+GUESS = {"tt": (0.818, 0.830), "ss": (0.916, 0.928), "ff": (0.795, 0.807)}
 RAMP_MV = 120.0
 RAMP_CLOCKS = 48
 CLOCK = 2.5e-9
@@ -55,59 +58,38 @@ def ring_body(env, netlist):
 
 
 def ring_control(env):
-    """Secant search on the replica period, then the injected run at the found bias."""
+    """Secant search of the replica period to 1 ps, then the injected run at the found bias."""
     half = env["vdd"] / 2
     diff = " ".join("v(m%d)-v(m%d)" % (k, (k + 8) % 16) for k in range(16))
     saves = " ".join("v(m%d)" % k for k in range(16))
-    first, second = GUESS[env["process"]]
-    lines = [".save v(ref) v(r0) v(xmain.inj) i(vddm) " + saves, ".control", "set v0 = %g" % first, "set v1 = %g" % second]
-
-    # search with REF held low; every run also gives the main ring's free-running period
-    # Each run measures over the same window as the locked run, because the bias lines are
-    # still settling from the ring start and drift the same way in every run.
-    # Values are kept in shell variables because each transient starts a new plot.
-    for k in range(3):
-        lines += [
-            "alterparam vc = $v%d" % k,
-            "alterparam refamp = 0",
-            "reset",
-            "tran 20p %gn" % (STOP * 1e9),
-            "meas tran ta when v(r0)=%g rise=1 td=%gn" % (half, WINDOW * 1e9),
-            "meas tran tb when v(r0)=%g rise=%d td=%gn" % (half, CYCLES + 1, WINDOW * 1e9),
-            "meas tran tc when v(m0)=%g rise=1 td=%gn" % (half, WINDOW * 1e9),
-            "meas tran td when v(m0)=%g rise=%d td=%gn" % (half, CYCLES + 1, WINDOW * 1e9),
-            "let replica = (tb - ta) / %d" % CYCLES,
-            "let free = (td - tc) / %d" % CYCLES,
-            'set p%d = "$&replica"' % k,
-            'set q%d = "$&free"' % k,
-            'echo "search vctrl $v%d replica_s $p%d main_s $q%d"' % (k, k, k),
-        ]
-        if k >= 1:
-            lines += ["let next = $v%d - ($p%d - %g) * ($v%d - $v%d) / ($p%d - $p%d)"
-                      % (k, k, PERIOD, k, k - 1, k, k - 1),
-                      'set v%d = "$&next"' % (k + 1)]
+    lines = [".save v(ref) v(r0) v(xmain.inj) i(vddm) " + saves, ".control"]
+    lines += ringsearch.search(env, GUESS[env["process"]], SEARCH_STOP, SEARCH_CYCLES)
     lines += [
-        "let e_pct = 100 * ($p2 / $q2 - 1)",
+        "if $?found",
+        "let e_pct = 100 * ($replica_s / $main_s - 1)",
         'echo "e_pct = $&e_pct"',
-        'echo "vctrl_v = $v3"',
+        'echo "vctrl_v = $found"',
+        "let replica_search_ps = 1e12 * $replica_s",
+        'echo "replica_search_ps = $&replica_search_ps"',
 
         # lock the main ring at the found bias; the replica checks the search
-        "alterparam vc = $v3",
+        "alterparam vc = $found",
         "alterparam refamp = %g" % env["vdd"],
         "reset",
-        "tran 20p %gn" % (STOP * 1e9),
-        "meas tran ta when v(r0)=%g rise=1 td=%gn" % (half, WINDOW * 1e9),
-        "meas tran tb when v(r0)=%g rise=%d td=%gn" % (half, CYCLES + 1, WINDOW * 1e9),
-        "let replica_period_ps = 1e12 * (tb - ta) / %d" % CYCLES,
+        "tran 20p %gn" % (LOCK_STOP * 1e9),
+        "meas tran ta when v(r0)=%g rise=1 td=%gn" % (half, (LOCK_STOP - (LOCK_CYCLES + 1.2) * PERIOD) * 1e9),
+        "meas tran tb when v(r0)=%g rise=%d td=%gn" % (half, LOCK_CYCLES + 1, (LOCK_STOP - (LOCK_CYCLES + 1.2) * PERIOD) * 1e9),
+        "let replica_period_ps = 1e12 * (tb - ta) / %d" % LOCK_CYCLES,
         'echo "replica_period_ps = $&replica_period_ps"',
-        "meas tran supply avg i(vddm) from=%gn to=%gn" % ((STOP - CYCLES * PERIOD) * 1e9, STOP * 1e9),
+        "meas tran supply avg i(vddm) from=%gn to=%gn" % ((LOCK_STOP - LOCK_CYCLES * PERIOD) * 1e9, LOCK_STOP * 1e9),
         "let supply_ma = -1000 * supply",
-        "meas tran inj_rise when v(xmain.inj)=%g rise=1 td=%gn" % (half, WINDOW * 1e9),
-        "meas tran inj_fall when v(xmain.inj)=%g fall=1 td=%gn" % (half, WINDOW * 1e9),
+        "meas tran inj_rise when v(xmain.inj)=%g rise=1 td=%gn" % (half, (LOCK_STOP - PERIOD - 0.5e-9) * 1e9),
+        "meas tran inj_fall when v(xmain.inj)=%g fall=1 td=%gn" % (half, (LOCK_STOP - PERIOD - 0.5e-9) * 1e9),
         "let pulse_ps = 1e12 * (inj_fall - inj_rise)",
         'echo "pulse_ps = $&pulse_ps"',
         'echo "supply_ma = $&supply_ma"',
         "wrdata locked.txt v(ref) " + diff,
+        "end",
         ".endc",
     ]
     return "\n".join(lines)
@@ -119,10 +101,15 @@ def offset_body(env):
     span = RAMP_CLOCKS * CLOCK
     lines = [
         "vdd vdd 0 %g" % vdd,
-        "vcm cm 0 %g" % (vdd / 2),
+        # the ramp as the sources give it, for reading the levels back
         "vdiff d 0 pwl 0 %gm %gn %gm" % (-RAMP_MV, span * 1e9, RAMP_MV),
-        "ep inp cm d 0 0.5",
-        "en inn cm d 0 -0.5",
+        # drive each input with half the ramp about mid-supply, through 50 ohm
+        "vinp inpsrc 0 pwl 0 %gm %gn %gm" % (vdd / 2e-3 - RAMP_MV / 2, span * 1e9, vdd / 2e-3 + RAMP_MV / 2),
+        "vinn innsrc 0 pwl 0 %gm %gn %gm" % (vdd / 2e-3 + RAMP_MV / 2, span * 1e9, vdd / 2e-3 - RAMP_MV / 2),
+        "rinp inpsrc inp 50",
+        "rinn innsrc inn 50",
+        "cinp inp 0 20f",
+        "cinn inn 0 20f",
         "vck cksrc 0 pulse 0 %g %gn 100p 100p %gn %gn" % (vdd, CLOCK * 1e9 / 2, CLOCK * 1e9 / 2 - 0.1, CLOCK * 1e9),
         "rck cksrc ck 50",
     ]
@@ -166,62 +153,41 @@ def bench(env):
     parents = [] if replica_load else ["ramtof_sampler_dummy"]
     figures = run(env, "rings", deck(env, "* fine phases, main and replica", body + "\n" + ring_control(env),
                                      parents=parents))
-    for name in ("vctrl_v", "e_pct", "replica_period_ps", "supply_ma"):
+    if "vctrl_v" not in figures:
+        raise SimulationError("replica search did not reach 1 ps of 4 ns in %d steps" % ringsearch.STEPS)
+    for name in ("e_pct", "replica_period_ps", "supply_ma", "pulse_ps"):
         if name not in figures:
             raise SimulationError("%s missing from the ring run" % name)
-    if abs(figures["replica_period_ps"] * 1e-12 - PERIOD) > 0.01 * PERIOD:
-        raise SimulationError("replica search missed 250 MHz: %g ps" % figures["replica_period_ps"])
 
-    # measure the locked crossings
-    names = ["ref"] + ["p%d" % k for k in range(16)]
-    waves = read_wrdata(env["dir"] / "locked.txt", names)
-    time = waves["time"]
-    ref_edges = crossings(time, waves["ref"], env["vdd"] / 2)
-    start = STOP - (CYCLES + 1) * PERIOD
-    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < STOP - PERIOD)]
-    if len(ref_edges) < CYCLES:
-        raise SimulationError("REF edges missing in the locked window")
-    delays = np.zeros((len(ref_edges), 16))
-    slopes = np.zeros(16)
-    for k in range(16):
-        signal = waves["p%d" % k]
-        edges = crossings(time, signal, 0.0)
-        for row, ref in enumerate(ref_edges):
-            after = edges[(edges > ref) & (edges <= ref + PERIOD)]
-            if len(after) != 1:
-                raise SimulationError("phase %d crossing missing after REF at %g" % (k, ref))
-            delays[row, k] = after[0] - ref
-        # take the crossing slope from the last crossing
-        index = np.searchsorted(time, edges[-1])
-        slopes[k] = (signal[index] - signal[index - 1]) / (time[index] - time[index - 1])
-    # unwrap so phase k follows phase k-1
-    for k in range(1, 16):
-        while delays[:, k].mean() < delays[:, k - 1].mean():
-            delays[:, k] += PERIOD
-    drift = np.abs(delays[-1] - delays[0]).max()
-    mean = delays.mean(axis=0)
-    t_inj = mean[0]
-    skew = mean - t_inj - STEP * np.arange(16)
-    skew -= skew.mean()
-
-    offsets, offset_wall = sampler_offsets(env)
-    decisions = mean + offsets / slopes
-    steps = np.diff(np.append(decisions, decisions[0] + PERIOD))
-    dnl = np.abs(steps - STEP).max() / STEP
-    dnl_rings = np.abs(np.diff(np.append(mean, mean[0] + PERIOD)) - STEP).max() / STEP
-
-    for k in range(16):
-        report("skew_%d_ps" % k, skew[k] * 1e12, "%.3f")
-    report("t_inj_ps", t_inj * 1e12, "%.2f")
-    report("lock_drift_ps", drift * 1e12, "%.3f")
-    report("e_pct", figures["e_pct"], "%.4f")
-    report("vctrl_v", figures["vctrl_v"], "%.4f")
+    # print the ring figures first, so that a sample that fails still shows them
+    report("search_steps", figures["search_steps"], "%d")
+    report("vctrl_v", figures["vctrl_v"], "%.5f")
+    report("replica_search_ps", figures["replica_search_ps"], "%.2f")
     report("replica_period_ps", figures["replica_period_ps"], "%.2f")
-    report("supply_ma", figures["supply_ma"], "%.4f")
+    report("e_pct", figures["e_pct"], "%.4f")
     report("pulse_ps", figures["pulse_ps"], "%.1f")
+    report("supply_ma", figures["supply_ma"], "%.4f")
+    if abs(figures["replica_period_ps"] * 1e-12 - PERIOD) > 0.001 * PERIOD:
+        raise SimulationError("replica moved off 4 ns in the locked run: %.2f ps" % figures["replica_period_ps"])
+
+    # measure the locked crossings over the last cycles
+    time_s, ref, phases = finephase.read_phases(env["dir"] / "locked.txt", env["vdd"])
+    start = LOCK_STOP - (LOCK_CYCLES + 1.5) * PERIOD
+    delays, slopes = finephase.locked_delays(time_s, ref, phases, env["vdd"], start, LOCK_STOP)
+    offsets, offset_wall = sampler_offsets(env)
+    result = finephase.phase_figures(delays, slopes, offsets, drift_limit=np.inf)
+    report("skew_0_ps", result["skew"][0] * 1e12, "%.3f")
+    report("t_inj_ps", result["t_inj"] * 1e12, "%.2f")
+    report("lock_drift_ps", result["drift"] * 1e12, "%.3f")
+    if result["drift"] > finephase.DRIFT_LIMIT:
+        raise SimulationError("PH delay drifts by %.2f ps over the last %d cycles, so the sample is not locked"
+                              % (result["drift"] * 1e12, len(delays)))
+
+    for k in range(1, 16):
+        report("skew_%d_ps" % k, result["skew"][k] * 1e12, "%.3f")
     report("sampler_offset_max_mv", np.abs(offsets).max() * 1e3, "%.2f")
-    report("dnl_rings_lsb", dnl_rings, "%.4f")
-    report("dnl_lsb", dnl, "%.4f")
+    report("dnl_rings_lsb", result["dnl_rings_lsb"], "%.4f")
+    report("dnl_lsb", result["dnl_lsb"], "%.4f")
     print("ring run %.1f s wall, offset run %.1f s wall" % (figures["_wall_s"], offset_wall), flush=True)
 
 
