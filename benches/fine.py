@@ -10,7 +10,7 @@ from spicerun import SimulationError, crossings, deck, main, read_wrdata, report
 PERIOD = finephase.PERIOD
 # The bias lines take about 50 ns to settle after the rings start, so every run is measured late
 SEARCH_STOP = 68e-9
-LOCK_STOP = 80e-9
+LOCK_STOP = 96e-9
 SEARCH_CYCLES = 2
 LOCK_CYCLES = 4
 GUESS = {"tt": (0.818, 0.830), "ss": (0.916, 0.928), "ff": (0.795, 0.807)}

@@ -111,6 +111,8 @@ def ring_deck(env, vctrl, locked, parameters):
         lines.append("xsm%d m%d m%d vdd 0 ramtof_sampler_dummy" % (k, k, (k + 8) % 16))
         lines.append("xsr%d r%d r%d vdd 0 ramtof_sampler_dummy" % (k, k, (k + 8) % 16))
     window = (STOP - (CYCLES + 0.5) * PERIOD) * 1e9
+    # start the period count early enough for a ring 15% slow
+    early = (STOP - (CYCLES + 1) * 1.15 * PERIOD) * 1e9
     lines += [".save v(ref) v(m0) v(xmain.inj) " + " ".join("v(m%d)" % k for k in range(16)), ".control",
               "tran 20p %gn" % (STOP * 1e9)]
     if locked:
@@ -123,8 +125,8 @@ def ring_deck(env, vctrl, locked, parameters):
         ]
     else:
         lines += [
-            "meas tran ta when v(m0)=%g rise=1 td=%gn" % (vdd / 2, window),
-            "meas tran tb when v(m0)=%g rise=%d td=%gn" % (vdd / 2, CYCLES + 1, window),
+            "meas tran ta when v(m0)=%g rise=1 td=%gn" % (vdd / 2, early),
+            "meas tran tb when v(m0)=%g rise=%d td=%gn" % (vdd / 2, CYCLES + 1, early),
             "let period_ps = 1e12 * (tb - ta) / %d" % CYCLES,
             'echo "period_ps = $&period_ps"',
         ]
@@ -136,8 +138,13 @@ def measure(env, vctrl, name, locked, parameters):
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     local = dict(env, dir=folder)
-    figures = run(local, "ring", deck(local, "* fine sensitivity %s" % name, ring_deck(env, vctrl, locked, parameters),
-                                      ), log=False)
+    # reuse a finished locked run of the same deck
+    text = deck(local, "* fine sensitivity %s" % name, ring_deck(env, vctrl, locked, parameters))
+    log = folder / "ring.log"
+    if locked and log.exists() and (folder / "ring.sp").read_text() == text and "pulse_ps =" in log.read_text():
+        figures = {"pulse_ps": float(log.read_text().split("pulse_ps =")[1].split()[0])}
+    else:
+        figures = run(local, "ring", text, log=False)
     if not locked:
         return figures["period_ps"]
     time_s, ref, phases = finephase.read_phases(folder / "locked.txt", env["vdd"])
