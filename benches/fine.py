@@ -8,7 +8,8 @@ import ringsearch
 from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
 
 PERIOD = finephase.PERIOD
-# The bias lines take about 50 ns to settle after the rings start, so every run is measured late
+# The bias lines take about 50 ns to settle after the rings start, so every run is measured late.
+# The injected run is longer still, because at ss_1v62_m40 the lock closes only about 20% a cycle.
 SEARCH_STOP = 68e-9
 LOCK_STOP = 96e-9
 SEARCH_CYCLES = 2

@@ -17,8 +17,10 @@ The bench now works as follows:
 
 - Every search run lasts 68 ns and takes the replica and main periods over two cycles after about 54 ns.
 - The search steps on frequency with a secant until the replica is within 1 ps of 4 ns, at most six steps after the two starting points. A sample that does not converge gives no figure.
-- The injected run lasts 80 ns and is measured over its last four REF cycles. A sample whose PH delay moves by more than 1 ps over those cycles fails, and the bench prints no dnl_lsb for it.
+- The injected run lasts 96 ns and is measured over its last four REF cycles. A sample whose PH delay moves by more than 1 ps over those cycles fails, and the bench prints no dnl_lsb for it.
 - The 16 offset samplers are driven through 50 ohm from two ramp sources.
 - Every sample prints search_steps, e_pct, pulse_ps, supply_ma and skew_0_ps, before the drift check.
 
-With no mismatch at ss_1v62_m40 the search takes two steps and ends 0.8 ps from 4 ns, and the injected run drifts 0.97 ps over four cycles ending at 72 ns (`signoff sim signoff/ramtof.toml fine --corner ss_1v62_m40 --samples 0`, schematic). That margin was too small, so the injected run was lengthened to 80 ns. The ring run then takes about 3 CPU-minutes at ss_1v62_m40.
+With no mismatch at ss_1v62_m40 the search takes two steps and ends 0.8 ps from 4 ns, and the injected run drifts 0.97 ps over four cycles ending at 72 ns (`signoff sim signoff/ramtof.toml fine --corner ss_1v62_m40 --samples 0`, schematic). With the resized pulse generator the lock there closes by only about 20% a cycle, and a run ending at 80 ns drifted 4.4 ps, so the injected run was lengthened to 96 ns. A sample then takes about 4 CPU-minutes at every corner (230 s at ss_1v62_m40 and 249 s at ff_1v98_105 with no mismatch), about twice the earlier bench.
+
+At ff_1v98_105 the replica measured in the injected run (77 to 93 ns) was 2.2 ps longer than at the end of the search (54 to 62 ns), so the bias lines still move by about 0.05% after 60 ns there. e is not affected, because the main and replica periods are always taken in the same window.
