@@ -1,19 +1,7 @@
-"""Sensitivity of the ring period and PH0 skew to a threshold shift in each device group
-
-Run it from a corner folder that signoff has set up, for example
-
-    signoff sim signoff/ramtof.toml fine --corner ss_1v62_m40 --samples 0 --out build/sim-ss0
-    DIR=build/sim-ss0/spec/fine/ss_1v62_m40
-    SIGNOFF_CORNER=ss_1v62_m40 SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.62 SIGNOFF_TEMP=-40 \\
-    SIGNOFF_DIR=build/sens-ss SIGNOFF_HEADER=$DIR/header.spice SIGNOFF_NETLIST=$DIR/cells.spice \\
-    python3 benches/fine_sensitivity.py 0.9236 2
-
-The arguments are VCTRL, taken from the fine bench at that corner, and the number of parallel runs.
-"""
+"""Sensitivity of the ring period and PH0 skew to device thresholds"""
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -52,15 +40,15 @@ def mismatch_sigma(model, width, length):
     raise SimulationError("no mismatch figure for %s" % model)
 
 
-def shifted_cell(text, name, new_name, devices, prefix):
-    """Copy of a cell whose listed devices take their gate through a source of {prefix_device}."""
+def shifted_cell(text, name, new_name, devices):
+    """Copy of a cell whose listed devices take their gate through a source of the named parameter."""
     out, sizes = [], {}
     for line in text.splitlines():
         line = re.sub(r"^(\.subckt\s+)%s\b" % name, r"\g<1>%s" % new_name, line, flags=re.I)
         line = re.sub(r"\b(ramtof_ring_stage|ramtof_pulse_gen)\s*$", r"\1_t", line)
         match = DEVICE.match(line)
         if match and match.group(1) in devices:
-            device, drain, gate = match.group(1), match.group(2), match.group(3)
+            device, gate = match.group(1), match.group(3)
             node = "g_" + device.lower()
             parts = line.split()
             parts[2] = node
@@ -78,9 +66,9 @@ def cells(parameters):
     ilo = (ROOT / "cells" / "ramtof_ilo.spice").read_text()
     stage_map = {d: "d_" + g for g, (devices, _, _) in STAGE_GROUPS.items() for d in devices}
     pulse_map = {d: "d_pg_" + d.lower() for d in PULSE_DEVICES}
-    stage_t, stage_sizes = shifted_cell(stage, "ramtof_ring_stage", "ramtof_ring_stage_t", stage_map, "d")
-    pulse_t, pulse_sizes = shifted_cell(pulse, "ramtof_pulse_gen", "ramtof_pulse_gen_t", pulse_map, "d")
-    ilo_t, _ = shifted_cell(ilo, "ramtof_ilo", "ramtof_ilo_t", {}, "d")
+    stage_t, stage_sizes = shifted_cell(stage, "ramtof_ring_stage", "ramtof_ring_stage_t", stage_map)
+    pulse_t, pulse_sizes = shifted_cell(pulse, "ramtof_pulse_gen", "ramtof_pulse_gen_t", pulse_map)
+    ilo_t, _ = shifted_cell(ilo, "ramtof_ilo", "ramtof_ilo_t", {})
     zero = ".param " + " ".join("%s=%g" % (p, parameters.get(p, 0.0)) for p in sorted(set(stage_map.values()) | set(pulse_map.values())))
     return "\n".join([zero, stage_t, pulse_t, ilo_t]), stage_sizes, pulse_sizes
 

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 import ringsearch
-from spicerun import ROOT, SimulationError, crossings, deck, main, read_wrdata, report, run
+from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
 
 PERIOD = 4e-9
 SEARCH_STOP = 68e-9

@@ -1,0 +1,20 @@
+# Pulse generator sized for matching
+
+The sensitivity table (see the note on fine sensitivity) showed that the NMOS of the starved delay in `ramtof_pulse_gen` (XM4, W=0.42 L=0.15, about 55 mV of threshold sigma in this kit) alone gave a skew_0 sigma of about 41 ps at ss_1v62_m40. It starts the fall of the delay node, and the pulse ends when that slow node crosses the NAND threshold.
+
+The pulse width also decides how hard the injection pulls PH0 and how strongly the ring locks, and the balance moves between corners. With the first generator the pulse was 219, 175 and 132 ps at ss_1v62_m40, tt_1v80_25 and ff_1v98_105. At ff_1v98_105 the main ring did not settle within the bench at all. Its PH0 kept moving by 3.6 ps a cycle at 77 ns, towards a point about 745 ps before REF, so the fine bench gives no figure there.
+
+Each attempt below was measured in the fine bench with no mismatch (`signoff sim signoff/ramtof.toml fine --corner CORNER --samples 0`, schematic). Pulse widths for the sweeps of XM2 came from a scratch deck of the generator alone with the bias cell, loaded by one injector, which reproduces the bench's pulse within 3 ps.
+
+| Attempt | Change | ss_1v62_m40 | tt_1v80_25 | ff_1v98_105 |
+|---|---|---|---|---|
+| 0 | first generator | pulse 219 ps, skew_0 -31.7 ps, DNL 0.133 | 175 ps, -23.3 ps, 0.084 | 132 ps, no figure (drift 13.8 ps) |
+| 1 | every NAND and driver device longer, XM4 W=2 L=0.5, latch NMOS L=0.3 | pulse 1043 ps, DNL 0.74, ring current 0.209 mA against 0.182 mA | | no figure |
+| 2 | XM4 W=2 L=0.5, XM2 W=4.4 | 210 ps, -4.8 ps, no figure (drift 4.4 ps by 80 ns) | | 168 ps, -29.3 ps, drift 1.9 ps by 80 ns |
+| 3 | XM4 W=2 L=0.5, XM2 W=4.2, injected run to 96 ns | 238 ps, -19.3 ps, 0.077 | 224 ps, -56.6 ps, 0.225 | 180 ps, -39.0 ps, 0.158 |
+| 4 | XM4 W=1 L=0.5, XM2 W=3.6 | | 209 ps, -49.4 ps, 0.192 | |
+| 5 | attempt 4 with a W=1 L=0.25 gate load on PH0 and PH8 | 241 ps, -40.0 ps, 0.211 | 207 ps, -33.8 ps, 0.183 | |
+
+Attempt 1 loaded the delay node with the larger NAND gates, which stretched the pulse fivefold, and the longer latch NMOS cost 15% of ring current, so both were dropped. Attempts 2 to 4 show the trade. A shorter pulse weakens the lock at ss_1v62_m40 until the ring no longer settles in 96 ns, while a longer one pulls PH0 further at tt_1v80_25. At ff_1v98_105 the ring needs a pulse of about 165 ps or more to lock near REF. The lock range at ff_1v98_105 with REF slow was 3.5% with attempt 3 and 3.0% with attempt 4 (`signoff sim signoff/ramtof.toml lockrange --corner ff_1v98_105`). Attempt 5 tried to offset the pull with extra load on the stage 1 outputs. It moved skew_0 by about 15 ps, but the same load moved PH1, PH8 and PH9 by as much, so DNL hardly improved at tt_1v80_25 and got worse at ss_1v62_m40, and it was dropped.
+
+Attempt 4 is kept. XM4 now has about 7 mV of threshold sigma against 55 mV, which is expected to give about 5 ps of skew_0 sigma if its sensitivity stays near 0.75 ps/mV (not measured again). The delay starve XM2 grows from W=2.8 to W=3.6 (L=1.25), which adds 1 um2 of gate on NB in each ring, about 8 fF, to roughly 2.8 pF of NB gate in all. PB is unchanged.
