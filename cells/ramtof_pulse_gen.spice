@@ -3,9 +3,9 @@
 
 * starved delay
 XM1 VP PB VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=0.6 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ a third of a ring starve, pulse width trades lock range against PH0 skew
-XM2 VN NB VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=1.25 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 0.45 of a ring starve, sets the pulse width with the load of the delay node
+XM2 VN NB VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=1.25 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ about half of a ring starve, sets the pulse width with the load of the delay node
 XM3 DLY REF VP VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light delay node
-XM4 DLY REF VN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um2, because at minimum size its threshold set 41 ps of PH0 skew sigma
+XM4 DLY REF VN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2, because at minimum size its threshold set 41 ps of PH0 skew sigma
 
 * hold the delay node high while stopped
 * The starve devices are off in power-down, so without this the node floats and the NAND after it draws current.
