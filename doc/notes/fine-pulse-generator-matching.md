@@ -17,4 +17,6 @@ Each attempt below was measured in the fine bench with no mismatch (`signoff sim
 
 Attempt 1 loaded the delay node with the larger NAND gates, which stretched the pulse fivefold, and the longer latch NMOS cost 15% of ring current, so both were dropped. Attempts 2 to 4 show the trade. A shorter pulse weakens the lock at ss_1v62_m40 until the ring no longer settles in 96 ns, while a longer one pulls PH0 further at tt_1v80_25. At ff_1v98_105 the ring needs a pulse of about 165 ps or more to lock near REF. The lock range at ff_1v98_105 with REF slow was 3.5% with attempt 3 and 3.0% with attempt 4 (`signoff sim signoff/ramtof.toml lockrange --corner ff_1v98_105`). Attempt 5 tried to offset the pull with extra load on the stage 1 outputs. It moved skew_0 by about 15 ps, but the same load moved PH1, PH8 and PH9 by as much, so DNL hardly improved at tt_1v80_25 and got worse at ss_1v62_m40, and it was dropped.
 
-Attempt 4 is kept. XM4 now has about 7 mV of threshold sigma against 55 mV, which is expected to give about 5 ps of skew_0 sigma if its sensitivity stays near 0.75 ps/mV (not measured again). The delay starve XM2 grows from W=2.8 to W=3.6 (L=1.25), which adds 1 um2 of gate on NB in each ring, about 8 fF, to roughly 2.8 pF of NB gate in all. PB is unchanged.
+Attempt 4 was run with mismatch at ss_1v62_m40 (`signoff sim signoff/ramtof.toml fine --corner ss_1v62_m40`, first four samples). The pulse stayed between 236 and 257 ps, but skew_0 sat between -65 and -74 ps in every sample and dnl_lsb reached 0.31, 0.29, 0.40 and 0.34. So with the narrower XM4 the pull at ss_1v62_m40 is about -67 ps even without mismatch, against -19 ps in attempt 3, although both pulses are near 240 ps. The pulse shape and height, not its width alone, set the pull.
+
+Attempt 3 is kept, because its worst corner without mismatch (0.225 LSB at tt_1v80_25) is better than that of attempt 4 (about 0.28 LSB at ss_1v62_m40), and it leaves 3.5% of lock range with REF slow at ff_1v98_105. XM4 now has about 4.3 mV of threshold sigma against 55 mV, which is expected to give about 5 ps of skew_0 sigma if its sensitivity stays near 0.75 ps/mV (not measured again). The delay starve XM2 grows from W=2.8 to W=4.2 (L=1.25), which adds 1.75 um2 of gate on NB in each ring, about 15 fF, or 30 fF for both rings, to roughly 2.8 pF of NB gate in all (oxide only, 8.3 fF/um2). PB is unchanged.

@@ -14,7 +14,7 @@ At ff_1v98_105 (`signoff sim signoff/ramtof.toml lockrange --corner ff_1v98_105`
 | Pulse generator | range_slow_pct | range_fast_pct | PH0 after REF at 3% slow |
 |---|---|---|---|
 | first (pulse 132 ps in the fine bench) | 2.5 | 4 | slipping, -108 ps |
-| XM4 W=2 L=0.5, XM2 W=4.2 (180 ps) | 3.5 | 4 | 16.9 ps |
-| XM4 W=1 L=0.5, XM2 W=3.6 (as built) | 3.0 | 4 | -0.9 ps |
+| XM4 W=2 L=0.5, XM2 W=4.2 (180 ps, as built) | 3.5 | 4 | 16.9 ps |
+| XM4 W=1 L=0.5, XM2 W=3.6 (167 ps) | 3.0 | 4 | -0.9 ps |
 
-So the ring that holds lock on the slow side is the one that the generator pulls hardest, and the slow side at ff_1v98_105 has no margin left with the generator as built.
+So the ring that holds lock on the slow side is the one that the generator pulls hardest, and the slow side at ff_1v98_105 keeps only 0.5% of margin with the generator as built.
