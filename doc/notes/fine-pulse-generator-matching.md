@@ -19,4 +19,4 @@ Attempt 1 loaded the delay node with the larger NAND gates, which stretched the 
 
 Attempt 4 was run with mismatch at ss_1v62_m40 (`signoff sim signoff/ramtof.toml fine --corner ss_1v62_m40`, first four samples). The pulse stayed between 236 and 257 ps, but skew_0 sat between -65 and -74 ps in every sample and dnl_lsb reached 0.31, 0.29, 0.40 and 0.34. So with the narrower XM4 the pull at ss_1v62_m40 is about -67 ps even without mismatch, against -19 ps in attempt 3, although both pulses are near 240 ps. The pulse shape and height, not its width alone, set the pull.
 
-Attempt 3 is kept, because its worst corner without mismatch (0.225 LSB at tt_1v80_25) is better than that of attempt 4 (about 0.28 LSB at ss_1v62_m40), and it leaves 3.5% of lock range with REF slow at ff_1v98_105. XM4 now has about 4.3 mV of threshold sigma against 55 mV, which is expected to give about 5 ps of skew_0 sigma if its sensitivity stays near 0.75 ps/mV (not measured again). The delay starve XM2 grows from W=2.8 to W=4.2 (L=1.25), which adds 1.75 um2 of gate on NB in each ring, about 15 fF, or 30 fF for both rings, to roughly 2.8 pF of NB gate in all (oxide only, 8.3 fF/um2). PB is unchanged.
+Attempt 3 is kept, because its worst corner without mismatch (0.225 LSB at tt_1v80_25) is better than that of attempt 4 (about 0.28 LSB at ss_1v62_m40), and it leaves 3.5% of lock range with REF slow at ff_1v98_105. XM4 now has about 4.3 mV of threshold sigma against 55 mV, which is expected to give about 3 ps of skew_0 sigma if its sensitivity stays near 0.75 ps/mV (not measured again). The delay starve XM2 grows from W=2.8 to W=4.2 (L=1.25), which adds 1.75 um2 of gate on NB in each ring, about 15 fF, or 30 fF for both rings, to roughly 2.8 pF of NB gate in all (oxide only, 8.3 fF/um2). PB is unchanged.
