@@ -8,7 +8,7 @@ Each attempt below was measured in the fine bench with no mismatch (`signoff sim
 
 | Attempt | Change | ss_1v62_m40 | tt_1v80_25 | ff_1v98_105 |
 |---|---|---|---|---|
-| 0 | first generator | pulse 219 ps, skew_0 -31.7 ps, DNL 0.133 | 175 ps, -23.3 ps, 0.084 | 132 ps, no figure (drift 13.8 ps) |
+| 0 | first generator, injected run to 72 ns (ss) or 80 ns | pulse 219 ps, skew_0 -31.7 ps, DNL 0.133 | 175 ps, -23.3 ps, 0.084 | 132 ps, no figure (drift 13.8 ps) |
 | 1 | every NAND and driver device longer, XM4 W=2 L=0.5, latch NMOS L=0.3 | pulse 1043 ps, DNL 0.74, ring current 0.209 mA against 0.182 mA | | no figure |
 | 2 | XM4 W=2 L=0.5, XM2 W=4.4 | 210 ps, -4.8 ps, no figure (drift 4.4 ps by 80 ns) | | 168 ps, -29.3 ps, drift 1.9 ps by 80 ns |
 | 3 | XM4 W=2 L=0.5, XM2 W=4.2, injected run to 96 ns | 238 ps, -19.3 ps, 0.077 | 224 ps, -56.6 ps, 0.225 | 180 ps, -39.0 ps, 0.158 |
