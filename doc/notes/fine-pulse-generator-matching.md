@@ -20,3 +20,17 @@ Attempt 1 loaded the delay node with the larger NAND gates, which stretched the 
 Attempt 4 was run with mismatch at ss_1v62_m40 (`signoff sim signoff/ramtof.toml fine --corner ss_1v62_m40`, first four samples). The pulse stayed between 236 and 257 ps, but skew_0 sat between -65 and -74 ps in every sample and dnl_lsb reached 0.31, 0.29, 0.40 and 0.34. So with the narrower XM4 the pull at ss_1v62_m40 is about -67 ps even without mismatch, against -19 ps in attempt 3, although both pulses are near 240 ps. The pulse shape and height, not its width alone, set the pull.
 
 Attempt 3 is kept, because its worst corner without mismatch (0.225 LSB at tt_1v80_25) is better than that of attempt 4 (about 0.28 LSB at ss_1v62_m40), and it leaves 3.5% of lock range with REF slow at ff_1v98_105. XM4 now has about 4.3 mV of threshold sigma against 55 mV, which is expected to give about 3 ps of skew_0 sigma if its sensitivity stays near 0.75 ps/mV (not measured again). The delay starve XM2 grows from W=2.8 to W=4.2 (L=1.25), which adds 1.75 um2 of gate on NB in each ring, about 15 fF, or 30 fF for both rings, to roughly 2.8 pF of NB gate in all (oxide only, 8.3 fF/um2). PB is unchanged.
+
+## Attempt 3 with mismatch
+
+The first five mismatch samples of attempt 3 were run at the two outer corners (`signoff sim signoff/ramtof.toml fine --corner CORNER --samples 5`, schematic).
+
+| Sample | ss_1v62_m40 e | ss_1v62_m40 skew_0 | ss_1v62_m40 dnl_lsb | ff_1v98_105 e | ff_1v98_105 skew_0 | ff_1v98_105 dnl_lsb |
+|---|---|---|---|---|---|---|
+| 1 | -0.44% | -28.6 ps | 0.144 | +0.10% | -40.0 ps | none, drift 1.06 ps |
+| 2 | -0.18% | -28.2 ps | 0.129 | -0.61% | -45.6 ps | 0.260 |
+| 3 | -1.09% | -35.2 ps | 0.237 | -0.81% | -62.4 ps | 0.342 |
+| 4 | +1.13% | -43.3 ps | 0.239 | +1.32% | -21.2 ps | none, drift 1.35 ps |
+| 5 | -0.37% | -16.2 ps | 0.094 | -0.25% | -35.1 ps | 0.157 |
+
+At ss_1v62_m40 every sample now locks within 0.18 ps and the worst is 0.239 LSB, against 0.34 LSB before. The pulse spread is down to 225 to 256 ps (sigma 11 ps). At ff_1v98_105 the remaining spread follows e. A main ring 0.8% slow pulls PH0 to -62 ps (0.342 LSB), and a main ring 1.3% fast sits on the weak side of the lock, where PH0 still moves by more than 1 ps over the last four cycles at 96 ns, so the sample gives no figure. e spans -1.09% to +1.32% here, as the sensitivity note predicts (sigma about 0.8%), and fine_dnl is not met until e is brought near its 0.5% budget.
