@@ -18,3 +18,13 @@ At ff_1v98_105 (`signoff sim signoff/ramtof.toml lockrange --corner ff_1v98_105`
 | XM4 W=1 L=0.5, XM2 W=3.6 (167 ps) | 3.0 | 4 | -0.9 ps |
 
 So the ring that holds lock on the slow side is the one that the generator pulls hardest, and the slow side at ff_1v98_105 keeps only 0.5% of margin with the generator as built.
+
+With the generator as built the bench gives these figures at every corner (`signoff sim signoff/ramtof.toml lockrange --corner CORNER`, schematic, no mismatch):
+
+| Corner | RUN after REF | range_slow_pct | range_fast_pct | PH0 after REF at 3% slow | PH0 after REF at 3% fast |
+|---|---|---|---|---|---|
+| tt_1v80_25 | 441 ps | 4.0 | 4.0 | 61 ps | 155 ps |
+| ss_1v62_m40 | 725 ps | 3.0 | 4.0 | 108 ps | 288 ps |
+| ff_1v98_105 | 350 ps | 3.5 | 4.0 | 17 ps | 122 ps |
+
+Every corner holds 3% both ways in the wanted polarity, so lock_range_ok is 1. The slow side has no margin at ss_1v62_m40, where the 3.5% step moved PH0 by 6 ps over two cycles. These runs have no mismatch, and the fine bench shows that e of about 1% (sigma 0.8%) moves the lock by as much as the margin, so a mismatch run of this bench would be needed before the range can be called held.
