@@ -24,3 +24,5 @@ The bench now works as follows:
 With no mismatch at ss_1v62_m40 the search takes two steps and ends 0.8 ps from 4 ns, and the injected run drifts 0.97 ps over four cycles ending at 72 ns (`signoff sim signoff/ramtof.toml fine --corner ss_1v62_m40 --samples 0`, schematic). With the resized pulse generator the lock there closes by only about 20% a cycle, and a run ending at 80 ns drifted 4.4 ps, so the injected run was lengthened to 96 ns. A sample then takes about 4 CPU-minutes at every corner (230 s at ss_1v62_m40 and 249 s at ff_1v98_105 with no mismatch), about twice the earlier bench.
 
 At ff_1v98_105 the replica measured in the injected run (77 to 93 ns) was 2.2 ps longer than at the end of the search (54 to 62 ns), so the bias lines still move by about 0.05% after 60 ns there. e is not affected, because the main and replica periods are always taken in the same window.
+
+The same slow movement failed one of five mismatch samples at tt_1v80_25, whose replica moved by 0.1% (4.2 ps) between the two windows, and two of five at ff_1v98_105, whose PH0 still moved by 1.06 and 1.35 ps over the last four cycles. VCTRL is set through the hold switch and the 24 pF integrating capacitor of the filter, so after the ring start kicks it, it returns only over some hundreds of nanoseconds. Taking the search in the same window as the injected run would remove the first failure for about 30% more CPU.

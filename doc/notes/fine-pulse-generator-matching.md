@@ -34,3 +34,5 @@ The first five mismatch samples of attempt 3 were run at the two outer corners (
 | 5 | -0.37% | -16.2 ps | 0.094 | -0.25% | -35.1 ps | 0.157 |
 
 At ss_1v62_m40 every sample now locks within 0.18 ps and the worst is 0.239 LSB, against 0.34 LSB before. The pulse spread is down to 225 to 256 ps (sigma 11 ps). At ff_1v98_105 the remaining spread follows e. A main ring 0.8% slow pulls PH0 to -62 ps (0.342 LSB), and a main ring 1.3% fast sits on the weak side of the lock, where PH0 still moves by more than 1 ps over the last four cycles at 96 ns, so the sample gives no figure. e spans -1.09% to +1.32% here, as the sensitivity note predicts (sigma about 0.8%), and fine_dnl is not met until e is brought near its 0.5% budget.
+
+At tt_1v80_25 (`signoff sim signoff/ramtof.toml fine --corner tt_1v80_25 --samples 5`, schematic) the five samples gave 0.264, 0.281, no figure, 0.293 and 0.192 LSB, with skew_0 between -48 and -63 ps, so the longer pulse costs more at tt_1v80_25 than the first generator did (0.084 LSB without mismatch). Sample 3 (e = -0.88%) gave no figure because its replica ran at 3995.8 ps in the injected run after the search had ended within 1 ps of 4 ns, so the bias lines still moved by 0.1% between the search window (54 to 62 ns) and the injected window (77 to 93 ns).
