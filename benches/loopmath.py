@@ -41,3 +41,18 @@ def phase_margin(freq_hz, gain):
     phase -= 360 * np.round((phase[0] + 180) / 360)
     phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     return 180 + phase_at, crossover
+
+
+def worst_margin(margins):
+    """The smallest phase margin over the gears; every gear must have one."""
+    margins = [float(m) for m in margins]
+    if not margins or not all(np.isfinite(margins)):
+        raise ValueError("a gear has no phase margin")
+    return min(margins)
+
+
+def mismatch_pct(up, down):
+    """Difference of the pump halves in percent of their mean."""
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise ValueError("pump halves of %r and %r uA are not both currents" % (up, down))
+    return 100.0 * abs(up - down) / (0.5 * (up + down))

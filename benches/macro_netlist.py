@@ -12,6 +12,8 @@ LOGIC_IN = ["REF", "CK0", "CK8", "CKR", "SCKL", "PD", "LOCK"] + ["SQ%d" % k for 
 LOGIC_OUT = ["EN", "RUN", "RUNM", "TRACK", "FAST", "ARM", "VALID", "READY"] + ["CODE%d" % k for k in range(12, -1, -1)]
 ANALOG_DRIVEN = ["EN", "RUN", "RUNM", "TRACK", "FAST", "ARM"]
 PHASE_PORTS = " ".join("SQ%d" % k for k in range(16))
+# Route from the logic's output flops to its pins, about 200 um of met2
+WIRE_PS = 50
 
 
 def clock_to_q_ps(env):
@@ -20,13 +22,23 @@ def clock_to_q_ps(env):
     return int(round(1000 * arc_delay_ns(text, "sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", 0.1, 0.005)))
 
 
+def output_delay_ps(env):
+    """Flop, decode gate and wire from REF to a logic output pin at this corner."""
+    text = liberty_path(env["corner"]).read_text()
+    flop = arc_delay_ns(text, "sky130_fd_sc_hd__dfrtp_1", "Q", "CLK", 0.1, 0.005)
+    gate = arc_delay_ns(text, "sky130_fd_sc_hd__nor2_1", "Y", "A", 0.1, 0.01)
+    return int(round(1000 * (flop + gate) + WIRE_PS))
+
+
 def compile_logic(env, ck0_on_fall=False):
-    """Compile the RTL for d_cosim with this corner's counter delay."""
+    """Compile the RTL for d_cosim with this corner's counter and output delays."""
     tcq = clock_to_q_ps(env)
+    output_ps = output_delay_ps(env)
     output = env["dir"] / "ctrl.vvp"
     command = [
         "iverilog", "-g2012", "-o", str(output),
         "-P", "ramtof_ctrl_cosim.CLOCK_TO_Q_PS=%d" % tcq,
+        "-P", "ramtof_ctrl_cosim.OUTPUT_DELAY_PS=%d" % output_ps,
         "-P", "ramtof_ctrl_cosim.CK0_ON_FALL=%d" % int(ck0_on_fall),
         "-s", "ramtof_ctrl_cosim",
         str(ROOT / "rtl" / "ramtof_ctrl.sv"), str(ROOT / "benches" / "ramtof_ctrl_cosim.sv"),
@@ -34,7 +46,8 @@ def compile_logic(env, ck0_on_fall=False):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError("iverilog failed:\n" + result.stderr)
-    print("%s: logic compiled, counter clock-to-output %d ps" % (env["corner"], tcq), flush=True)
+    print("%s: logic compiled, counter clock-to-output %d ps, outputs %d ps after their clock"
+          % (env["corner"], tcq, output_ps), flush=True)
     return output, tcq
 
 
@@ -82,8 +95,8 @@ def pwl_pulses(name, node, edges_ns, width_ns, vdd, start_high=False, edge_ps=10
     return "v%s %s_src vss pwl(%s)\nr%s %s_src %s 50" % (name, node, text, name, node, node)
 
 
-def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None):
-    """Sources, the analog macro and its supply."""
+def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None, ref_edges_ns=None):
+    """Sources, the analog macro and its supply; ref_edges_ns replaces the free-running REF."""
     vdd = env["vdd"]
     half = 0.05
     # Raise PD from low first, so the logic's asynchronous clear sees an edge
@@ -96,8 +109,7 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
         "* reference, 100 ps edges through 50 ohm",
-        "vref ref_src vss pulse(0 {vdd} %.4fn 100p 100p %.4fn %.4fn)" % (REF_PERIOD_NS / 2 - 0.05, REF_PERIOD_NS / 2 - 0.1, REF_PERIOD_NS),
-        "rref ref_src ref 50",
+        reference_source(vdd, ref_edges_ns),
         "cwire_ref ref vss 20f",
         "vpd pd_src vss pwl(%s)" % pd_points,
         "rpd pd_src pd 50",
@@ -108,9 +120,17 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
     return "\n".join(lines)
 
 
+def reference_source(vdd, edges_ns=None):
+    """REF through 50 ohm, free-running or with the given rising edges."""
+    if edges_ns is None:
+        return "vref ref_src vss pulse(0 %.4f %.4fn 100p 100p %.4fn %.4fn)\nrref ref_src ref 50" % (
+            vdd, REF_PERIOD_NS / 2 - 0.05, REF_PERIOD_NS / 2 - 0.1, REF_PERIOD_NS)
+    return pwl_pulses("ref", "ref", edges_ns, REF_PERIOD_NS / 2, vdd)
+
+
 def read_events(path):
     """Parse the logic's event log."""
-    events = {"state": [], "count_a": [], "count_b": [], "stop": [], "code": []}
+    events = {"state": [], "count_a": [], "count_b": [], "stop": [], "code": [], "fast": []}
     if not path.exists():
         raise SimulationError("logic event log %s missing" % path)
     for number, line in enumerate(path.read_text().splitlines(), 1):
@@ -142,3 +162,39 @@ def lock_phase_ok(path, vdd, pulses=4):
         if np.min(np.abs(up - middle)) > np.min(np.abs(down - middle)):
             return 0
     return 1
+
+
+# A correct lock gives codes within a few LSB of the interval from the epoch (the corner's offset
+# is 0.5 to 1.6 LSB), and a ring locked in the wrong polarity gives codes 8 LSB away. The window
+# lies halfway between.
+CODE_WINDOW_LSB = 4.0
+# A capture follows its STOP edge within this time
+CAPTURE_NS = 3.0
+
+
+def epoch_ns(ready_ns):
+    """The REF rising edge (50% at 2 ns plus whole periods) on which READY rose."""
+    first_edge = REF_PERIOD_NS / 2
+    return first_edge + REF_PERIOD_NS * np.floor((ready_ns - first_edge) / REF_PERIOD_NS)
+
+
+def check_codes(codes, captures, stops_ns, epoch, window=CODE_WINDOW_LSB):
+    """Pair each code with its capture and STOP edge, and count the codes outside the window."""
+    rows = []
+    wrong = 0
+    for code in codes:
+        earlier = [c for c in captures if c < code[0]]
+        edge = [s for s in stops_ns if earlier and 0 < earlier[-1] - s < CAPTURE_NS]
+        if not edge:
+            print("code %d at %.2f ns follows no captured stop" % (code[1], code[0]))
+            wrong += 1
+            continue
+        true = (edge[-1] - epoch) / LSB_NS
+        unwrapped = code[1] + 8192 * np.round((true - code[1]) / 8192)
+        residual = unwrapped - true
+        bad = abs(residual) > window
+        wrong += int(bad)
+        rows.append((edge[-1], code[1], residual))
+        print("stop at %.4f ns: code %d, interval %.2f LSB, residual %+.2f LSB%s"
+              % (edge[-1], code[1], true, residual, "  WRONG" if bad else ""), flush=True)
+    return rows, wrong

@@ -3,6 +3,7 @@
 
 module ramtof_ctrl_cosim #(
   parameter integer CLOCK_TO_Q_PS = 300,
+  parameter integer OUTPUT_DELAY_PS = 600,
   parameter bit CK0_ON_FALL = 1'b0
 ) (
   input  [22:0] din,
@@ -43,7 +44,11 @@ module ramtof_ctrl_cosim #(
     .CODE(code), .VALID(valid), .READY(ready)
   );
 
-  assign dout = {en, run, runm, track, fast, arm, valid, ready, code};
+  // Delay every output by a flop, a gate and a wire of this corner; transport delay keeps every edge
+  wire [20:0] dout_now = {en, run, runm, track, fast, arm, valid, ready, code};
+  reg  [20:0] dout_late = 21'b0;
+  always @(dout_now) dout_late <= #(OUTPUT_DELAY_PS) dout_now;
+  assign dout = dout_late;
 
   // Log events for the bench
   integer events;
@@ -51,6 +56,11 @@ module ramtof_ctrl_cosim #(
 
   always @(dut.state) begin
     $fwrite(events, "state %0t %0d\n", $time, dut.state);
+    $fflush(events);
+  end
+
+  always @(fast) begin
+    $fwrite(events, "fast %0t %0d\n", $time, fast);
     $fflush(events);
   end
 

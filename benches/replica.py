@@ -1,5 +1,7 @@
 """Locked filter voltage, found on the replica loop of this corner"""
-from spicerun import SimulationError, deck, run
+import numpy as np
+
+from spicerun import SimulationError, crossings, deck, run
 
 FILTER = "xloop.xfilter"
 TARGET_PERIOD_NS = 4.0
@@ -60,3 +62,21 @@ def locked_vctrl(env, iterations=8, max_step=MAX_STEP):
         raise SimulationError("replica search ended at %.4f ns, VCTRL %.4f V" % (1 / frequency, vctrl))
     print("%s: replica locks at VCTRL = %.4f V (period %.5f ns)" % (env["corner"], vctrl, 1 / frequency), flush=True)
     return vctrl
+
+
+# The replica period at READY must lie within 0.1% of REF's
+PERIOD_TOLERANCE = 1e-3
+PERIOD_CYCLES = 16
+
+
+def period_after(time_s, clock, vdd, start_s, cycles=PERIOD_CYCLES):
+    """Mean period in seconds over the given number of clock cycles from the first rise after start_s."""
+    time_s = np.asarray(time_s, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if time_s.shape != clock.shape or time_s.size < 2 or not np.all(np.isfinite(clock)):
+        raise SimulationError("clock waveform is garbled")
+    edges = crossings(time_s, clock, vdd / 2, rising=True)
+    edges = edges[edges > start_s]
+    if edges.size < cycles + 1:
+        raise SimulationError("%d clock rises after %.1f ns, %d needed" % (edges.size, start_s * 1e9, cycles + 1))
+    return (edges[cycles] - edges[0]) / cycles

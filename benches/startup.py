@@ -1,57 +1,48 @@
 """Cold start from a discharged filter"""
-from macro_netlist import PHASE_PORTS, compile_logic, lock_phase_ok, logic_shell, read_events
-from replica import MAX_STEP, filter_ic
-from spicerun import SimulationError, deck, main, report, run
+import os
+
+from macro_netlist import (PHASE_PORTS, REF_PERIOD_NS, check_codes, compile_logic, epoch_ns, lock_phase_ok,
+                           logic_shell, macro_core, read_events, reference_source)
+from replica import MAX_STEP, PERIOD_TOLERANCE, TARGET_PERIOD_NS, filter_ic, period_after
+from spicerun import SimulationError, deck, main, read_wrdata, report, run
 
 PD_RELEASE_NS = 6.0
 # Simulate well past the specification's 3 us, so a slow start still gives its figure
 LIMIT_NS = 4500.0
-AFTER_READY_NS = 40.0
+# Stops run all along and convert only once READY has armed the stop receiver. The run ends once
+# the replica period over 16 cycles and two conversions after READY are known.
+FIRST_STOP_NS = 100.0
+STOP_PERIOD_NS = 24.3125
+AFTER_READY_NS = 90.0
+MIN_CODES = 2
 STATE_CONVERT = 4
-PHASES = ["ph%d" % k for k in range(16)]
+# A part-charged start is run outside CI by setting this to the starting VCTRL in volts
+START_VARIABLE = "RAMTOF_STARTUP_VCTRL"
+# Arm the release cell this long after a REF edge; 1.5 to 2.5 ns is where the main ring, released
+# directly, locks in the wrong polarity
+ARM_OFFSETS_NS = (0.5, 2.0, 3.5)
+ARM_EDGE_NS = 62.0
+ARM_RUN_NS = 60.0
 
 
-def netlist(env, vvp):
-    """Replica loop with the main ring as its load, the lock detector and the logic."""
-    vdd = env["vdd"]
-    loads = ["xload%d %s %s vdd vss ramtof_sampler_dummy" % (k, PHASES[k], PHASES[(k + 8) % 16]) for k in range(16)]
-    idle = ["vidle_sckl sckl vss 0", "vidle_stop stop vss 0"] + ["vidle_%s %s vss 0" % (q, q) for q in PHASE_PORTS.lower().split()]
-    return "\n".join([
-        ".options klu",
-        "vdd vdd vss {vdd}",
-        "vss vss 0 0",
-        "vref ref_src vss pulse(0 {vdd} 1.95n 100p 100p 1.9n 4n)",
-        "rref ref_src ref 50",
-        "cwire_ref ref vss 20f",
-        "vpd pd_src vss pwl(0 0 0.2n 0 0.3n %.4f %.4fn %.4f %.4fn 0)" % (vdd, PD_RELEASE_NS - 0.05, vdd, PD_RELEASE_NS + 0.05),
-        "rpd pd_src pd 50",
-        "xloop ref run en track fast pb nb ckr vctrl up dn vdd vss ramtof_loop",
-        "cwire_pb pb vss 30f",
-        "cwire_nb nb vss 30f",
-        "xmain ref runm pb nb %s ck0 ck8 vdd vss ramtof_ilo" % " ".join(PHASES),
-        "cwire_ck0 ck0 vss 10f",
-        "cwire_ck8 ck8 vss 10f",
-        "cwire_ckr ckr vss 15f",
-        "* sampler inputs on the main ring",
-    ] + loads + [
-        "xlock ref up dn pb nb run lock vdd vss ramtof_lockdet",
-        "cwire_lock lock vss 5f",
-        "* stop path idle",
-    ] + idle + [logic_shell(env, vvp)])
+def stop_times():
+    count = int((LIMIT_NS - FIRST_STOP_NS) / STOP_PERIOD_NS)
+    return [FIRST_STOP_NS + k * STOP_PERIOD_NS for k in range(count)]
 
 
-def bench(env):
+def cold_start(env, start_v):
+    """Whole macro from PD release with the filter at start_v; returns READY's time and the logic's events."""
     vvp, _ = compile_logic(env)
     vdd = env["vdd"]
-
-    # Stop the run shortly after READY, so its length follows the lock time
+    stops = stop_times()
     body = "\n".join([
-        netlist(env, vvp),
-        filter_ic(0.0, top=""),
+        macro_core(env, PD_RELEASE_NS, stops),
+        logic_shell(env, vvp),
+        filter_ic(start_v),
         ".tran 20p %.1fn 0 %s" % (LIMIT_NS, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(vctrl) v(ph0) v(ph8) v(xmain.inj) v(ready_mon)",
+        "save v(ref) v(vctrl) v(ckr) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) v(ready_mon)",
         "stop when v(ready_mon) > %.4f" % (vdd / 2),
         "run",
         "let final = time[length(time) - 1]",
@@ -63,18 +54,110 @@ def bench(env):
         "end",
         "let vctrl_end_v = v(vctrl)[length(v(vctrl)) - 1]",
         'echo "vctrl_end_v = $&vctrl_end_v"',
-        "wrdata lockphase.txt v(ph0)-v(ph8) v(xmain.inj)",
+        "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",
+        "wrdata replica.txt v(ckr)",
         ".endc",
     ])
-    figures = run(env, "startup", deck(env, "* ramtof cold start", body, parents=["ramtof_loop"]))
-    if "vctrl_end_v" in figures:
-        report("vctrl_end_v", figures["vctrl_end_v"], "%.4f")
-    events = read_events(env["dir"] / "ctrl_events.txt")
+    figures = run(env, "startup", deck(env, "* ramtof cold start", body, parents=["ramtof_loop", "ramtof_analog"]))
+    if "vctrl_end_v" not in figures:
+        raise SimulationError("startup run printed no vctrl_end_v")
+    return figures["vctrl_end_v"], read_events(env["dir"] / "ctrl_events.txt"), stops
+
+
+def late_arm(env, vlock, offset_ns):
+    """Main ring armed offset_ns after a REF edge, on a locked replica loop; 1 if it locks in the wanted polarity."""
+    vdd = env["vdd"]
+    name = "arm_%.0fps" % (1000 * offset_ns)
+    arm = ARM_EDGE_NS + offset_ns
+    release = REF_PERIOD_NS / 2 + 0.3
+    phases = " ".join("ph%d" % k for k in range(16))
+    loads = ["xload%d ph%d ph%d vdd vss ramtof_sampler_dummy" % (k, k, (k + 8) % 16) for k in range(16)]
+    body = "\n".join([
+        "vdd vdd vss {vdd}",
+        "vss vss 0 0",
+        reference_source(vdd),
+        "cwire_ref ref vss 20f",
+        "ven en_src vss %.4f" % vdd,
+        "ren en_src en 50",
+        "vrun run_src vss pwl(0 0 %.4fn 0 %.4fn %.4f)" % (release - 0.05, release + 0.05, vdd),
+        "rrun run_src run 50",
+        "rtrack run track 50",
+        "vfast fast vss 0",
+        "varm arm_src vss pwl(0 0 %.4fn 0 %.4fn %.4f)" % (arm - 0.05, arm + 0.05, vdd),
+        "rarm arm_src arm 50",
+        "xloop ref run en track fast pb nb ckr vctrl up dn vdd vss ramtof_loop",
+        "cwire_pb pb vss 30f",
+        "cwire_nb nb vss 30f",
+        "cwire_ckr ckr vss 15f",
+        "xrelease ref arm runm vdd vss ramtof_release",
+        "xmain ref runm pb nb %s ck0 ck8 vdd vss ramtof_ilo" % phases,
+        "cwire_ck0 ck0 vss 10f",
+        "cwire_ck8 ck8 vss 10f",
+    ] + loads + [
+        filter_ic(vlock, top=""),
+        ".tran 20p %.1fn 0 %s" % (arm + ARM_RUN_NS, MAX_STEP),
+        ".control",
+        "set num_threads=1",
+        "save v(ph0) v(ph8) v(xmain.inj)",
+        "run",
+        "wrdata %s.txt v(ph0)-v(ph8) v(xmain.inj)" % name,
+        ".endc",
+    ])
+    run(env, name, deck(env, "* main ring armed late", body, parents=["ramtof_loop"]))
+    return lock_phase_ok(env["dir"] / (name + ".txt"), vdd)
+
+
+def fast_history(events):
+    """Print each FAST edge; returns the time FAST last fell, or None."""
+    fell = None
+    for time_ns, level in events["fast"]:
+        print("FAST %s at %.1f ns" % ("rose" if level else "fell", time_ns), flush=True)
+        if not level:
+            fell = time_ns
+    return fell
+
+
+def bench(env):
+    vdd = env["vdd"]
+    start_v = float(os.environ.get(START_VARIABLE) or 0.0)
+    report("start_vctrl_v", start_v, "%.3f")
+    vctrl_end, events, stops = cold_start(env, start_v)
+    report("vctrl_end_v", vctrl_end, "%.4f")
+
+    fell = fast_history(events)
+    if fell is not None:
+        report("fast_fell_us", (fell - PD_RELEASE_NS) / 1000.0, "%.4f")
     convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
     if not convert:
         raise SimulationError("READY did not rise within the %.0f ns simulated" % LIMIT_NS)
-    report("ready_us", (convert[0] - PD_RELEASE_NS) / 1000.0, "%.4f")
+    ready = convert[0]
     report("lock_phase_ok", lock_phase_ok(env["dir"] / "lockphase.txt", vdd), "%d")
+
+    # Judge the state at READY: replica period and codes against their intervals
+    waves = read_wrdata(env["dir"] / "replica.txt", ["ckr"])
+    period_ns = 1e9 * period_after(waves["time"], waves["ckr"], vdd, ready * 1e-9)
+    error_pct = 100.0 * (period_ns / TARGET_PERIOD_NS - 1.0)
+    report("replica_period_ps", 1000.0 * period_ns, "%.2f")
+    report("replica_period_error_pct", error_pct, "%.4f")
+    codes = [c for c in events["code"] if c[0] > ready]
+    _, wrong = check_codes(codes, [e[0] for e in events["stop"]], stops, epoch_ns(ready))
+    report("codes_after_ready", len(codes), "%d")
+    report("wrong_codes", wrong, "%d")
+
+    # Arm the main ring at the worst times on a locked loop
+    arm_ok = min(late_arm(env, vctrl_end, offset) for offset in ARM_OFFSETS_NS)
+    report("late_arm_lock_phase_ok", arm_ok, "%d")
+
+    failures = []
+    if abs(error_pct) > 100.0 * PERIOD_TOLERANCE:
+        failures.append("replica period %.2f ps at READY" % (1000.0 * period_ns))
+    if len(codes) < MIN_CODES:
+        failures.append("%d codes after READY, %d needed" % (len(codes), MIN_CODES))
+    if wrong:
+        failures.append("%d codes outside the window" % wrong)
+    if failures:
+        raise SimulationError("READY at %.1f ns does not stand: %s" % (ready, "; ".join(failures)))
+    report("ready_us", (ready - PD_RELEASE_NS) / 1000.0, "%.4f")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 """Wake-up from a held filter, with the bad-input stop cases"""
 import numpy as np
 
-from macro_netlist import LSB_NS, compile_logic, logic_shell, macro_core, read_events
-from replica import MAX_STEP, filter_ic, locked_vctrl
-from spicerun import SimulationError, deck, main, report, run
+from macro_netlist import (LSB_NS, REF_PERIOD_NS, check_codes, compile_logic, epoch_ns, logic_shell, macro_core,
+                           read_events)
+from replica import MAX_STEP, PERIOD_TOLERANCE, TARGET_PERIOD_NS, filter_ic, locked_vctrl, period_after
+from spicerun import SimulationError, deck, main, read_wrdata, report, run
 
 HOLD_MS = 1.0
 PD_RELEASE_NS = 6.0
@@ -12,6 +13,15 @@ LONG_STOP_NS = 580.0
 DEAD_PAIR_NS = (620.0, 626.0)
 END_NS = 650.0
 STATE_CONVERT = 4
+STATE_OFF = 0
+# REF stops during acquisition and returns later; the wake must complete from there
+GAP_START_NS = 130.0
+GAP_NS = 300.0
+GAP_LIMIT_NS = 1500.0
+GAP_FIRST_STOP_NS = 560.0
+GAP_STOP_PERIOD_NS = 24.3125
+GAP_AFTER_READY_NS = 90.0
+MIN_CODES = 2
 
 
 def held_vctrl(env, vctrl):
@@ -62,23 +72,131 @@ def bench(env):
         ".tran 20p %.1fn 0 %s" % (END_NS, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(stop) v(vctrl) v(ck0) v(sckl) v(lock) v(ready_mon)",
+        "save v(ref) v(stop) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(ready_mon)",
         "run",
+        "wrdata replica.txt v(ckr)",
         ".endc",
     ])
     run(env, "wake", deck(env, "* ramtof wake-up", body, parents=["ramtof_loop", "ramtof_analog"]))
-    evaluate(read_events(env["dir"] / "ctrl_events.txt"), edges)
+    events = read_events(env["dir"] / "ctrl_events.txt")
+    fast_history(events, "wake")
+    failures = lock_state(env, events, edges, "replica.txt", "")
+    evaluate(events, edges, valid=not failures)
+
+    gap_failures = ref_gap(env, vvp, held)
+    if failures or gap_failures:
+        raise SimulationError("wake does not stand: %s" % "; ".join(failures + gap_failures))
 
 
-def evaluate(events, edges):
+def fast_history(events, name):
+    """Print each FAST edge of a run."""
+    for time_ns, level in events["fast"]:
+        print("%s: FAST %s at %.1f ns" % (name, "rose" if level else "fell", time_ns), flush=True)
+    if not events["fast"]:
+        print("%s: FAST stayed low" % name, flush=True)
+
+
+def lock_state(env, events, stops, wave, prefix):
+    """Replica period and codes after READY; returns what failed."""
+    convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
+    if not convert:
+        return ["READY never rose"]
+    ready = convert[-1]
+    waves = read_wrdata(env["dir"] / wave, ["ckr"])
+    try:
+        period_ns = 1e9 * period_after(waves["time"], waves["ckr"], env["vdd"], ready * 1e-9)
+    except SimulationError as error:
+        return [str(error)]
+    error_pct = 100.0 * (period_ns / TARGET_PERIOD_NS - 1.0)
+    report(prefix + "replica_period_ps", 1000.0 * period_ns, "%.2f")
+    report(prefix + "replica_period_error_pct", error_pct, "%.4f")
+    codes = [c for c in events["code"] if c[0] > ready]
+    _, wrong = check_codes(codes, [e[0] for e in events["stop"]], stops, epoch_ns(ready))
+    report(prefix + "wrong_codes", wrong, "%d")
+    failures = []
+    if abs(error_pct) > 100.0 * PERIOD_TOLERANCE:
+        failures.append("%sreplica period %.2f ps at READY" % (prefix, 1000.0 * period_ns))
+    if len(codes) < MIN_CODES:
+        failures.append("%s%d codes after READY" % (prefix, len(codes)))
+    if wrong:
+        failures.append("%s%d codes outside the window" % (prefix, wrong))
+    return failures
+
+
+def gap_edges():
+    """REF rising edges with a gap during acquisition."""
+    edges = []
+    t = REF_PERIOD_NS / 2
+    while t < GAP_LIMIT_NS:
+        if not GAP_START_NS <= t < GAP_START_NS + GAP_NS:
+            edges.append(t)
+        t += REF_PERIOD_NS
+    return edges
+
+
+def ref_gap(env, vvp, held):
+    """Wake with REF stopped during acquisition; returns what failed."""
+    vdd = env["vdd"]
+    back = GAP_START_NS + GAP_NS
+    while back not in gap_edges():
+        back += REF_PERIOD_NS / 2
+    stops = [GAP_FIRST_STOP_NS + k * GAP_STOP_PERIOD_NS
+             for k in range(int((GAP_LIMIT_NS - GAP_FIRST_STOP_NS) / GAP_STOP_PERIOD_NS))]
+    body = "\n".join([
+        macro_core(env, PD_RELEASE_NS, stops, ref_edges_ns=gap_edges()),
+        logic_shell(env, vvp),
+        filter_ic(held),
+        ".tran 20p %.1fn 0 %s" % (GAP_LIMIT_NS, MAX_STEP),
+        ".control",
+        "set num_threads=1",
+        "save v(ref) v(vctrl) v(ckr) v(ready_mon)",
+        "stop when time > %.4gn" % back,
+        "stop when v(ready_mon) > %.4f" % (vdd / 2),
+        "run",
+        "let final = time[length(time) - 1]",
+        "if final < %.4g" % ((GAP_LIMIT_NS - 1.0) * 1e-9),
+        "let limit = final + %.4g" % (GAP_AFTER_READY_NS * 1e-9),
+        "delete all",
+        "stop when time > $&limit",
+        "resume",
+        "end",
+        "meas tran gap_start_v find v(vctrl) at=%.4gn" % GAP_START_NS,
+        "meas tran gap_end_v find v(vctrl) at=%.4gn" % back,
+        "let gap_drift_mv = (gap_end_v - gap_start_v) * 1000",
+        'echo "gap_vctrl_drift_mv = $&gap_drift_mv"',
+        "wrdata gap_replica.txt v(ckr)",
+        ".endc",
+    ])
+    figures = run(env, "wake_gap", deck(env, "* ramtof wake with REF stopped", body, parents=["ramtof_loop", "ramtof_analog"]))
+    events = read_events(env["dir"] / "ctrl_events.txt")
+    fast_history(events, "wake_gap")
+    if "gap_vctrl_drift_mv" in figures:
+        report("gap_vctrl_drift_mv", figures["gap_vctrl_drift_mv"], "%.3f")
+    downs = [e[0] for e in events["state"] if e[1] == STATE_OFF and GAP_START_NS < e[0] < back]
+    report("gap_ref_loss_ns", downs[0] - GAP_START_NS if downs else -1, "%.1f")
+    failures = lock_state(env, events, stops, "gap_replica.txt", "gap_")
+    codes = [c for c in events["code"] if c[0] > back]
+    if not downs:
+        failures.append("the logic did not see REF stop")
+    if not codes:
+        failures.append("no code after REF returned")
+    if failures:
+        return failures
+    report("gap_first_code_ns", codes[0][0] - back, "%.2f")
+    return []
+
+
+def evaluate(events, edges, valid=True):
+    """Wake figures, printed only when valid, and the bad-input count."""
     convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
     if not convert:
         raise SimulationError("READY never rose")
-    report("ready_ns", convert[0] - PD_RELEASE_NS, "%.2f")
     codes = events["code"]
     if not codes:
         raise SimulationError("no code after READY")
-    report("first_code_ns", codes[0][0] - PD_RELEASE_NS, "%.2f")
+    if valid:
+        report("ready_ns", convert[0] - PD_RELEASE_NS, "%.2f")
+        report("first_code_ns", codes[0][0] - PD_RELEASE_NS, "%.2f")
 
     # Match every capture after PD release to the STOP edge that caused it. A power-up edge on SCKL
     # while PD holds the logic in reset converts nothing, which is all the specification asks there.

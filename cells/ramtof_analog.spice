@@ -11,8 +11,9 @@ cwire_nb NB VSS 30f $ 150 um to the main ring
 cwire_up UP VSS 3f
 cwire_dn DN VSS 3f
 
-* main ring
-xmain REF RUNM PB NB PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14 PH15 CK0 CK8 VDD VSS ramtof_ilo
+* main ring, released from REF
+xrelease REF RUNM runm_ring VDD VSS ramtof_release
+xmain REF runm_ring PB NB PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14 PH15 CK0 CK8 VDD VSS ramtof_ilo
 cwire_ck0 CK0 VSS 10f $ to the logic edge
 cwire_ck8 CK8 VSS 10f $ to the logic edge
 cwire_ckr CKR VSS 15f $ replica sits beside the main ring

@@ -4,6 +4,7 @@ module ramtof_ctrl #(
   parameter int BIAS_CYCLES = 12,
   parameter int LOCK_CYCLES = 4,
   parameter int READY_CYCLES = 16,
+  parameter int MAIN_START_CYCLES = 4,
   // Sample the CK0 domain on the REF falling edge when CK0 lies within 1 ns of a REF rising edge.
   parameter bit CK0_ON_FALL = 1'b0
 ) (
@@ -37,9 +38,10 @@ module ramtof_ctrl #(
   logic [1:0]  low_count;
   logic [1:0]  high_count;
 
-  // Count replica cycles in each REF phase once the loop has locked. CKR glitches while the
-  // replica leaves reset, so the detector only watches from the main ring's release on.
-  logic watching;
+  // Count replica cycles in each REF phase from RUN on. CKR glitches while the replica leaves
+  // reset, so the first two REF cycles after RUN are skipped.
+  logic [1:0] run_age;
+  logic       watching;
 
   always_ff @(posedge CKR or posedge REF)
     if (REF) low_count <= 2'd0;
@@ -51,6 +53,12 @@ module ramtof_ctrl #(
 
   assign ref_lost = low_count[1] | high_count[1];
   assign down = PD | ref_lost;
+
+  always_ff @(posedge REF or posedge down)
+    if (down) run_age <= 2'd0;
+    else if (RUN && run_age != 2'd3) run_age <= run_age + 2'd1;
+
+  assign watching = run_age == 2'd3;
 
   // Synchronise wake and lock
   always_ff @(posedge REF or posedge down)
@@ -111,30 +119,31 @@ module ramtof_ctrl #(
 
   assign replica_step = replica_seen ^ replica_prev;
 
-  // Boost the loop only on a cold start, which shows as four REF cycles in a row without a
-  // replica step, and end the boost after sixteen cycles in a row with one step each. LOCK plays
-  // no part, because it reads high while the ring has no bias.
-  logic [1:0] miss_run;
+  // Boost the loop while fewer than 12 of 16 REF cycles show a replica step, which a replica
+  // near REF never gives, and end the boost after sixteen cycles in a row with one step each.
+  // LOCK plays no part, because it reads high while the ring has no bias.
+  logic [3:0] window;
+  logic [2:0] misses;
   logic [3:0] step_run;
   logic       boost;
   logic       acquired;
 
   always_ff @(posedge REF or posedge down)
     if (down) begin
-      miss_run <= '0;
+      window   <= '0;
+      misses   <= '0;
       step_run <= '0;
       boost    <= 1'b0;
       acquired <= 1'b0;
     end else if (state == ACQUIRE && !acquired) begin
-      if (replica_step) begin
-        miss_run <= '0;
-        if (step_run == 4'd15) acquired <= 1'b1;
-        else step_run <= step_run + 4'd1;
-      end else begin
-        step_run <= '0;
-        if (miss_run == 2'd3) boost <= 1'b1;
-        else miss_run <= miss_run + 2'd1;
-      end
+      window <= window + 4'd1;
+      if (window == 4'd15) misses <= '0;
+      else if (!replica_step && misses != 3'd5) misses <= misses + 3'd1;
+      if (misses == 3'd5) boost <= 1'b1;
+
+      if (!replica_step) step_run <= '0;
+      else if (step_run == 4'd15) acquired <= 1'b1;
+      else step_run <= step_run + 4'd1;
     end
 
   // Sequence wake-up
@@ -154,14 +163,15 @@ module ramtof_ctrl #(
             state  <= ACQUIRE;
             cycles <= '0;
           end else cycles <= cycles + 5'd1;
+        // Count lock only in the slow gear, so the main ring never starts under the boost
         ACQUIRE:
-          if (!lock_sync[1] || !replica_step) cycles <= '0;
+          if (!lock_sync[1] || !replica_step || (boost && !acquired)) cycles <= '0;
           else if (cycles == 5'(LOCK_CYCLES - 1)) begin
             state  <= MAIN;
             cycles <= '0;
           end else cycles <= cycles + 5'd1;
         MAIN:
-          if (!lock_sync[1] || (cycles > 5'd2 && !main_step)) cycles <= '0;
+          if (!lock_sync[1] || (cycles >= 5'(MAIN_START_CYCLES) && !main_step)) cycles <= '0;
           else if (cycles == 5'(READY_CYCLES - 1)) begin
             state  <= CONVERT;
             cycles <= '0;
@@ -173,33 +183,35 @@ module ramtof_ctrl #(
   // Drive the analog enables, the hold switch first
   assign EN    = state != OFF;
   assign RUN   = state == ACQUIRE || state == MAIN || state == CONVERT;
+  // RUNM only arms the release cell, which starts the main ring on the next REF rising edge
   assign RUNM  = state == MAIN || state == CONVERT;
   assign TRACK = RUN && !down;
   assign FAST  = state == ACQUIRE && boost && !acquired;
   assign READY = state == CONVERT;
-  assign watching = RUNM;
 
-  // Release counter A from REF and counter B from A's flag
+  // Release counter A from READY retimed on REF falling, which lies about 2 ns from every CK0
+  // edge, and counter B from A's flag half a cycle later. Counter A counts from the CK0 edge that
+  // samples the retimed READY, so the epoch stays on the REF edge on which READY rises.
+  logic       ready_late;
   logic       release_a;
-  logic       release_b;
   logic [8:0] count_a;
   logic [8:0] count_b;
 
+  always_ff @(negedge REF or posedge down)
+    if (down) ready_late <= 1'b0;
+    else ready_late <= READY;
+
   always_ff @(posedge CK0 or posedge down)
     if (down) release_a <= 1'b0;
-    else release_a <= READY;
-
-  always_ff @(posedge CK8 or posedge down)
-    if (down) release_b <= 1'b0;
-    else release_b <= release_a;
+    else release_a <= ready_late;
 
   // Clear the counters synchronously, so they need no asynchronous-clear flops
   always_ff @(posedge CK0)
-    if (!release_a) count_a <= '0;
+    if (!ready_late) count_a <= '0;
     else count_a <= gray_increment(count_a);
 
   always_ff @(posedge CK8)
-    if (!release_b) count_b <= '0;
+    if (!release_a) count_b <= '0;
     else count_b <= gray_increment(count_b);
 
   // Capture both counters on the stop pulse

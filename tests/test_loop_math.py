@@ -65,3 +65,33 @@ def test_garbled_input_fails():
         phase_margin(FREQ, gain * 1e-9)
     with pytest.raises(ValueError):
         phase_margin(FREQ, gain * 1e12)
+
+
+def test_worst_margin_takes_the_smaller_gear_in_either_order():
+    print("checking the worse of two gears")
+    from loopmath import worst_margin
+    assert worst_margin([52.0, 31.5]) == 31.5
+    assert worst_margin([31.5, 52.0]) == 31.5
+
+
+def test_worst_margin_rejects_a_missing_gear():
+    from loopmath import worst_margin
+    with pytest.raises(ValueError):
+        worst_margin([])
+    with pytest.raises(ValueError):
+        worst_margin([48.0, float("nan")])
+
+
+def test_pump_mismatch_in_percent_of_the_mean():
+    print("checking the pump mismatch of 2.0 and 1.8 uA")
+    from loopmath import mismatch_pct
+    assert mismatch_pct(2.0, 1.8) == pytest.approx(10.526, abs=0.01)
+    assert mismatch_pct(1.8, 2.0) == pytest.approx(10.526, abs=0.01)
+    assert mismatch_pct(2.24, 1.77) == pytest.approx(23.44, abs=0.05)
+
+
+def test_pump_mismatch_rejects_a_dead_half():
+    from loopmath import mismatch_pct
+    for up, down in ((0.0, 2.0), (2.0, -1.0), (float("nan"), 2.0)):
+        with pytest.raises(ValueError):
+            mismatch_pct(up, down)

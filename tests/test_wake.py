@@ -11,7 +11,7 @@ READY_NS = 180.0
 def converter(capture_extra=(), skip=()):
     """Events of a converter that takes every armed STOP edge, 12 ns dead time."""
     edges, _ = wake.stop_schedule()
-    events = {"state": [[READY_NS, wake.STATE_CONVERT]], "count_a": [], "count_b": [], "stop": [], "code": []}
+    events = {"state": [[READY_NS, wake.STATE_CONVERT]], "count_a": [], "count_b": [], "stop": [], "code": [], "fast": []}
     armed_at = 0.0
     for edge in edges:
         if edge < READY_NS or edge < armed_at or edge in skip:
@@ -71,3 +71,17 @@ def test_capture_while_powered_down_is_not_an_error(capsys):
 def test_capture_after_release_without_stop_is_an_error(capsys):
     wake.evaluate(converter(capture_extra=[wake.PD_RELEASE_NS + 20.0]), wake.stop_schedule()[0])
     assert figures(capsys)["bad_input_errors"] >= 1
+
+
+def test_invalid_wake_prints_no_wake_figures(capsys):
+    wake.evaluate(converter(), wake.stop_schedule()[0], valid=False)
+    values = figures(capsys)
+    assert "first_code_ns" not in values and "ready_ns" not in values
+    assert values["bad_input_errors"] == 0
+
+
+def test_gap_holds_no_ref_edge():
+    print("checking the REF gap of the second wake")
+    edges = wake.gap_edges()
+    assert not [t for t in edges if wake.GAP_START_NS <= t < wake.GAP_START_NS + wake.GAP_NS]
+    assert min(t for t in edges if t >= wake.GAP_START_NS) - max(t for t in edges if t < wake.GAP_START_NS) == pytest.approx(wake.GAP_NS + 4.0, abs=4.0)
