@@ -33,12 +33,10 @@ def output_delay_ps(env):
 def compile_logic(env, ck0_on_fall=False):
     """Compile the RTL for d_cosim with this corner's counter and output delays."""
     tcq = clock_to_q_ps(env)
-    output_ps = output_delay_ps(env)
     output = env["dir"] / "ctrl.vvp"
     command = [
         "iverilog", "-g2012", "-o", str(output),
         "-P", "ramtof_ctrl_cosim.CLOCK_TO_Q_PS=%d" % tcq,
-        "-P", "ramtof_ctrl_cosim.OUTPUT_DELAY_PS=%d" % output_ps,
         "-P", "ramtof_ctrl_cosim.CK0_ON_FALL=%d" % int(ck0_on_fall),
         "-s", "ramtof_ctrl_cosim",
         str(ROOT / "rtl" / "ramtof_ctrl.sv"), str(ROOT / "benches" / "ramtof_ctrl_cosim.sv"),
@@ -46,14 +44,15 @@ def compile_logic(env, ck0_on_fall=False):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError("iverilog failed:\n" + result.stderr)
-    print("%s: logic compiled, counter clock-to-output %d ps, outputs %d ps after their clock"
-          % (env["corner"], tcq, output_ps), flush=True)
+    print("%s: logic compiled, counter clock-to-output %d ps" % (env["corner"], tcq), flush=True)
     return output, tcq
 
 
 def logic_shell(env, vvp):
     """Kit buffers on both sides of the logic, bridges and the d_cosim instance."""
     vdd = env["vdd"]
+    output_ps = output_delay_ps(env)
+    print("%s: logic outputs %d ps after their clock" % (env["corner"], output_ps), flush=True)
     lines = ["* logic inputs through kit buffers"]
     for name in LOGIC_IN:
         node = name.lower()
@@ -67,7 +66,10 @@ def logic_shell(env, vvp):
         ".model logic_in adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1e-12 fall_delay=1e-12)" % (0.45 * vdd, 0.55 * vdd),
         # Drive an unknown output low, which is the macro's power-down state, and not at half supply
         ".model logic_out dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=50e-12 t_fall=50e-12)" % vdd,
-        '.model logic d_cosim simulation="ivlng" sim_args=["%s"] delay=1e-12' % vvp,
+        # Delay every output by a flop, a decode gate and a wire of this corner. The delay is the
+        # event model's own, because a Verilog delay on an output runs the logic ahead of the
+        # analog time and breaks on a rejected timestep.
+        '.model logic d_cosim simulation="ivlng" sim_args=["%s"] delay=%.4g' % (vvp, output_ps * 1e-12),
         "abridge_in [%s] [%s] logic_in" % (analog_in, digital_in),
         "alogic [%s] [%s] null logic" % (digital_in, " ".join("d_%s" % n.lower() for n in LOGIC_OUT)),
         "abridge_out [%s] [%s] logic_out" % (

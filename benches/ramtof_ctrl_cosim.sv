@@ -3,7 +3,6 @@
 
 module ramtof_ctrl_cosim #(
   parameter integer CLOCK_TO_Q_PS = 300,
-  parameter integer OUTPUT_DELAY_PS = 600,
   parameter bit CK0_ON_FALL = 1'b0
 ) (
   input  [22:0] din,
@@ -44,11 +43,7 @@ module ramtof_ctrl_cosim #(
     .CODE(code), .VALID(valid), .READY(ready)
   );
 
-  // Delay every output by a flop, a gate and a wire of this corner; transport delay keeps every edge
-  wire [20:0] dout_now = {en, run, runm, track, fast, arm, valid, ready, code};
-  reg  [20:0] dout_late = 21'b0;
-  always @(dout_now) dout_late <= #(OUTPUT_DELAY_PS) dout_now;
-  assign dout = dout_late;
+  assign dout = {en, run, runm, track, fast, arm, valid, ready, code};
 
   // Log events for the bench
   integer events;

@@ -150,7 +150,6 @@ def ref_gap(env, vvp, held):
         ".control",
         "set num_threads=1",
         "save v(ref) v(vctrl) v(ckr) v(ready_mon)",
-        "stop when time > %.4gn" % back,
         "stop when v(ready_mon) > %.4f" % (vdd / 2),
         "run",
         "let final = time[length(time) - 1]",
