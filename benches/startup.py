@@ -9,9 +9,10 @@ from spicerun import SimulationError, deck, main, read_wrdata, report, run
 PD_RELEASE_NS = 6.0
 # Simulate well past the specification's 3 us, so a slow start still gives its figure
 LIMIT_NS = 4500.0
-# Stops run all along and convert only once READY has armed the stop receiver. The run ends once
-# the replica period over 16 cycles and two conversions after READY are known.
-FIRST_STOP_NS = 100.0
+# Stops run from the earliest READY that a cold start can reach and convert only once READY has
+# armed the stop receiver. The run ends once the replica period over 16 cycles and two conversions
+# after READY are known.
+FIRST_STOP_NS = 1000.0
 STOP_PERIOD_NS = 24.3125
 AFTER_READY_NS = 90.0
 MIN_CODES = 2
