@@ -89,7 +89,7 @@ def pump_current(env, vlock, fast):
         "vdn dn vss pwl(0 0 450n 0 450.1n {vdd} 550n {vdd} 550.1n 0)",
         "vout out vss %.5f" % vlock,
         "vboost boost vss %.5f" % vlock,
-        "xcp up dn run fast vdd out boost vdd vss ramtof_cp",
+        "xcp up dn run fast out boost vdd vss ramtof_cp",
         ".tran 0.5n 560n",
         ".control",
         "set num_threads=1",
@@ -135,7 +135,7 @@ def detector_delay(env):
         # Feed the detector alone, so its power excludes the pump settling after RUN
         "vdd_pfd vdd_pfd vss {vdd}",
         "xpfd ref fb run up dn vdd_pfd vss ramtof_pfd",
-        "xcp up dn run vss vdd out boost vdd vss ramtof_cp",
+        "xcp up dn run vss out boost vdd vss ramtof_cp",
         "vboost boost vss {vdd/2}",
         "vout out vss {vdd/2}",
         ".tran 5p 24n",

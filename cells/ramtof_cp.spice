@@ -1,5 +1,5 @@
 * ramtof charge pump
-.subckt ramtof_cp UP DN RUN FAST RNB OUT BOOST VDD VSS
+.subckt ramtof_cp UP DN RUN FAST OUT BOOST VDD VSS
 
 * control inverters
 XNRUNB run_b RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static
@@ -86,21 +86,6 @@ XNF1d dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd
 XNF1e dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNF1f dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNF1g dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* cold-start kick
-* While the rings' NB line is below about 0.4 V the replica cannot run, UP stays high and the
-* boost alone took 0.9 us to lift VCTRL to where the replica starts at ss_1v62_m40. Under FAST
-* a further 30 to 35 uA is added until NB rises, which it does below the lowest lock voltage.
-XKDP dead RNB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, puts the trip near an NMOS threshold
-XKDN dead RNB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ strong against XKDP
-XNKa kick_b dead kick_s VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ NAND of dead and FAST
-XNKb kick_s FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ NAND of dead and FAST
-XPKa kick_b dead VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ NAND of dead and FAST
-XPKb kick_b FAST VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ NAND of dead and FAST
-XPK1a kick_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ kick source, about 11 uA each
-XPK1b kick_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XPK1c kick_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XPK2 BOOST kick_b kick_1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ switch, long for power-down leakage
 
 * power-down clamps
 XPC1 core_c RUN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum clamp

@@ -3,7 +3,7 @@
 
 * detector, pump and filter
 xpfd REF CKR RUN UP DN VDD VSS ramtof_pfd
-xcp UP DN RUN FAST NB cpout VCTRL VDD VSS ramtof_cp
+xcp UP DN RUN FAST cpout VCTRL VDD VSS ramtof_cp
 xfilter cpout TRACK FAST VCTRL VDD VSS ramtof_filter
 
 * starve bias for both rings
