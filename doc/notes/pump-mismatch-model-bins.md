@@ -8,7 +8,7 @@ Pump currents at the lock voltage after the change (`signoff sim signoff/ramtof.
 
 | Corner | Up | Down | pump_mismatch_pct | Boost up | Boost down |
 |---|---|---|---|---|---|
-| tt_1v80_25 | PUMP_TT |
+| tt_1v80_25 | 1.947 uA | 1.945 uA | 0.15 | 14.29 uA | 14.71 uA |
 | ss_1v62_m40 | 1.944 uA | 1.946 uA | 0.09 | 13.99 uA | 14.73 uA |
 | ff_1v98_105 | 1.898 uA | 1.892 uA | 0.30 | 14.23 uA | 14.13 uA |
 
