@@ -78,7 +78,10 @@ XPF1e upf_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd
 XPF1f upf_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPF1g upf_1 pb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPF2 BOOST upf_b upf_1 VDD sky130_fd_pr__pfet_01v8 W=5.6 L=0.35 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78   $ switch, seven up switches, long for power-down leakage
-XNF2 BOOST dnf dnf_1 VSS sky130_fd_pr__nfet_01v8 W=5.6 L=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78   $ switch, seven down switches
+* A second device on FAST, with small diffusion, keeps the held VCTRL from leaking away in
+* power-down, where a single wide switch let 69 pA through at ff_1v98_105.
+XNF3 BOOST FAST dnf_2 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ boost enable, small diffusion on VCTRL
+XNF2 dnf_2 dnf dnf_1 VSS sky130_fd_pr__nfet_01v8 W=5.6 L=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78   $ switch, seven down switches
 XNF1a dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ seven down units
 XNF1b dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNF1c dnf_1 nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
