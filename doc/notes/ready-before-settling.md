@@ -13,3 +13,5 @@ Every code after READY in these runs lay within 0.75 LSB of its interval, so the
 At ff_1v98_105 the wake from a held filter stayed in acquisition until 498 ns, against a READY at 460 ns before the change. When RUN rises the replica's pick-off gives a CKR edge within about 0.2 ns, so the detector pumps down for most of a REF period and VCTRL drops (0.78 to 0.62 V at this corner, `bias-start-up.md`). The matched up current is now 1.90 uA instead of 2.24 uA, so the recovery from that drop is slower.
 
 Two changes are open. The detector could be released on the REF falling edge after RUN, by a second release cell in `ramtof_loop`, so that the pick-off edge is never seen. READY could then wait for the loop to settle after the main ring's start by a count that the period figure sets at each corner, within the wake budget.
+
+Attempt 1 at the first of these, not adopted: the detector was released by a kit flop (dfrtn_1) on the REF falling edge after RUN, in a copy of `ramtof_loop`, and the wake bench was run at ff_1v98_105 (schematic). The main ring was armed at 390 ns instead of 498 ns, READY rose at 548 ns and the first code came 584 ns after PD release, against the 500 ns limit. The main-ring phase took 164 ns there, because LOCK kept dropping while the loop recovered from the main ring's start. The change was checked at this corner only and is not in the cells.
