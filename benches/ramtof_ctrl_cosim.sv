@@ -54,6 +54,11 @@ module ramtof_ctrl_cosim #(
     $fflush(events);
   end
 
+  always @(fast) begin
+    $fwrite(events, "fast %0t %0d\n", $time, fast);
+    $fflush(events);
+  end
+
   always @(dut.count_a) $fwrite(events, "count_a %0t %0d\n", $time, dut.count_a);
   always @(dut.count_b) $fwrite(events, "count_b %0t %0d\n", $time, dut.count_b);
 
