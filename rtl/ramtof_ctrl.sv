@@ -38,6 +38,23 @@ module ramtof_ctrl #(
   logic [1:0]  low_count;
   logic [1:0]  high_count;
 
+  // Gate REF for the wake and acquisition registers once READY is up, and for CODE between results
+  logic ref_wake;
+  logic ref_code;
+  logic wake_enable;
+  logic code_enable;
+  logic wake_open;
+  logic code_open;
+
+  always_latch
+    if (!REF) begin
+      wake_open = wake_enable;
+      code_open = code_enable;
+    end
+
+  assign ref_wake = REF & wake_open;
+  assign ref_code = REF & code_open;
+
   // Count replica cycles in each REF phase from RUN on. CKR glitches while the replica leaves
   // reset, so the first two REF cycles after RUN are skipped.
   logic [1:0] run_age;
@@ -54,18 +71,18 @@ module ramtof_ctrl #(
   assign ref_lost = low_count[1] | high_count[1];
   assign down = PD | ref_lost;
 
-  always_ff @(posedge REF or posedge down)
+  always_ff @(posedge ref_wake or posedge down)
     if (down) run_age <= 2'd0;
     else if (RUN && run_age != 2'd3) run_age <= run_age + 2'd1;
 
   assign watching = run_age == 2'd3;
 
   // Synchronise wake and lock
-  always_ff @(posedge REF or posedge down)
+  always_ff @(posedge ref_wake or posedge down)
     if (down) wake_sync <= 2'b00;
     else wake_sync <= {wake_sync[0], 1'b1};
 
-  always_ff @(posedge REF or posedge down)
+  always_ff @(posedge ref_wake or posedge down)
     if (down) lock_sync <= 2'b00;
     else lock_sync <= {lock_sync[0], LOCK};
 
@@ -85,13 +102,13 @@ module ramtof_ctrl #(
         if (down) main_seen <= 1'b0;
         else main_seen <= main_toggle;
     end else begin : g_main_rise
-      always_ff @(posedge REF or posedge down)
+      always_ff @(posedge ref_wake or posedge down)
         if (down) main_seen <= 1'b0;
         else main_seen <= main_toggle;
     end
   endgenerate
 
-  always_ff @(posedge REF or posedge down)
+  always_ff @(posedge ref_wake or posedge down)
     if (down) main_prev <= 1'b0;
     else main_prev <= main_seen;
 
@@ -128,7 +145,7 @@ module ramtof_ctrl #(
   logic       boost;
   logic       acquired;
 
-  always_ff @(posedge REF or posedge down)
+  always_ff @(posedge ref_wake or posedge down)
     if (down) begin
       window   <= '0;
       misses   <= '0;
@@ -147,7 +164,7 @@ module ramtof_ctrl #(
     end
 
   // Sequence wake-up
-  always_ff @(posedge REF or posedge down)
+  always_ff @(posedge ref_wake or posedge down)
     if (down) begin
       state  <= OFF;
       cycles <= '0;
@@ -188,6 +205,7 @@ module ramtof_ctrl #(
   assign TRACK = RUN && !down;
   assign FAST  = state == ACQUIRE && boost && !acquired;
   assign READY = state == CONVERT;
+  assign wake_enable = state != CONVERT;
 
   // Release counter A from READY retimed on REF falling, which lies about 2 ns from every CK0
   // edge, and counter B from A's flag half a cycle later. Counter A counts from the CK0 edge that
@@ -238,6 +256,7 @@ module ramtof_ctrl #(
     else toggle_sync <= {toggle_sync[0], stop_toggle};
 
   assign pending = toggle_sync[1] ^ toggle_copy;
+  assign code_enable = state == OFF || (pending && READY);
   assign ARM = READY && !(stop_toggle ^ toggle_copy);
 
   // Decode the held samples
@@ -272,7 +291,7 @@ module ramtof_ctrl #(
     end
 
   // Clear CODE while the macro sleeps, which needs REF but no asynchronous clear
-  always_ff @(posedge REF)
+  always_ff @(posedge ref_code)
     if (state == OFF) CODE <= '0;
     else if (pending && READY) CODE <= {coarse, fine};
 
