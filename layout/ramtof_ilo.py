@@ -19,8 +19,9 @@ RAILS = ["VSS", "VDD", "RUN", "NB", "PB"]
 # bottom first; the four links sit on the top tracks, next to the other row
 SLICE_TRACKS = ["VPA", "VPB", "VNA", "VNB", "POT", "POA", "POB", "INJ",
                 "VSS", "VDD", "RUN", "NB", "PB", "INN", "OUTN", "INP", "OUTP"]
-STAGE_P = ["XM1", "XM5", "XM9", "XM14", "XM11", "XM7", "XM2"]
-STAGE_N = ["XM3", "XM6", "XM10", "XM13", "XM12", "XM8", "XM4"]
+# starve devices outside, so the phase tracks stay short
+STAGE_P = ["XM1", "XM2", "XM5", "XM9", "XM14", "XM11", "XM7"]
+STAGE_N = ["XM6", "XM10", "XM13", "XM12", "XM8", "XM3", "XM4"]
 PULSE_P = ["XM1", "XM3", "XM5", "XM6", "XM7", "XM8", "XM12", "XM14", "XM15"]
 PULSE_N = ["XM2", "XM4", "XM9", "XM10", "XM11", "XM13", "XM16"]
 PULSE_TRACKS = ["VP", "VN", "DLY", "S1", "S2", "PULSEB", "SUPPLY", "RUNB", "INJ",
@@ -69,7 +70,7 @@ def draw_slice(layout, name, stage, pickoff, kind):
         if kind != "first":
             copy.update(d="VSS", s="VSS")
         load.append(copy)
-    row(block, p_devices, n_devices + load, nets, dummy=(kind == "dummy"))
+    row(block, p_devices, n_devices[:5] + load + n_devices[5:], nets, dummy=(kind == "dummy"))
 
     left = RAILS + ["INP", "INN"] + (["INJ", "POA", "POB", "POT"] if kind == "first" else [])
     right = RAILS + ["OUTP", "OUTN"]

@@ -1,0 +1,68 @@
+"""Free-running period of the ILO core at the top of its control range"""
+import numpy as np
+
+from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
+
+STOP = 30e-9
+WINDOW = 16e-9
+STEADY = 0.01
+# top of the pump's output range
+BELOW_VDD = 0.5
+
+
+def body(env):
+    vdd = env["vdd"]
+    lines = [
+        ".param vc=%g" % (vdd - BELOW_VDD),
+        "vdd vdd 0 %g" % vdd,
+        "ven en 0 %g" % vdd,
+        "vtrack track 0 %g" % vdd,
+        "vrun runsrc 0 pwl 0 0 1.3n 0 1.4n %g" % vdd,
+        "rrun runsrc run 50",
+        "vref refsrc 0 0",
+        "rref refsrc ref 50",
+        "vcp cpsrc 0 {vc}",
+        "rcp cpsrc cpout 50",
+        "xfilter cpout track 0 vctrl vdd 0 ramtof_filter",
+        "xbias vctrl en pb nb vdd 0 ramtof_bias",
+        "xcore ref run pb nb %s ck0 ck8 vdd 0 ramtof_ilo" % " ".join("p%d" % k for k in range(16)),
+        "cck0 ck0 0 10f",
+        "cck8 ck8 0 10f",
+    ]
+    for k in range(16):
+        lines.append("xs%d p%d p%d vdd 0 ramtof_sampler_dummy" % (k, k, (k + 8) % 16))
+    return "\n".join(lines)
+
+
+def control(env):
+    return "\n".join([
+        ".save v(p0) v(p8)",
+        ".control",
+        "tran 20p %gn" % (STOP * 1e9),
+        "wrdata free.txt v(p0)-v(p8)",
+        ".endc",
+    ])
+
+
+def period(path):
+    """Mean period over the window, or an error when the ring is not running steadily."""
+    waves = read_wrdata(path, ["ph"])
+    times = crossings(waves["time"], waves["ph"], 0.0)
+    times = times[times > WINDOW]
+    if len(times) < 4:
+        raise SimulationError("%s: %d PH0 crossings after %g ns, the ring is not running"
+                              % (path.name, len(times), WINDOW * 1e9))
+    periods = np.diff(times)
+    if (periods.max() - periods.min()) > STEADY * periods.mean():
+        raise SimulationError("%s: periods %s ns still move" % (path.name, np.round(periods * 1e9, 4)))
+    return periods.mean()
+
+
+def bench(env):
+    run(env, "ilo_core", deck(env, "* ILO core free-running period", body(env) + "\n" + control(env)))
+    print("VCTRL %.3f V" % (env["vdd"] - BELOW_VDD))
+    report("period_ns", period(env["dir"] / "free.txt") * 1e9, "%.4f")
+
+
+if __name__ == "__main__":
+    main(bench)
