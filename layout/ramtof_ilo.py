@@ -11,14 +11,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 OUT = ROOT / "build" / "gds" / "ramtof_ilo.gds"
 
-GAP = 6500          # between stage columns
 ROW_GAP = 1000      # between the two rows' channels
 SPINE = 1000        # pitch of the supply and bias straps
 
 RAILS = ["VSS", "VDD", "RUN", "NB", "PB"]
-# bottom first; the four links sit on the top tracks, next to the other row
-SLICE_TRACKS = ["VPA", "VPB", "VNA", "VNB", "POT", "POA", "POB", "INJ",
-                "VSS", "VDD", "RUN", "NB", "PB", "INN", "OUTN", "INP", "OUTP"]
+# bottom first; the phases take the tracks next to the devices, for short risers
+SLICE_TRACKS = ["INN", "OUTN", "INP", "OUTP", "VPA", "VPB", "VNA", "VNB", "POT", "POA",
+                "POB", "INJ", "VSS", "VDD", "RUN", "NB", "PB"]
 # starve devices outside, so the phase tracks stay short
 STAGE_P = ["XM1", "XM2", "XM5", "XM9", "XM14", "XM11", "XM7"]
 STAGE_N = ["XM6", "XM10", "XM13", "XM12", "XM8", "XM3", "XM4"]
@@ -77,16 +76,8 @@ def draw_slice(layout, name, stage, pickoff, kind):
     if kind == "dummy":
         left, right = RAILS, RAILS
     block.finish(SLICE_TRACKS, left=left, right=right)
-
-    # phase taps run straight out over the stage to the far edge
     canvas = block.canvas
-    block.phase_x = {}
-    if kind != "dummy":
-        for offset, net in ((1000, "OUTP"), (1800, "OUTN")):
-            x = block.right - offset
-            canvas.via2(x, block.track_y[net])
-            canvas.box("m3", x - 200, block.bottom, x + 200, block.track_y[net])
-            block.phase_x[net] = x
+
     block.stack_x = {}
     if kind == "first":
         for index, net in enumerate(["INJ", "POA", "POB", "POT"]):
@@ -142,9 +133,11 @@ class Placed:
         return self.point(x, self.block.track_y[net])
 
 
-def wire(canvas, layer, a, b, half):
+def wire(canvas, layer, a, b, half, path=None):
     """A straight wire between two points on one axis."""
     (x0, y0), (x1, y1) = a, b
+    if path is not None:
+        path.append((layer, a, b))
     if x0 == x1:
         canvas.box(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
     elif y0 == y1:
@@ -154,33 +147,45 @@ def wire(canvas, layer, a, b, half):
     return abs(x1 - x0) + abs(y1 - y0)
 
 
-def link(canvas, a, b, x_jog):
+def link(canvas, a, b, x_jog, path):
     """met2 out, met3 across at x_jog, met2 in; returns the length."""
-    length = wire(canvas, "m2", a, (x_jog, a[1]), 130)
+    length = wire(canvas, "m2", a, (x_jog, a[1]), 130, path)
     canvas.via2(x_jog, a[1])
-    length += wire(canvas, "m3", (x_jog, a[1]), (x_jog, b[1]), 200)
+    length += wire(canvas, "m3", (x_jog, a[1]), (x_jog, b[1]), 200, path)
     canvas.via2(x_jog, b[1])
-    return length + wire(canvas, "m2", (x_jog, b[1]), b, 130)
+    return length + wire(canvas, "m2", (x_jog, b[1]), b, 130, path)
 
 
-def twist(canvas, a, b, x_first, x_second, y_cross, upper):
+def twist(canvas, a, b, x_first, x_second, y_cross, upper, path):
     """A turn that changes columns at y_cross, over the other wire when upper."""
-    length = wire(canvas, "m2", a, (x_first, a[1]), 130)
+    length = wire(canvas, "m2", a, (x_first, a[1]), 130, path)
     canvas.via2(x_first, a[1])
     if not upper:
-        length += wire(canvas, "m3", (x_first, a[1]), (x_first, y_cross), 200)
-        length += wire(canvas, "m3", (x_first, y_cross), (x_second, y_cross), 200)
-        length += wire(canvas, "m3", (x_second, y_cross), (x_second, b[1]), 200)
+        length += wire(canvas, "m3", (x_first, a[1]), (x_first, y_cross), 200, path)
+        length += wire(canvas, "m3", (x_first, y_cross), (x_second, y_cross), 200, path)
+        length += wire(canvas, "m3", (x_second, y_cross), (x_second, b[1]), 200, path)
     else:
         low, high = y_cross
-        length += wire(canvas, "m3", (x_first, a[1]), (x_first, low), 200)
+        length += wire(canvas, "m3", (x_first, a[1]), (x_first, low), 200, path)
         canvas.via3(x_first, low)
-        length += wire(canvas, "m4", (x_first, low), (x_first, high), 200)
-        length += wire(canvas, "m4", (x_first, high), (x_second, high), 200)
+        length += wire(canvas, "m4", (x_first, low), (x_first, high), 200, path)
+        length += wire(canvas, "m4", (x_first, high), (x_second, high), 200, path)
         canvas.via3(x_second, high)
-        length += wire(canvas, "m3", (x_second, high), (x_second, b[1]), 200)
+        length += wire(canvas, "m3", (x_second, high), (x_second, b[1]), 200, path)
     canvas.via2(x_second, b[1])
-    return length + wire(canvas, "m2", (x_second, b[1]), b, 130)
+    return length + wire(canvas, "m2", (x_second, b[1]), b, 130, path)
+
+
+def midpoint(path):
+    """Layer and point halfway along a wire."""
+    half = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for _, a, b in path) / 2
+    for layer, a, b in path:
+        step = abs(b[0] - a[0]) + abs(b[1] - a[1])
+        if half <= step:
+            f = half / step
+            return layer, snap(a[0] + f * (b[0] - a[0])), snap(a[1] + f * (b[1] - a[1]))
+        half -= step
+    raise ValueError("empty wire")
 
 
 def main():
@@ -207,8 +212,14 @@ def main():
             raise ValueError("pick-off load of stage %d differs from stage 2" % k)
     width = other.right - other.left
     height = other.top - other.bottom
-    pitch = width + GAP
-    print("stage %.2f x %.2f um, %d columns at %.2f um" % (width / 1e3, height / 1e3, 6, pitch / 1e3))
+
+    # Every link is GAP + TRACK long, so the gap must hold the longest turn with its stubs.
+    base = other.track_y[SLICE_TRACKS[0]]
+    turn = 2 * other.top + ROW_GAP - 2 * base
+    gap = max(turn - TRACK + 1000, turn + 2 * TRACK + 2600)
+    gap = -(-gap // 100) * 100
+    pitch = width + gap
+    print("stage %.2f x %.2f um, 6 columns at %.2f um" % (width / 1e3, height / 1e3, pitch / 1e3))
 
     # folded ring: stage k above stage 9-k, dummies at both ends
     mirror_top = 2 * other.top + ROW_GAP
@@ -231,8 +242,8 @@ def main():
             wire(canvas, "m2", lower[column].track(net, "left"), lower[column + 1].track(net, "right"), 130)
 
     # stage-to-stage links, all of one length
-    target = GAP + TRACK
-    lengths = {}
+    target = gap + TRACK
+    lengths, paths = {}, {}
     for k in range(1, 8):
         if k == 4:
             continue
@@ -241,8 +252,8 @@ def main():
         a_p, b_p = src.track("OUTP", edge_out), dst.track("INP", edge_in)
         a_n, b_n = src.track("OUTN", edge_out), dst.track("INN", edge_in)
         middle = (a_p[0] + b_p[0]) // 2
-        lengths[(k, "P")] = link(canvas, a_p, b_p, middle - 500)
-        lengths[(k, "N")] = link(canvas, a_n, b_n, middle + 500)
+        lengths[(k, "P")] = link(canvas, a_p, b_p, middle - 500, paths.setdefault((k, "P"), []))
+        lengths[(k, "N")] = link(canvas, a_n, b_n, middle + 500, paths.setdefault((k, "N"), []))
 
     # turn from stage 4 to stage 5
     a_p, b_p = stage_at[4].track("OUTP", "right"), stage_at[5].track("INP", "left")
@@ -251,8 +262,8 @@ def main():
     stub_n = snap((target - abs(a_n[1] - b_n[1])) / 2)
     if stub_n < 500:
         raise ValueError("gap too narrow for the turn")
-    lengths[(4, "P")] = link(canvas, a_p, b_p, a_p[0] + stub_p)
-    lengths[(4, "N")] = link(canvas, a_n, b_n, a_n[0] + stub_n)
+    lengths[(4, "P")] = link(canvas, a_p, b_p, a_p[0] + stub_p, paths.setdefault((4, "P"), []))
+    lengths[(4, "N")] = link(canvas, a_n, b_n, a_n[0] + stub_n, paths.setdefault((4, "N"), []))
 
     # closing turn from stage 8 to stage 1, with the crossing
     a_7, b_7 = stage_at[8].track("OUTP", "right"), stage_at[1].track("INN", "left")
@@ -262,21 +273,20 @@ def main():
         raise ValueError("gap too narrow for the crossing")
     outer, inner = a_7[0] - stub, a_7[0] - stub + 800
     low = a_7[1] + 300
-    lengths[(8, "P")] = twist(canvas, a_7, b_7, outer, inner, low + 800, upper=False)
-    lengths[(8, "N")] = twist(canvas, a_15, b_15, inner, outer, (low, low + 1600), upper=True)
+    lengths[(8, "P")] = twist(canvas, a_7, b_7, outer, inner, low + 800, False, paths.setdefault((8, "P"), []))
+    lengths[(8, "N")] = twist(canvas, a_15, b_15, inner, outer, (low, low + 1600), True, paths.setdefault((8, "N"), []))
     for (k, side), length in sorted(lengths.items()):
         print("link stage %d -> %d %s: %.3f um" % (k, k % 8 + 1, side, length / 1e3))
     if len(set(lengths.values())) > 2 or max(lengths.values()) - min(lengths.values()) > 10:
         raise ValueError("stage links differ in length: %s" % sorted(set(lengths.values())))
 
-    # phase pins at the outer edges
-    for k in range(1, 9):
-        placed = stage_at[k]
-        for net, phase in (("OUTP", phases[k - 1]), ("OUTN", phases[k + 7])):
-            x, y = placed.point(placed.block.phase_x[net], placed.block.bottom)
-            inward = -1 if k <= 4 else 1
-            top.box("m3pin", x - 200, y, x + 200, y + inward * 400)
-            top.label("m3pin", phase, x, y + inward * 200)
+    # phase pins halfway along each link
+    for (k, side), path in paths.items():
+        phase = phases[k - 1] if side == "P" else phases[k + 7]
+        layer, x, y = midpoint(path)
+        half = 130 if layer == "m2" else 200
+        top.box(layer + "pin", x - half, y - half, x + half, y + half)
+        top.label(layer + "pin", phase, x, y)
 
     # pulse generator beside stage 1, pick-off latch beside stage 8
     spine = {net: -2000 - i * SPINE for i, net in enumerate(RAILS)}
