@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import TRACK, Block, Canvas, read_devices, snap  # noqa: E402
+from drawing import Block, Canvas, read_devices, snap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -16,8 +16,9 @@ SPINE = 1000        # pitch of the supply and bias straps
 
 RAILS = ["VSS", "VDD", "RUN", "NB", "PB"]
 # bottom first; the phases take the tracks next to the devices, for short risers
-SLICE_TRACKS = ["INN", "OUTN", "INP", "OUTP", "VPA", "VPB", "VNA", "VNB", "POT", "POA",
-                "POB", "INJ", "VSS", "VDD", "RUN", "NB", "PB"]
+# and keep an empty track between each other, for less coupling
+SLICE_TRACKS = ["INN", "", "OUTN", " ", "INP", "  ", "OUTP", "   ", "VPA", "VPB", "VNA", "VNB",
+                "POT", "POA", "POB", "INJ", "VSS", "VDD", "RUN", "NB", "PB"]
 # starve devices outside, so the phase tracks stay short
 STAGE_P = ["XM1", "XM2", "XM5", "XM9", "XM14", "XM11", "XM7"]
 STAGE_N = ["XM6", "XM10", "XM13", "XM12", "XM8", "XM3", "XM4"]
@@ -213,16 +214,18 @@ def main():
     width = other.right - other.left
     height = other.top - other.bottom
 
-    # Every link is GAP + TRACK long, so the gap must hold the longest turn with its stubs.
-    base = other.track_y[SLICE_TRACKS[0]]
-    turn = 2 * other.top + ROW_GAP - 2 * base
-    gap = max(turn - TRACK + 1000, turn + 2 * TRACK + 2600)
+    # Every link is the gap plus one jog long, so the gap must hold the longest turn with its stubs.
+    y = other.track_y
+    jog = y["OUTP"] - y["INP"]
+    mirror_top = 2 * other.top + ROW_GAP
+    turn_n = mirror_top - y["OUTN"] - y["INN"]
+    turn_cross = mirror_top - y["INN"] - y["OUTP"]
+    gap = max(turn_n - jog + 1000, turn_cross - jog + 2600)
     gap = -(-gap // 100) * 100
     pitch = width + gap
     print("stage %.2f x %.2f um, 6 columns at %.2f um" % (width / 1e3, height / 1e3, pitch / 1e3))
 
     # folded ring: stage k above stage 9-k, dummies at both ends
-    mirror_top = 2 * other.top + ROW_GAP
     upper, lower = {}, {}
     for column in range(6):
         x = column * pitch
@@ -242,7 +245,7 @@ def main():
             wire(canvas, "m2", lower[column].track(net, "left"), lower[column + 1].track(net, "right"), 130)
 
     # stage-to-stage links, all of one length
-    target = gap + TRACK
+    target = gap + jog
     lengths, paths = {}, {}
     for k in range(1, 8):
         if k == 4:
