@@ -3,7 +3,7 @@ import numpy as np
 
 from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
 
-STOP = 30e-9
+STOP = 56e-9
 WINDOW = 16e-9
 STEADY = 0.01
 # top of the pump's output range
@@ -19,8 +19,8 @@ def body(env):
         "vtrack track 0 %g" % vdd,
         "vrun runsrc 0 pwl 0 0 1.3n 0 1.4n %g" % vdd,
         "rrun runsrc run 50",
-        "vcp cpsrc 0 {vc}",
-        "rcp cpsrc cpout 50",
+        # The operating point fails to converge with VCTRL behind 50 ohm as well as RUN.
+        "vcp cpout 0 {vc}",
         "xfilter cpout track 0 vctrl vdd 0 ramtof_filter",
         "xbias vctrl en pb nb vdd 0 ramtof_bias",
         "xcore 0 run pb nb %s ck0 ck8 vdd 0 ramtof_ilo" % " ".join("p%d" % k for k in range(16)),

@@ -1,0 +1,22 @@
+# Phase wiring of the drawn core slows the ring
+
+The schematic of `ramtof_ilo` carries 5 fF of estimated wire load on each phase. The first drawn core put about 41 fF of wiring on each phase, and the extracted ring free-ran at 6.2 ns at tt_1v80_25 with VCTRL 0.5 V below VDD, against 2.29 ns for the schematic with its estimates and 1.58 ns for the schematic without them. The ring cannot then reach the 4 ns REF period at any corner, so injection lock and the replica loop both fail on the extracted core.
+
+Each phase is the OUTP or OUTN net of one stage and the INP or INN net of the next. In the drawn slice these nets run as met2 channel tracks over most of the 53 um slice width, because the two 40 um PMOS starve devices and the two 8 um NMOS starve devices sit in the same row as the switching devices. A phase therefore spans about one stage pitch of met2, plus one met1 riser for every device pin on it. About a third of its capacitance goes to VSS, and about 5 fF couples to its complementary phase, which switches the other way and so counts twice.
+
+Attempts, each checked with `signoff run signoff/ramtof_ilo.toml --only drc,lvs,pex` (figures are total wiring capacitance on PH1 from the extracted netlist in build/signoff/ramtof_ilo/netlists):
+
+1. Starve devices moved to the slice ends, switching devices in the middle: 41 fF to 40 fF.
+2. Fingers of 10 um instead of 5 um, for a narrower slice: 48 fF, because the taller slice lengthens every riser and the phase taps. Reverted.
+3. Link tracks next to the devices, phase pins halfway along the links instead of met3 taps over the slice: 29 fF. The column gap grows from 6.5 um to 23.8 um, because every link must be as long as the turn between the rows.
+4. An empty track between the four link tracks: 28.6 fF, now drawn.
+
+With attempt 4 the `ilo.period_ns` row (`signoff sim signoff/ramtof_ilo.toml ilo --corner CORNER`, extracted) gives:
+
+| Corner | Extracted | Schematic with 5 fF estimates |
+|---|---|---|
+| tt_1v80_25 | 6.23 ns | 2.29 ns |
+| ss_1v62_m40 | SS_EXT | 3.65 ns |
+| ff_1v98_105 | 4.78 ns | 1.78 ns |
+
+The row stays open. The phase wire is about one stage pitch long whatever the channel order, so the fix is a compact stage: PMOS and NMOS switching devices facing each other across the link tracks with shared drains, and the starve devices in their own rows away from the phases, where extra wire on VPA, VPB, VNA and VNB only adds supply decoupling. The estimate in the schematic should then be replaced by the extracted figure when the stage is resized.
