@@ -11,12 +11,12 @@ Attempts, each checked with `signoff run signoff/ramtof_ilo.toml --only drc,lvs,
 3. Link tracks next to the devices, phase pins halfway along the links instead of met3 taps over the slice: 29 fF. The column gap grows from 6.5 um to 23.8 um, because every link must be as long as the turn between the rows.
 4. An empty track between the four link tracks: 28.6 fF, now drawn.
 
-With attempt 4 the `ilo.period_ns` row (`signoff sim signoff/ramtof_ilo.toml ilo --corner CORNER`, extracted) gives:
+With attempt 4 the tuning row gives the figures below. The extracted ones are from `signoff run -j 2 signoff/ramtof_ilo.toml`, the schematic ones from `signoff sim signoff/ramtof_ilo.toml ilo --corner CORNER --schematic` before the estimates were removed.
 
 | Corner | Extracted | Schematic with 5 fF estimates |
 |---|---|---|
 | tt_1v80_25 | 6.23 ns | 2.29 ns |
-| ss_1v62_m40 | SS_EXT | 3.65 ns |
+| ss_1v62_m40 | 9.96 ns | 3.65 ns |
 | ff_1v98_105 | 4.78 ns | 1.78 ns |
 
 The row stays open. The phase wire is about one stage pitch long whatever the channel order, so the fix is a compact stage: PMOS and NMOS switching devices facing each other across the link tracks with shared drains, and the starve devices in their own rows away from the phases, where extra wire on VPA, VPB, VNA and VNB only adds supply decoupling. The estimate in the schematic should then be replaced by the extracted figure when the stage is resized.
