@@ -20,3 +20,5 @@ With attempt 4 the tuning row gives the figures below. The extracted ones are fr
 | ff_1v98_105 | 4.78 ns | 1.78 ns |
 
 The row stays open. The phase wire is about one stage pitch long whatever the channel order, so the fix is a compact stage: PMOS and NMOS switching devices facing each other across the link tracks with shared drains, and the starve devices in their own rows away from the phases, where extra wire on VPA, VPB, VNA and VNB only adds supply decoupling. The estimate in the schematic should then be replaced by the extracted figure when the stage is resized.
+
+With the layout key set in `signoff/ramtof.toml`, the fine bench runs on the extracted core (`signoff sim signoff/ramtof.toml fine --corner tt_1v80_25 -j 2 --samples 2 --out build/sim-fine-ext`, whose log lists every cell but `ramtof_ilo` as schematic). Both samples fail without a figure, because at the search's first two control voltages (0.78 V and 0.84 V) the replica gives no period inside the measuring window, so the secant step has nothing to work on.
