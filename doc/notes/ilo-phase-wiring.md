@@ -10,6 +10,7 @@ Attempts, each checked with `signoff run signoff/ramtof_ilo.toml --only drc,lvs,
 2. Fingers of 10 um instead of 5 um, for a narrower slice: 48 fF, because the taller slice lengthens every riser and the phase taps. Reverted.
 3. Link tracks next to the devices, phase pins halfway along the links instead of met3 taps over the slice: 29 fF. The column gap grows from 6.5 um to 23.8 um, because every link must be as long as the turn between the rows.
 4. An empty track between the four link tracks: 28.6 fF, now drawn.
+5. A trial copy of the script with the four starve devices left out of each slice (LVS fails, extraction only): 19.8 fF. The slice shrinks to 26.2 um, but the column gap of 23.3 um that the equal-length turn needs now makes up half of the 49.5 um pitch. Not drawn.
 
 With attempt 4 the tuning row gives the figures below. The extracted ones are from `signoff run -j 2 signoff/ramtof_ilo.toml`, the schematic ones from `signoff sim signoff/ramtof_ilo.toml ilo --corner CORNER --schematic` before the estimates were removed.
 
@@ -19,6 +20,6 @@ With attempt 4 the tuning row gives the figures below. The extracted ones are fr
 | ss_1v62_m40 | 9.96 ns | 3.65 ns |
 | ff_1v98_105 | 4.78 ns | 1.78 ns |
 
-The row stays open. The phase wire is about one stage pitch long whatever the channel order, so the fix is a compact stage: PMOS and NMOS switching devices facing each other across the link tracks with shared drains, and the starve devices in their own rows away from the phases, where extra wire on VPA, VPB, VNA and VNB only adds supply decoupling. The estimate in the schematic should then be replaced by the extracted figure when the stage is resized.
+The row stays open. The phase wire is about one stage pitch long whatever the channel order, and with a channel on one side of the devices the turn between the rows sets a wide gap, so the fix is a compact stage: PMOS and NMOS switching devices facing each other across the link tracks with shared drains, and the starve devices in their own rows away from the phases, where extra wire on VPA, VPB, VNA and VNB only adds supply decoupling. The estimate in the schematic should then be replaced by the extracted figure when the stage is resized.
 
 With the layout key set in `signoff/ramtof.toml`, the fine bench runs on the extracted core (`signoff sim signoff/ramtof.toml fine --corner tt_1v80_25 -j 2 --samples 2 --out build/sim-fine-ext`, whose log lists every cell but `ramtof_ilo` as schematic). Both samples fail without a figure, because at the search's first two control voltages (0.78 V and 0.84 V) the replica gives no period inside the measuring window, so the secant step has nothing to work on.
