@@ -1,6 +1,6 @@
 # Phase wiring of the drawn core slows the ring
 
-The schematic of `ramtof_ilo` carries 5 fF of estimated wire load on each phase. The first drawn core put about 41 fF of wiring on each phase, and the extracted ring free-ran at 6.2 ns at tt_1v80_25 with VCTRL 0.5 V below VDD, against 2.29 ns for the schematic with its estimates and 1.58 ns for the schematic without them. The ring cannot then reach the 4 ns REF period at any corner, so injection lock and the replica loop both fail on the extracted core.
+The schematic of `ramtof_ilo` carries 5 fF of estimated wire load on each phase. The first drawn core put about 41 fF of wiring on each phase, and the extracted ring free-ran at about 9 ns at tt_1v80_25 with VCTRL 0.5 V below VDD (ilo bench, build/sim-ilo-tt), against 2.29 ns for the schematic with its estimates and 1.58 ns for the schematic without them. The ring cannot then reach the 4 ns REF period at any corner, so injection lock and the replica loop both fail on the extracted core.
 
 Each phase is the OUTP or OUTN net of one stage and the INP or INN net of the next. In the drawn slice these nets run as met2 channel tracks over most of the 53 um slice width, because the two 40 um PMOS starve devices and the two 8 um NMOS starve devices sit in the same row as the switching devices. A phase therefore spans about one stage pitch of met2, plus one met1 riser for every device pin on it. About a third of its capacitance goes to VSS, and about 5 fF couples to its complementary phase, which switches the other way and so counts twice.
 
