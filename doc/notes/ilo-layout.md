@@ -35,6 +35,6 @@ The replica ring is a second instance of the same GDS cell, with REF tied low. I
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | `signoff run signoff/ramtof_ilo.toml --only drc,lvs,pex` | no violation |
 | LVS, Magic and netgen | same run | 153 devices and 24 ports match |
-| Extraction, capacitance only | same run | 1450 fF of wiring, about 29 fF on each phase |
+| Extraction, capacitance only | same run | 1460 fF of wiring, about 29 fF on each phase |
 
 `make layout` (the recipe in `layout/Makefile.inc`) draws the core, renders the picture, runs these checks, writes `build/extracted/ramtof_ilo.spice` and runs the fine bench on the extracted core.
