@@ -43,24 +43,4 @@ XM23 VSS PH14 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XM24 VSS PH7 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XM1
 XM25 VSS PH15 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XM1
 
-* wire
-CPH0 PH0 VSS 5f
-CPH1 PH1 VSS 5f
-CPH2 PH2 VSS 5f
-CPH3 PH3 VSS 5f
-CPH4 PH4 VSS 5f
-CPH5 PH5 VSS 5f
-CPH6 PH6 VSS 5f
-CPH7 PH7 VSS 5f
-CPH8 PH8 VSS 5f
-CPH9 PH9 VSS 5f
-CPH10 PH10 VSS 5f
-CPH11 PH11 VSS 5f
-CPH12 PH12 VSS 5f
-CPH13 PH13 VSS 5f
-CPH14 PH14 VSS 5f
-CPH15 PH15 VSS 5f
-CINJ INJ VSS 2f
-CCK0 CK0 VSS 2f
-CCK8 CK8 VSS 2f
 .ends
