@@ -68,10 +68,12 @@ class Canvas:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.trans = db.Trans()
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        shape = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(index).insert(shape.transformed(self.trans))
 
     def square(self, layer, x, y, half_x, half_y=None):
         half_y = half_x if half_y is None else half_y
@@ -113,14 +115,24 @@ class Element:
         self.p_side = p_side      # sits in the n-well
 
 
-def fingers(width):
-    count = max(1, math.ceil(width / FINGER - 1e-9))
+def fingers(width, limit=FINGER):
+    count = max(1, math.ceil(width / limit - 1e-9))
     return count, snap(width / count)
 
 
-def draw_mos(canvas, x0, device, nets):
+def total_width(device):
+    return device["w"] * device["m"] if device["m"] > 1 else device["w"]
+
+
+def mos_advance(device, limit=FINGER):
+    """Row length that draw_mos takes for a device, gap included."""
+    count = fingers(total_width(device), limit)[0]
+    return count * (SD + device["l"]) + SD + 635 + GAP
+
+
+def draw_mos(canvas, x0, device, nets, limit=FINGER):
     """Draw a folded transistor; gates joined below, sources above, drains in met1."""
-    count, finger = fingers(device["w"] * device["m"] if device["m"] > 1 else device["w"])
+    count, finger = fingers(total_width(device), limit)
     length = device["l"]
     pitch = SD + length
     right = x0 + count * pitch + SD
@@ -172,7 +184,11 @@ def draw_mos(canvas, x0, device, nets):
         canvas.box("hvtp", x0 - 180, -180, right + 180, finger + 180)
 
     pins = {"s": (sources[0], bus_y - 145), "d": (drains[-1], middle - 115), "g": (contact, -495)}
-    return Element("mos", nets, (x0, right), right + 635, bus_high + 40, pins, p_type)
+    element = Element("mos", nets, (x0, right), right + 635, bus_high + 40, pins, p_type)
+    # met1 that a riser must cover at each pin, either way
+    element.reach = {"s": (sources[0], bus_y - 145, bus_y + 145), "d": (drains[-1], middle - 115, middle + 115),
+                     "g": (contact, -495, -205)}
+    return element
 
 
 def draw_tap(canvas, x0, net, p_side):
@@ -184,7 +200,41 @@ def draw_tap(canvas, x0, net, p_side):
     canvas.box("li", x - 85, 135, x + 85, 465)
     canvas.mcon(x, 300)
     canvas.box("nsdm" if p_side else "psdm", x0 - 125, -125, x0 + 535, height + 125)
-    return Element("tap", {"t": net}, (x0, x0 + 410), x0 + 410, height, {"t": (x, 155)}, p_side)
+    element = Element("tap", {"t": net}, (x0, x0 + 410), x0 + 410, height, {"t": (x, 155)}, p_side)
+    element.reach = {"t": (x, 155, 445)}
+    return element
+
+
+class Row:
+    """One row of a single device type with a tap at both ends, drawn in a cell of its own.
+
+    The row has no wiring. Pins face a channel below (gates) or above (sources), and
+    whoever places the row runs the risers.
+    """
+
+    def __init__(self, layout, name, devices, p_side, limit=FINGER):
+        self.canvas = Canvas(layout, name)
+        self.devices = devices
+        self.elements = []
+        x = 0
+        for index in range(len(devices) + 2):
+            if index in (0, len(devices) + 1):
+                element = draw_tap(self.canvas, x, "body", p_side)
+            else:
+                element = draw_mos(self.canvas, x, devices[index - 1], {}, limit)
+                element.device = devices[index - 1]
+            self.elements.append(element)
+            x = element.right + GAP
+        self.width = x - GAP
+        self.bottom = -520
+        self.top = max(e.top for e in self.elements)
+        if p_side:
+            high = self.elements[-1].span[1] + 180
+            self.canvas.box("nwell", -180, -180, high, max(780, self.top - 340))
+
+
+def row_length(devices, limit=FINGER):
+    return sum(mos_advance(d, limit) for d in devices) + 2 * (410 + GAP) - GAP
 
 
 class Block:

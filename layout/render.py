@@ -35,7 +35,8 @@ def main():
     view.max_hier()
     view.zoom_fit()
     print("rendering %s" % PNG.relative_to(ROOT))
-    view.save_image(str(PNG), 1600, 220)
+    box = layout.top_cell().dbbox()
+    view.save_image(str(PNG), 1600, int(1600 * box.height() / box.width()) + 20)
 
 
 if __name__ == "__main__":
