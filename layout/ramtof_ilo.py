@@ -13,19 +13,21 @@ OUT = ROOT / "build" / "gds" / "ramtof_ilo.gds"
 
 SPINE = 1000        # pitch of the supply and bias straps
 CLEAR = 600         # from a row's outline to its nearest track
+LINK_CLEAR = 350    # the same on the gate side, where only risers run
 MARGIN = 500        # slice edge beyond its widest row
 STUB = 600          # shortest leg of a turn outside a slice
 RISER_SPACE = 400   # met1 riser width and spacing
 
 RAILS = ["VSS", "VDD", "RUN", "NB", "PB"]
 
-# Channels of a slice, bottom first in the upper row. The link channel holds the phases,
-# with the outputs two tracks from the inputs and five tracks from each other, so that
-# every link has the same jog and the two turns at the fold ends nest without touching.
+# Channels of a slice, bottom first in the upper row. The link channel holds only the
+# phases, outputs in the middle for short risers and an empty track between each. The
+# outputs sit two tracks from the inputs, so every link has the same jog and the two
+# turns at the fold ends nest apart.
 CHANNELS = {
-    "source_p": ["VDD", "VPA", "VPB"],
-    "link": ["RUN", "OUTP", "", "INP", "INN", "", "OUTN", "INJ"],
-    "source_n": ["VSS", "POT", "POA", "POB", "VNA", "VNB", "NB"],
+    "source_p": ["VDD", "RUN", "VPA", "VPB"],
+    "link": ["INP", "", "OUTP", "", "OUTN", "", "INN"],
+    "source_n": ["VSS", "INJ", "POT", "POA", "POB", "VNA", "VNB", "NB"],
     "starve": ["VSS", "PB", "VPA", "VPB"],
     "top": ["VDD"],
 }
@@ -104,10 +106,11 @@ class Slice:
                 origin = last + CLEAR + row.top
                 high = origin - row.bottom
             else:
-                origin = last + CLEAR - row.bottom
+                origin = last + (LINK_CLEAR if below == "link" else CLEAR) - row.bottom
                 high = origin + row.top
             self.row_y[name] = origin
-            self.track_y[above] = [high + CLEAR + i * TRACK for i in range(len(CHANNELS[above]))]
+            first = high + (LINK_CLEAR if above == "link" else CLEAR)
+            self.track_y[above] = [first + i * TRACK for i in range(len(CHANNELS[above]))]
             last = self.track_y[above][-1]
         self.bottom = -MARGIN
         self.top = last + MARGIN
@@ -132,13 +135,11 @@ class Slice:
     def channels(self, kind):
         """Track names of each channel for one kind of slice ('first', 'other' or 'dummy')."""
         names = {c: list(nets) for c, nets in CHANNELS.items()}
-        if kind == "other":
-            names["link"] = [("VSS" if n == "INJ" else n) for n in names["link"]]
         if kind == "dummy":
             for channel, nets in names.items():
                 names[channel] = [(n if n in RAILS else "") for n in nets]
-            names["link"][CHANNELS["link"].index("OUTP")] = "VDD"
-            names["link"][CHANNELS["link"].index("INJ")] = "VSS"
+            names["link"][0] = "VDD"
+            names["link"][-1] = "VSS"
         return names
 
     def rows_of(self, kind):
@@ -222,8 +223,6 @@ def draw_slice(layout, geometry, kind):
         ties = [("VSS", "link", "source_n", places["INJ"]), ("VDD", "link", "source_p", places["VDD"])]
     else:
         ties = [("VPA", "source_p", "starve", places["VPA"]), ("VPB", "source_p", "starve", places["VPB"])]
-    if kind == "other":
-        ties.append(("VSS", "link", "source_n", places["INJ"]))
     for net, first, second, x in ties:
         ys = [geometry.track_y[c][names[c].index(net)] for c in (first, second)]
         canvas.via2(x, ys[0])
@@ -232,7 +231,7 @@ def draw_slice(layout, geometry, kind):
         spans.setdefault((first, net), []).append(x)
         spans.setdefault((second, net), []).append(x)
     if kind == "first":
-        for net, channel in (("INJ", "link"), ("POA", "source_n"), ("POB", "source_n"), ("POT", "source_n")):
+        for net, channel in (("INJ", "source_n"), ("POA", "source_n"), ("POB", "source_n"), ("POT", "source_n")):
             y = geometry.track_y[channel][names[channel].index(net)]
             canvas.via2(places[net], y)
             canvas.via3(places[net], y)
