@@ -14,6 +14,7 @@ OUT = ROOT / "build" / "gds" / "ramtof_ilo.gds"
 SPINE = 1000        # pitch of the supply and bias straps
 CLEAR = 600         # from a row's outline to its nearest track
 LINK_CLEAR = 350    # the same on the gate side, where only risers run
+LINK_TRACK = 400    # track pitch of the link channel, whose vias never sit side by side
 MARGIN = 500        # slice edge beyond its widest row
 STUB = 600          # shortest leg of a turn outside a slice
 RISER_SPACE = 400   # met1 riser width and spacing
@@ -110,7 +111,8 @@ class Slice:
                 high = origin + row.top
             self.row_y[name] = origin
             first = high + (LINK_CLEAR if above == "link" else CLEAR)
-            self.track_y[above] = [first + i * TRACK for i in range(len(CHANNELS[above]))]
+            pitch = LINK_TRACK if above == "link" else TRACK
+            self.track_y[above] = [first + i * pitch for i in range(len(CHANNELS[above]))]
             last = self.track_y[above][-1]
         self.bottom = -MARGIN
         self.top = last + MARGIN
@@ -456,11 +458,22 @@ def main():
     pulse_block = draw_pulse(layout, pulse)
     latch_block = draw_latch(layout, latch)
     x_end = min(spine.values()) - 1500
+    # Their straps to the spine run beside those of the rows, so every strap keeps its own height.
+    taken = [placed.track(c, n, "left")[1] for placed in (upper[0], lower[0]) for c, n in rails]
+
+    def clear_of_rails(block, nets, sign, start):
+        offset = start
+        while any(abs(offset + sign * block.track_y[n] - y) < 600 for n in nets for y in taken):
+            offset += sign * 50
+        return offset
+
     placed_pulse = Placed.__new__(Placed)
-    placed_pulse.trans = db.Trans(db.Trans.R0, x_end - pulse_block.right, 2000 - pulse_block.bottom)
+    offset = clear_of_rails(pulse_block, RAILS, 1, 2000 - pulse_block.bottom)
+    placed_pulse.trans = db.Trans(db.Trans.R0, x_end - pulse_block.right, offset)
     top.cell.insert(db.CellInstArray(pulse_block.canvas.cell.cell_index(), placed_pulse.trans))
     placed_latch = Placed.__new__(Placed)
-    placed_latch.trans = db.Trans(db.Trans.M0, x_end - latch_block.right, -2000 + latch_block.bottom)
+    offset = clear_of_rails(latch_block, ["VSS", "VDD", "RUN"], -1, -2000 + latch_block.bottom)
+    placed_latch.trans = db.Trans(db.Trans.M0, x_end - latch_block.right, offset)
     top.cell.insert(db.CellInstArray(latch_block.canvas.cell.cell_index(), placed_latch.trans))
 
     # supply and bias straps
