@@ -12,11 +12,11 @@ CELLS = ROOT / "cells"
 OUT = ROOT / "build" / "gds" / "ramtof_ilo.gds"
 
 SPINE = 1000        # pitch of the supply and bias straps
-CLEAR = 600         # from a row's outline to its nearest track
+CLEAR = 450         # from a row's outline to its nearest track
 LINK_CLEAR = 350    # the same on the gate side, where only risers run
 LINK_TRACK = 400    # track pitch of the link channel, whose vias never sit side by side
 MARGIN = 500        # slice edge beyond its widest row
-STUB = 600          # shortest leg of a turn outside a slice
+STUB = 400          # shortest leg of a turn outside a slice
 RISER_SPACE = 400   # met1 riser width and spacing
 
 RAILS = ["VSS", "VDD", "RUN", "NB", "PB"]
