@@ -26,10 +26,19 @@ def body(env):
         "xcore 0 run pb nb %s ck0 ck8 vdd 0 ramtof_ilo" % " ".join("p%d" % k for k in range(16)),
         "cck0 ck0 0 10f",
         "cck8 ck8 0 10f",
+        # Pin the phases to the reset state for the operating point only. At ss_1v62_m40 the
+        # reset device of stage 1 loses to its pull-down, no DC state holds with RUN low, and
+        # every stepping method fails before a slow transient operating point.
+        reset_state(vdd),
     ]
     for k in range(16):
         lines.append("xs%d p%d p%d vdd 0 ramtof_sampler_dummy" % (k, k, (k + 8) % 16))
     return "\n".join(lines)
+
+
+def reset_state(vdd):
+    """Initial condition with every OUTN high and every OUTP low, as RUN low asks."""
+    return ".ic " + " ".join("v(p%d)=%g" % (k, 0 if k < 8 else vdd) for k in range(16))
 
 
 def control(env):

@@ -42,3 +42,12 @@ def test_missing_or_garbled_wave_fails(tmp_path):
     (tmp_path / "bad.txt").write_text("1 2 3\n4 5\n")
     with pytest.raises((SimulationError, ValueError)):
         ilo_core.period(tmp_path / "bad.txt")
+
+
+def test_reset_state_pins_every_phase():
+    line = ilo_core.reset_state(1.62)
+    assert line.startswith(".ic ")
+    values = dict(item.split("=") for item in line.split()[1:])
+    assert len(values) == 16
+    assert all(float(values["v(p%d)" % k]) == 0 for k in range(8))
+    assert all(float(values["v(p%d)" % k]) == 1.62 for k in range(8, 16))
