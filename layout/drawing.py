@@ -127,7 +127,7 @@ def total_width(device):
 def mos_advance(device, limit=FINGER):
     """Row length that draw_mos takes for a device, gap included."""
     count = fingers(total_width(device), limit)[0]
-    return count * (SD + device["l"]) + SD + 635 + GAP
+    return count * (SD + device["l"]) + SD + 350 + 185 + GAP
 
 
 def draw_mos(canvas, x0, device, nets, limit=FINGER):
@@ -159,9 +159,9 @@ def draw_mos(canvas, x0, device, nets, limit=FINGER):
     canvas.mcon(sources[0], bus_y)
     canvas.box("m1", sources[0] - 130, bus_y - 145, sources[0] + 130, bus_y + 145)
 
-    # drains strapped in met1 across the middle
+    # drains strapped in met1 at the gate end, for short risers to the gate-side channel
     drains = stripes[1::2]
-    middle = snap(finger / 2)
+    middle = bottom + 85
     for x in drains:
         canvas.box("li", x - 85, li_low, x + 85, li_high)
         canvas.mcon(x, middle)
@@ -171,7 +171,7 @@ def draw_mos(canvas, x0, device, nets, limit=FINGER):
     for i in range(count):
         gate = x0 + SD + i * pitch
         canvas.box("poly", gate, -500, gate + length, finger + 130)
-    contact = right + 450
+    contact = right + 350
     canvas.box("poly", x0 + SD, -500, contact + 165, -200)
     canvas.square("licon", contact, -350, 85)
     canvas.square("npc", contact, -350, 185)
@@ -184,7 +184,7 @@ def draw_mos(canvas, x0, device, nets, limit=FINGER):
         canvas.box("hvtp", x0 - 180, -180, right + 180, finger + 180)
 
     pins = {"s": (sources[0], bus_y - 145), "d": (drains[-1], middle - 115), "g": (contact, -495)}
-    element = Element("mos", nets, (x0, right), right + 635, bus_high + 40, pins, p_type)
+    element = Element("mos", nets, (x0, right), contact + 185, bus_high + 40, pins, p_type)
     # met1 that a riser must cover at each pin, either way
     element.reach = {"s": (sources[0], bus_y - 145, bus_y + 145), "d": (drains[-1], middle - 115, middle + 115),
                      "g": (contact, -495, -205)}
