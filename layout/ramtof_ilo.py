@@ -13,8 +13,8 @@ OUT = ROOT / "build" / "gds" / "ramtof_ilo.gds"
 
 SPINE = 1000        # pitch of the supply and bias straps
 CLEAR = 450         # from a row's outline to its nearest track
-LINK_CLEAR = 250    # the same on the gate side, where only risers run
-LINK_TRACK = 400    # track pitch of the link channel, whose vias never sit side by side
+LINK_CLEAR = 200    # the same on the gate side, where only risers run
+LINK_TRACK = 350    # track pitch of the link channel, always used with an empty track between
 MARGIN = 500        # slice edge beyond its widest row
 STUB = 400          # shortest leg of a turn outside a slice
 RISER_SPACE = 400   # met1 riser width and spacing
