@@ -23,8 +23,8 @@ RAILS = ["VSS", "VDD", "RUN", "NB", "PB"]
 
 # Channels of a slice, bottom first in the upper row. The link channel holds only the
 # phases, outputs in the middle for short risers and an empty track between each. The
-# outputs sit two tracks from the inputs, so every link has the same jog and the two
-# turns at the fold ends nest apart.
+# outputs sit two tracks from the inputs, so every link has the same jog, the two jogs
+# of a link never overlap, and the two turns at the fold ends nest apart.
 CHANNELS = {
     "source_p": ["VDD", "RUN", "VPA", "VPB"],
     "link": ["INP", "", "OUTP", "", "OUTN", "", "INN"],
@@ -420,9 +420,11 @@ def main():
         src, dst = stage_at[k], stage_at[k + 1]
         a_p, b_p = src.track("link", "OUTP", "right"), dst.track("link", "INP", "left")
         a_n, b_n = src.track("link", "OUTN", "right"), dst.track("link", "INN", "left")
-        middle = (a_p[0] + b_p[0]) // 2
-        lengths[(k, "P")] = link(top, a_p, b_p, middle - 500, paths.setdefault((k, "P"), []))
-        lengths[(k, "N")] = link(top, a_n, b_n, middle + 500, paths.setdefault((k, "N"), []))
+        # Both jog apart right after leaving the stage, so across the gap the two wires run
+        # on the outer tracks; their jogs share an x because they span different tracks.
+        jog = a_p[0] + (STUB if b_p[0] > a_p[0] else -STUB)
+        lengths[(k, "P")] = link(top, a_p, b_p, jog, paths.setdefault((k, "P"), []))
+        lengths[(k, "N")] = link(top, a_n, b_n, jog, paths.setdefault((k, "N"), []))
 
     # turns at both fold ends, nested, each leg long enough to make up the length
     turns = [
