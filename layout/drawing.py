@@ -130,7 +130,7 @@ def mos_advance(device, limit=FINGER):
     return count * (SD + device["l"]) + SD + 350 + 185 + GAP
 
 
-def draw_mos(canvas, x0, device, nets, limit=FINGER):
+def draw_mos(canvas, x0, device, nets, limit=FINGER, drain_left=False):
     """Draw a folded transistor; gates joined below, sources above, drains in met1."""
     count, finger = fingers(total_width(device), limit)
     length = device["l"]
@@ -152,6 +152,9 @@ def draw_mos(canvas, x0, device, nets, limit=FINGER):
     # sources strapped in li1 above the diffusion
     bus_low, bus_high = finger + 250, finger + 480
     sources = stripes[0::2]
+    # A single finger can take its drain on the left, away from the gate contact.
+    if drain_left and count == 1:
+        sources = stripes[1:]
     for x in sources:
         canvas.box("li", x - 85, li_low, x + 85, bus_high)
     canvas.box("li", sources[0] - 85, bus_low, sources[-1] + 85, bus_high)
@@ -160,7 +163,7 @@ def draw_mos(canvas, x0, device, nets, limit=FINGER):
     canvas.box("m1", sources[0] - 130, bus_y - 145, sources[0] + 130, bus_y + 145)
 
     # drains strapped in met1 at the gate end, for short risers to the gate-side channel
-    drains = stripes[1::2]
+    drains = [x for x in stripes if x not in sources]
     middle = bottom + 85
     for x in drains:
         canvas.box("li", x - 85, li_low, x + 85, li_high)
@@ -212,7 +215,7 @@ class Row:
     whoever places the row runs the risers.
     """
 
-    def __init__(self, layout, name, devices, p_side, limit=FINGER):
+    def __init__(self, layout, name, devices, p_side, limit=FINGER, drain_left=False):
         self.canvas = Canvas(layout, name)
         self.devices = devices
         self.elements = []
@@ -221,7 +224,7 @@ class Row:
             if index in (0, len(devices) + 1):
                 element = draw_tap(self.canvas, x, "body", p_side)
             else:
-                element = draw_mos(self.canvas, x, devices[index - 1], {}, limit)
+                element = draw_mos(self.canvas, x, devices[index - 1], {}, limit, drain_left)
                 element.device = devices[index - 1]
             self.elements.append(element)
             x = element.right + GAP

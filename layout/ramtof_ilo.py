@@ -90,8 +90,8 @@ class Slice:
         starve_p = [table[n] for n in STARVE_P]
         starve_n = [table[n] for n in STARVE_N]
         self.rows = {
-            "switch_p": Row(layout, "ramtof_ilo_switch_p", switch_p, True),
-            "switch_n": Row(layout, "ramtof_ilo_switch_n", switch_n, False),
+            "switch_p": Row(layout, "ramtof_ilo_switch_p", switch_p, True, drain_left=True),
+            "switch_n": Row(layout, "ramtof_ilo_switch_n", switch_n, False, drain_left=True),
             "starve_n": Row(layout, "ramtof_ilo_starve_n", starve_n, False, starve_limit(starve_n, width)),
             "starve_p": Row(layout, "ramtof_ilo_starve_p", starve_p, True, starve_limit(starve_p, width)),
         }
