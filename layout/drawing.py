@@ -218,6 +218,7 @@ class Row:
     def __init__(self, layout, name, devices, p_side, limit=FINGER, drain_left=False):
         self.canvas = Canvas(layout, name)
         self.devices = devices
+        self.limit = limit
         self.elements = []
         x = 0
         for index in range(len(devices) + 2):

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import FINGER, TRACK, Block, Canvas, Row, read_devices, row_length, snap  # noqa: E402
+from drawing import FINGER, TRACK, Block, Canvas, Row, fingers, read_devices, row_length, snap, total_width  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -18,6 +18,7 @@ LINK_TRACK = 350    # track pitch of the link channel, always used with an empty
 MARGIN = 500        # slice edge beyond its widest row
 STUB = 400          # shortest leg of a turn outside a slice
 RISER_SPACE = 400   # met1 riser width and spacing
+SWITCH_FINGER = 10000   # widest single finger in the switching rows
 
 RAILS = ["VSS", "VDD", "RUN", "NB", "PB"]
 
@@ -86,12 +87,15 @@ class Slice:
             loads.append(dict(device, g=gate, d=drain, s="POT", pickoff=True))
         switch_n = [table[n] for n in SWITCH_N] + loads
         switch_p = [table[n] for n in SWITCH_P]
-        width = max(row_length(switch_n), row_length(switch_p))
+        # One finger per switching device while it fits, so the p and n rows stay aligned
+        # pin for pin and facing drains share a riser.
+        switch_limit = min(SWITCH_FINGER, max(FINGER, max(d["w"] for d in switch_n + switch_p)))
+        width = max(row_length(switch_n, switch_limit), row_length(switch_p, switch_limit))
         starve_p = [table[n] for n in STARVE_P]
         starve_n = [table[n] for n in STARVE_N]
         self.rows = {
-            "switch_p": Row(layout, "ramtof_ilo_switch_p", switch_p, True, drain_left=True),
-            "switch_n": Row(layout, "ramtof_ilo_switch_n", switch_n, False, drain_left=True),
+            "switch_p": Row(layout, "ramtof_ilo_switch_p", switch_p, True, switch_limit, drain_left=True),
+            "switch_n": Row(layout, "ramtof_ilo_switch_n", switch_n, False, switch_limit, drain_left=True),
             "starve_n": Row(layout, "ramtof_ilo_starve_n", starve_n, False, starve_limit(starve_n, width)),
             "starve_p": Row(layout, "ramtof_ilo_starve_p", starve_p, True, starve_limit(starve_p, width)),
         }
@@ -127,7 +131,7 @@ class Slice:
                 if not any(clash(a, b) for a in trial for b in placed):
                     break
                 dx += 50
-                if dx > 5000:
+                if dx > 20000:
                     raise ValueError("no place for row %s" % name)
             self.row_x[name] = dx
             placed += trial
@@ -384,6 +388,10 @@ def main():
     width = geometry.right - geometry.left
     height = geometry.top - geometry.bottom
     print("stage %.2f x %.2f um, rows shifted by %s nm" % (width / 1e3, height / 1e3, geometry.row_x))
+    for name in ("starve_p", "starve_n"):
+        device = geometry.rows[name].devices[0]
+        count, finger = fingers(total_width(device), geometry.rows[name].limit)
+        print("%s: %d fingers of %.2f um" % (name, count, finger / 1e3))
 
     # Every link is one length: the turn at the fold ends sets it, and the column gap follows.
     y = dict(zip(CHANNELS["link"], geometry.track_y["link"]))
