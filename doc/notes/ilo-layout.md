@@ -10,7 +10,7 @@ Each stage is one slice, 14.1 um wide and 35.5 um tall on the current sizes. Fro
 
 | Part | Contents |
 |---|---|
-| PMOS source channel | VDD and RUN tracks |
+| PMOS source channel | VDD, RUN, VPA and VPB tracks |
 | PMOS switching row | XM7, XM5, XM9, XM11, XM14, gates facing up |
 | Link channel | INP, OUTP, OUTN and INN, an empty track between each, 350 nm pitch |
 | NMOS switching row | XM8, XM6, XM10, XM12, XM13 and the two pick-off inputs, gates facing down |
@@ -20,7 +20,7 @@ Each stage is one slice, 14.1 um wide and 35.5 um tall on the current sizes. Fro
 | PMOS starve row | XM1, XM2 |
 | Top channel | VDD track |
 
-The two switching rows face each other across the link channel, and each row is drawn with its inputs at the left. Their devices line up pin for pin (XM7 over XM8, XM5 over XM6 and so on), so facing drains of the same phase share one met1 riser through the channel. Gates and phase drains rise into the link channel, while sources, taps and the pick-off drains go the other way to the source channels. XM13 is drawn with its source and drain exchanged, so that its OUTN terminal shares the riser of XM14. The script shifts a row sideways only where two risers of different nets would touch, and on the current sizes no row is shifted.
+The two switching rows face each other across the link channel, and each row is drawn with its inputs at the left. Their devices line up pin for pin (XM7 over XM8, XM5 over XM6 and so on), so facing drains of the same phase share one met1 riser through the channel. Phase terminals rise into the link channel. Every other pin, the gates of XM13 (INJ) and XM14 (RUN) included, goes to the source channel on the other side of its row. XM13 is drawn with its source and drain exchanged, so that its OUTN terminal shares the riser of XM14. The script shifts a row sideways only where two risers of different nets would touch, and on the current sizes no row is shifted.
 
 The switching devices are kept to one finger up to 10 um. The starve devices are folded into as few fingers as keep their rows within the switching rows' width (four fingers of 10 um for XM1 and XM2, two of 4 um for XM3 and XM4 on the current sizes). VPA and VPB reach the starve row through met3 ties from the PMOS source channel. Wire on VPA, VPB, VNA and VNB only adds decoupling to the starved rails.
 
@@ -36,7 +36,8 @@ The pulse generator is placed left of the upper row, beside stage 1, and the CK0
 
 | Port | Layer | Place |
 |---|---|---|
-| PH0 to PH15 | met2 | halfway along the link that carries the phase |
+| PH0 to PH2, PH4 to PH6, PH8 to PH10, PH12 to PH14 | met2 | halfway along the link that carries the phase |
+| PH3, PH7, PH11, PH15 | met3 | halfway along the turn that carries the phase |
 | REF | met2 | left end of the pulse generator |
 | CK0, CK8 | met2 | left end of the pick-off latch |
 | VDD, VSS, RUN, PB, NB | met3 | top of their straps |
