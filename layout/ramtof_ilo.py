@@ -342,6 +342,18 @@ def midpoint(path):
     raise ValueError("empty wire")
 
 
+class Instance:
+    """A block placed in the top cell."""
+
+    def __init__(self, top, block, trans):
+        self.trans = trans
+        top.cell.insert(db.CellInstArray(block.canvas.cell.cell_index(), trans))
+
+    def point(self, x, y):
+        p = self.trans * db.Point(x, y)
+        return p.x, p.y
+
+
 class Placed:
     """A slice instance: the upper row as drawn, the lower row turned by 180 degrees."""
 
@@ -398,6 +410,7 @@ def main():
     jog = y["INP"] - y["OUTP"]
     if y["INN"] - y["OUTN"] != -jog:
         raise ValueError("the two links of a stage jog differently")
+    # the lower row sits one track lower, so its channels stay apart from the upper row's
     farthest = max(y["OUTN"] + y["INN"], y["OUTN"] + y["INP"], y["OUTP"] + y["INP"], y["OUTP"] + y["INN"]) + TRACK
     target = farthest + 2 * STUB
     gap = target - abs(jog)
@@ -416,7 +429,7 @@ def main():
     stage_at.update({9 - c: lower[c] for c in range(1, 5)})
 
     # rails across every gap
-    rails = [(c, n) for c in CHANNELS for n in CHANNELS[c] if n in RAILS and not (c == "link" and n != "RUN")]
+    rails = [(c, n) for c in CHANNELS for n in CHANNELS[c] if n in RAILS]
     for column in range(5):
         for channel, net in rails:
             wire(top, "m2", upper[column].track(channel, net, "right"), upper[column + 1].track(channel, net, "left"), 130)
@@ -430,9 +443,9 @@ def main():
         a_n, b_n = src.track("link", "OUTN", "right"), dst.track("link", "INN", "left")
         # Both jog apart right after leaving the stage, so across the gap the two wires run
         # on the outer tracks; their jogs share an x because they span different tracks.
-        jog = a_p[0] + (STUB if b_p[0] > a_p[0] else -STUB)
-        lengths[(k, "P")] = link(top, a_p, b_p, jog, paths.setdefault((k, "P"), []))
-        lengths[(k, "N")] = link(top, a_n, b_n, jog, paths.setdefault((k, "N"), []))
+        x_jog = a_p[0] + (STUB if b_p[0] > a_p[0] else -STUB)
+        lengths[(k, "P")] = link(top, a_p, b_p, x_jog, paths.setdefault((k, "P"), []))
+        lengths[(k, "N")] = link(top, a_n, b_n, x_jog, paths.setdefault((k, "N"), []))
 
     # turns at both fold ends, nested, each leg long enough to make up the length
     turns = [
@@ -477,14 +490,10 @@ def main():
             offset += sign * 50
         return offset
 
-    placed_pulse = Placed.__new__(Placed)
     offset = clear_of_rails(pulse_block, RAILS, 1, 2000 - pulse_block.bottom)
-    placed_pulse.trans = db.Trans(db.Trans.R0, x_end - pulse_block.right, offset)
-    top.cell.insert(db.CellInstArray(pulse_block.canvas.cell.cell_index(), placed_pulse.trans))
-    placed_latch = Placed.__new__(Placed)
+    placed_pulse = Instance(top, pulse_block, db.Trans(db.Trans.R0, x_end - pulse_block.right, offset))
     offset = clear_of_rails(latch_block, ["VSS", "VDD", "RUN"], -1, -2000 + latch_block.bottom)
-    placed_latch.trans = db.Trans(db.Trans.M0, x_end - latch_block.right, offset)
-    top.cell.insert(db.CellInstArray(latch_block.canvas.cell.cell_index(), placed_latch.trans))
+    placed_latch = Instance(top, latch_block, db.Trans(db.Trans.M0, x_end - latch_block.right, offset))
 
     # supply and bias straps
     ends = {net: [] for net in RAILS}
