@@ -51,4 +51,4 @@ The tuning row from `signoff run -j 2 signoff/ramtof_ilo.toml` on the drawn core
 
 The row still fails at ss_1v62_m40. Reaching 4 ns there needs the ring about a quarter faster, which is more than the wiring left in this arrangement can give. The remaining levers are the stage sizes, which are being reworked in the cells, and a stage whose phases do not cross the link channel past each other. Once the sizes settle, the estimate in the schematic should be replaced by the extracted figure, and the turns should be given the same spacing as the straight links so that PH3, PH7, PH11 and PH15 match the rest.
 
-With the layout key set in `signoff/ramtof.toml`, the fine bench runs on the extracted core (`signoff sim signoff/ramtof.toml fine --corner tt_1v80_25 -j 2 --samples 2 --out build/sim-fine-ext`, whose log lists every cell but `ramtof_ilo` as schematic). With the first drawing both samples failed without a figure, because at the search's first two control voltages (0.78 V and 0.84 V) the replica gave no period inside the measuring window. That bench has not been rerun on the compact stage.
+With the layout key set in `signoff/ramtof.toml`, the fine bench runs on the extracted core (`signoff sim signoff/ramtof.toml fine --corner tt_1v80_25 -j 2 --samples 2 --out build/sim-fine-ext`, whose log lists every cell but `ramtof_ilo` as schematic). With the first drawing both samples failed without a figure, because at the search's first two control voltages (0.78 V and 0.84 V) the replica gave no period inside the measuring window, so the secant step had nothing to work on. The same command on the compact stage fails the same way in both samples (about 190 s of ngspice each for the first search run), so the search's starting voltages, not only the wiring, have to change before fine_dnl has a figure on the extracted core.
