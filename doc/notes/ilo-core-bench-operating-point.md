@@ -13,7 +13,7 @@ The cause is the ring itself. With RUN low, every stage's reset device holds OUT
 | `.nodeset` of the 16 phases to the reset state | every stepping method fails |
 | `.ic` of the 16 phases to the reset state | converges in about 1 s |
 
-The bench now pins the phases with `.ic` (PH0 to PH7 at 0 V, PH8 to PH15 at VDD). The pins hold only during the operating point, so the ring settles freely for the 1.3 ns before RUN rises. On the drawn core `signoff run -j 2 signoff/ramtof_ilo.toml` records 17.7, 13.3 and 15.1 CPU-seconds for the bench at tt_1v80_25, ss_1v62_m40 and ff_1v98_105.
+The bench now pins the phases with `.ic` (PH0 to PH7 at 0 V, PH8 to PH15 at VDD). The pins hold only during the operating point, so the ring settles freely for the 1.3 ns before RUN rises. On the drawn core `signoff run -j 2 signoff/ramtof_ilo.toml` records 18.9, 19.1 and 20.9 CPU-seconds for the bench at tt_1v80_25, ss_1v62_m40 and ff_1v98_105.
 
 Whether stage 1 should hold OUTN high at ss_1v62_m40 is a question for the ring stage's sizes. The period measured here does not depend on it, because the ring has run for 15 ns before the measuring window.
 
