@@ -5,7 +5,7 @@ CORNER  ?= tt_1v80_25
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_105
 PYTHON  ?= python3
 
-.PHONY: typ corners mc wake loop startup power pd lockrange fine crossed layout model logic datasheet test signoff ci setup
+.PHONY: typ corners mc wake loop startup power pd lockrange fine crossed gds layout model logic datasheet test signoff ci setup
 
 typ:
 	signoff sim $(CONFIG) macro --corner tt_1v80_25
@@ -29,8 +29,20 @@ CROSSED := ss_1v62_105,ff_1v98_m40,ff_1v62_105,ss_1v62_m40_lowrc,ff_1v98_105_hig
 crossed:
 	signoff sim benches/crossed.toml loop lockrange fine pd wake --corner $(CROSSED) --samples 1 --out build/crossed
 
-layout model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+# draw the core, check it, extract it and rerun the fine bench on the extracted rings
+gds:
+	$(PYTHON_EXE) layout/ramtof_ilo.py
+	$(PYTHON) layout/lvs_netlist.py
+
+layout: gds
+	$(PYTHON_EXE) layout/render.py
+	signoff run signoff/ramtof_ilo.toml --only drc,lvs,pex
+	signoff extract signoff/ramtof_ilo.toml ramtof_ilo
+	$(PYTHON) layout/phase_wiring.py
+	signoff sim layout/extracted.toml fine --corner $(CORNER) --samples 2 --out build/sim-fine-ext
 
 
 setup:
@@ -39,9 +51,10 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run -j $(shell nproc) $(CONFIG)
+	signoff run -j $(shell nproc) signoff/ramtof_ilo.toml
 
 ci: test signoff
