@@ -7,8 +7,9 @@ from replica import MAX_STEP, PERIOD_TOLERANCE, TARGET_PERIOD_NS, filter_ic, per
 from spicerun import SimulationError, deck, main, read_wrdata, report, run
 
 PD_RELEASE_NS = 6.0
-# Simulate well past the specification's 3 us, so a slow start still gives its figure
-LIMIT_NS = 4500.0
+# Simulate just past the specification's 3 us and the conversions after READY; a start that
+# needs longer fails the row without a figure, which holds CI's time
+LIMIT_NS = 3200.0
 # Stops run from the earliest READY that a cold start can reach and convert only once READY has
 # armed the stop receiver. The run ends once the replica period over 16 cycles and two conversions
 # after READY are known.
