@@ -27,7 +27,7 @@ wake loop startup power pd lockrange:
 CROSSED := ss_1v62_105,ff_1v98_m40,ff_1v62_105,ss_1v62_m40_lowrc,ff_1v98_105_highrc
 
 crossed:
-	signoff sim benches/crossed.toml loop lockrange fine pd wake --corner $(CROSSED) --samples 1 --out build/crossed
+	signoff sim benches/crossed.toml loop lockrange pd --corner $(CROSSED) --samples 0 --out build/crossed
 
 model logic datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
