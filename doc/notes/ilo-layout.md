@@ -57,4 +57,4 @@ The replica ring is a second instance of the same GDS cell, with REF tied low an
 | Extraction, capacitance only | same run | 796 fF of wiring, 8.7 to 10.4 fF on each phase (`ilo-phase-wiring.md`) |
 | Planted fault `tests/faults/layout_crossing_via.patch` | same run | caught by LVS |
 
-`make layout` (the recipe in `layout/Makefile.inc`) draws the core, renders the picture, runs these checks, writes `build/extracted/ramtof_ilo.spice`, reports the phase wiring and runs the fine bench on the extracted core.
+`make layout` draws the core, renders the picture, runs these checks, writes `build/extracted/ramtof_ilo.spice`, reports the phase wiring and runs the fine bench on the extracted core through `layout/extracted.toml`, which is the models configuration with the core's layout key set.
