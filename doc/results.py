@@ -76,13 +76,22 @@ def cpu_table(runs):
     return "\n".join(lines)
 
 
-def main(folder, readme):
+def main(folder, readme, core_folder=None):
     root = Path(__file__).resolve().parent.parent
     limits = tomllib.loads((root / "signoff" / "ramtof.limits.toml").read_text())
     project = tomllib.loads((root / "signoff" / "ramtof.toml").read_text())
     limits["spec"] = limits["spec"] + project.get("spec", [])
     runs = bench_runs(folder)
-    block = "\n".join([BEGIN, "", results_table(runs, limits), "", cpu_table(runs), "", END])
+    tables = [results_table(runs, limits)]
+
+    # Add the drawn core's own rows, which are simulated extracted
+    if core_folder:
+        core = tomllib.loads((root / "signoff" / "ramtof_ilo.toml").read_text())
+        core_runs = bench_runs(core_folder)
+        tables.append(results_table(core_runs, {"spec": core["spec"]}).replace(
+            "| Row | Limit |", "| Row of the drawn core (extracted) | Limit |"))
+        runs.update(core_runs)
+    block = "\n".join([BEGIN, ""] + [t + "\n" for t in tables] + [cpu_table(runs), "", END])
     text = Path(readme).read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit("README has no results markers")
@@ -93,6 +102,6 @@ def main(folder, readme):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 doc/results.py BUILD/signoff/ramtof README.md")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: python3 doc/results.py BUILD/signoff/ramtof README.md [BUILD/signoff/ramtof_ilo]")
+    main(*sys.argv[1:])

@@ -1,6 +1,6 @@
 # ramtof
 
-ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR receiver in SKY130. It timestamps each rising edge on STOP against a 250 MHz reference (REF) with a 250 ps LSB over a 2.048 us range. A 9-bit coarse count of ring cycles is combined with a 4-bit fine code taken from an eight-stage injection-locked ring oscillator (ILO), whose 16 phases lie 250 ps apart. A replica ring in a phase-locked loop sets the starve bias that both rings share, so the ILO free-runs close to 250 MHz across PVT and injection lock holds with a small correction. On a cold start, which shows as REF cycles without a replica step, the logic raises FAST, which boosts the pump eightfold and lowers the filter's zero resistor until the replica keeps step with REF. The macro uses 1.8 V devices only, runs from 1.62 to 1.98 V and from -40 to 105 C, and is not trimmed.
+ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR receiver in SKY130. It timestamps each rising edge on STOP against a 250 MHz reference (REF) with a 250 ps LSB over a 2.048 us range. A 9-bit coarse count of ring cycles is combined with a 4-bit fine code taken from an eight-stage injection-locked ring oscillator (ILO), whose 16 phases lie 250 ps apart. A replica ring in a phase-locked loop sets the starve bias that both rings share, so the ILO free-runs close to 250 MHz across PVT and injection lock holds with a small correction. On a cold start, which shows as fewer than 12 of 16 REF cycles with a replica step, the logic raises FAST, which boosts the pump eightfold and lowers the filter's zero resistor until the replica keeps step with REF. The main ring stays in reset until the replica has locked, and a kit flip-flop beside it (`ramtof_release`) then starts it on the next REF rising edge, so the logic's delay cannot choose its lock polarity. The macro uses 1.8 V devices only, runs from 1.62 to 1.98 V and from -40 to 105 C, and is not trimmed.
 
 ```
               +------------------------------- ramtof ---------------------------------+
@@ -9,7 +9,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
         |     |      v                                 v                               |
  STOP --|---->| stop_rx --SCK--> ramtof_samplers --SQ[15:0]--> ramtof_ctrl (RTL) ------|--> CODE[12:0]
         |     |    ^ ARM                 SCKL ------------------->  ^  ^               |--> VALID
- PD ----|---->|----+----------------------- EN, RUN, RUNM, TRACK, FAST, ARM           |--> READY
+ PD ----|---->|----+-------- EN, RUN, RUNM (via ramtof_release), TRACK, FAST, ARM  |--> READY
         |     |                                                     |  | LOCK          |
         +---->| ramtof_pfd --> ramtof_cp --> ramtof_filter --VCTRL--> ramtof_bias      |
               |   ^ FB   |UP,DN                (hold switch,          | PB, NB       |
@@ -80,9 +80,19 @@ Active power at tt_1v80_25 is 1.33 mW analog in a locked window, 0.002 mW for on
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. Design failures met on the way, with their causes and fixes, are kept in `doc/notes/`, and the findings of the design review are in `doc/design_review.rst`.
 
+## Drawn core
+
+The ILO core `ramtof_ilo` (pulse generator, eight stages, pick-offs) is drawn by `layout/ramtof_ilo.py`, a klayout.db script that reads every device size from `cells/` when it runs. The ring is folded into two rows of four, stage k above stage 9-k, with a dummy slice at each end of both rows and the pulse generator beside stage 1. Every stage-to-stage link, the closing crossing included, is 15.53 um long, and every phase is labelled halfway along its own link, so each phase reaches its pin through the same wire. In each stage the switching PMOS and NMOS face each other across a channel that holds only the four phases, and the starve devices sit in rows of their own.
+
+The replica is a second instance of the same cell, with REF tied low and its own RUN. It is meant to sit directly below the main core, mirrored, so that both cores share the VDD, VSS, PB and NB straps at their left ends and see the same neighbours and loads. The macro's top level, and so this placement, is not drawn yet.
+
+![ramtof_ilo layout](doc/ramtof_ilo_layout.png)
+
+The core is DRC clean in the kit's KLayout deck and in Magic, and its LVS matches the schematic without the schematic's wire estimates (`signoff/ramtof_ilo.toml`). Its extracted phases carry 8.7 to 10.4 fF of wiring (`make layout`), against the 5 fF that the schematic estimates, and the extracted ring is too slow to reach 4 ns at ss_1v62_m40 with VCTRL 0.5 V below VDD. Until the ring stage is resized for the drawn load, the models configuration simulates the schematic of the core, and `fine_dnl` is not judged on the extraction. Both stand in `signoff/pending`, and the figures of the core's own row are in the results above.
+
 ## Set-up and commands
 
-You need the machine's EDA tools (ngspice 45 with d_cosim and Icarus support, Icarus Verilog, yosys with read_slang, OpenSTA) and the sky130A PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the machine's EDA tools (ngspice 45 with d_cosim and Icarus support, Icarus Verilog, yosys with read_slang, OpenSTA, Magic, Netgen, KLayout and a Python with the klayout module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, these two commands do all set-up and run the main job and the tests:
 
@@ -91,7 +101,7 @@ make setup typ
 bash .ci/run
 ```
 
-`make typ` runs the whole macro at the typical corner from a locked start and prints the code against the true interval for 64 stop edges. `bash .ci/run` installs what the benches and tests use, runs the unit tests with pytest, prints `signoff/pending` and runs `signoff run signoff/ramtof.toml` (the README's test command is `make ci`).
+`make typ` runs the whole macro at the typical corner from a locked start and prints the code against the true interval for 64 stop edges. `bash .ci/run` installs what the benches and tests use, runs the unit tests with pytest, draws the core, prints `signoff/pending` and runs `signoff run` on `signoff/ramtof.toml` and `signoff/ramtof_ilo.toml` (the README's test command is `make ci`).
 
 | Command | What it runs |
 |---|---|
@@ -100,10 +110,13 @@ bash .ci/run
 | `make mc` | fine-stage bench with 10 fixed-seed mismatch samples |
 | `make wake` | 1 ms hold in power-down on transistors, then PD release, time to READY and to the first code |
 | `make loop`, `make startup`, `make power`, `make pd`, `make lockrange` | the other benches at `CORNER` (default tt_1v80_25) |
+| `make gds` | draws the ILO core into `build/gds/ramtof_ilo.gds` and writes its LVS netlist |
+| `make layout` | draws the core, runs DRC, LVS and extraction, reports the wiring on each phase and runs the fine bench on the extracted rings |
+| `make crossed` | loop, lock-range and power-down benches at five crossed corners (outside CI) |
 | `make test` | unit tests of the measurement code |
-| `make ci` | unit tests, then `signoff run` |
+| `make ci` | unit tests, the core's drawing, then `signoff run` on both configurations |
 
-`make layout`, `make model`, `make logic` and `make datasheet` are not built yet and stop with an error.
+`make model`, `make logic` and `make datasheet` are not built yet and stop with an error.
 
 ## Layout of the repository
 
@@ -111,10 +124,11 @@ bash .ci/run
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, with the reason for each size beside the device |
 | `rtl/` | `ramtof_ctrl`, the conversion control in SystemVerilog |
-| `benches/` | command benches (Python around ngspice decks), the d_cosim wrapper and the logic workload |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the notes on design failures |
+| `benches/` | command benches (Python around ngspice decks), the d_cosim wrappers and the logic workload |
+| `layout/` | the klayout.db script that draws `ramtof_ilo`, its picture, LVS-netlist and phase-wiring scripts |
+| `signoff/` | the sign-off configurations (the whole macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the notes on design failures and the layout picture |
 
 ## CPU cost
 
