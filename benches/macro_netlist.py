@@ -128,6 +128,21 @@ def macro_core(env, pd_release_ns, stops_ns, stop_width_ns=4.0, stop_widths=None
     return "\n".join(lines)
 
 
+def run_past_ready(vdd, limit_ns, after_ns):
+    """Control lines that run to READY, then after_ns more, and at most to limit_ns."""
+    return [
+        "stop when v(ready_mon) > %.4f" % (vdd / 2),
+        "run",
+        "let final = time[length(time) - 1]",
+        "if final < %.4g" % ((limit_ns - 1.0) * 1e-9),
+        "let limit = final + %.4g" % (after_ns * 1e-9),
+        "delete all",
+        "stop when time > $&limit",
+        "resume",
+        "end",
+    ]
+
+
 def reference_source(vdd, edges_ns=None):
     """REF through 50 ohm, free-running or with the given rising edges."""
     if edges_ns is None:

@@ -2,7 +2,7 @@
 import os
 
 from macro_netlist import (PHASE_PORTS, REF_PERIOD_NS, check_codes, compile_logic, epoch_ns, lock_phase_ok,
-                           logic_shell, macro_core, read_events, reference_source)
+                           logic_shell, macro_core, read_events, reference_source, run_past_ready)
 from replica import MAX_STEP, PERIOD_TOLERANCE, TARGET_PERIOD_NS, filter_ic, period_after
 from spicerun import SimulationError, deck, main, read_wrdata, report, run
 
@@ -45,15 +45,7 @@ def cold_start(env, start_v):
         ".control",
         "set num_threads=1",
         "save v(ref) v(vctrl) v(ckr) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) v(ready_mon)",
-        "stop when v(ready_mon) > %.4f" % (vdd / 2),
-        "run",
-        "let final = time[length(time) - 1]",
-        "if final < %.4g" % ((LIMIT_NS - 1.0) * 1e-9),
-        "let limit = final + %.4g" % (AFTER_READY_NS * 1e-9),
-        "delete all",
-        "stop when time > $&limit",
-        "resume",
-        "end",
+        *run_past_ready(vdd, LIMIT_NS, AFTER_READY_NS),
         "let vctrl_end_v = v(vctrl)[length(v(vctrl)) - 1]",
         'echo "vctrl_end_v = $&vctrl_end_v"',
         "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from macro_netlist import (LSB_NS, REF_PERIOD_NS, check_codes, compile_logic, epoch_ns, logic_shell, macro_core,
-                           read_events)
+                           read_events, run_past_ready)
 from replica import MAX_STEP, PERIOD_TOLERANCE, TARGET_PERIOD_NS, filter_ic, locked_vctrl, period_after
 from spicerun import SimulationError, deck, main, read_wrdata, report, run
 
@@ -153,15 +153,7 @@ def ref_gap(env, vvp, held):
         ".control",
         "set num_threads=1",
         "save v(ref) v(vctrl) v(ckr) v(ready_mon)",
-        "stop when v(ready_mon) > %.4f" % (vdd / 2),
-        "run",
-        "let final = time[length(time) - 1]",
-        "if final < %.4g" % ((GAP_LIMIT_NS - 1.0) * 1e-9),
-        "let limit = final + %.4g" % (GAP_AFTER_READY_NS * 1e-9),
-        "delete all",
-        "stop when time > $&limit",
-        "resume",
-        "end",
+        *run_past_ready(vdd, GAP_LIMIT_NS, GAP_AFTER_READY_NS),
         "meas tran gap_start_v find v(vctrl) at=%.4gn" % GAP_START_NS,
         "meas tran gap_end_v find v(vctrl) at=%.4gn" % back,
         "let gap_drift_mv = (gap_end_v - gap_start_v) * 1000",
