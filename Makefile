@@ -51,10 +51,15 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The core's short run goes alongside the macro's, on two of the cores
 signoff: gds
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run -j $(shell nproc) $(CONFIG)
-	signoff run -j $(shell nproc) signoff/ramtof_ilo.toml
+	@mkdir -p build
+	signoff run -j 2 signoff/ramtof_ilo.toml > build/ramtof_ilo.log 2>&1 & core=$$!; \
+	signoff run -j $(shell nproc) $(CONFIG); macro=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/ramtof_ilo.log; \
+	test $$macro -eq 0 && test $$core_status -eq 0
 
 ci: test signoff
