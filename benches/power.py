@@ -2,52 +2,80 @@
 import re
 import subprocess
 
+import numpy as np
+
 from logic_netlist import WIRE_PER_SINK_FF, add_clock_tree, synthesize
 from macro_netlist import compile_logic, logic_shell, macro_core, read_events
 from replica import MAX_STEP, filter_ic, locked_vctrl
-from spicerun import ROOT, SimulationError, deck, main, report, run
+from spicerun import ROOT, SimulationError, crossings, deck, main, read_wrdata, report, run
 
 PD_RELEASE_NS = 6.0
-BASE_WINDOW_NS = (300.0, 360.0)
-STOP_NS = 370.0
-STOP_WINDOW_NS = (368.0, 408.0)
+# Take the locked window 40 to 100 ns after READY and one stop 104 ns after it
+BASE_AFTER_READY_NS = (40.0, 100.0)
+STOP_CYCLE = 26
+DONE_CYCLE = 40
+STOP_WINDOW_NS = (-2.0, 38.0)
+READY_BY_NS = 850.0
 STOP_RATE_HZ = 1e6
 STATE_CONVERT = 4
 
 
 def analog_power(env):
-    """Supply power of the macro in a locked window, plus one stop's charge at the stop rate."""
+    """Supply power of the macro in a locked window after READY, plus one stop's charge at the stop rate."""
     vlock = locked_vctrl(env)
-    vvp, _ = compile_logic(env)
+    vvp, _ = compile_logic(env, top="power_cosim", sources=("power_cosim.sv",),
+                           parameters=[("power_cosim.STOP_CYCLE", STOP_CYCLE), ("power_cosim.DONE_CYCLE", DONE_CYCLE)])
+    vdd = env["vdd"]
     body = "\n".join([
-        macro_core(env, PD_RELEASE_NS, [STOP_NS], stop_width_ns=4.0),
-        logic_shell(env, vvp),
+        macro_core(env, PD_RELEASE_NS, None),
+        logic_shell(env, vvp, extra_out=("d_stop", "d_done")),
+        ".model stop_drive dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=100e-12 t_fall=100e-12)" % vdd,
+        "abridge_stop [d_stop d_done] [stop_src done] stop_drive",
+        "rstop stop_src stop 50",
+        "rdone done vss 1meg",
         filter_ic(vlock),
-        ".tran 20p %.1fn 0 %s" % (STOP_WINDOW_NS[1] + 2.0, MAX_STEP),
+        ".tran 20p %.1fn 0 %s" % (READY_BY_NS + DONE_CYCLE * 4.0, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save i(vdd) v(ready_mon)",
+        "save i(vdd) v(stop) v(done)",
+        "stop when v(done) > %.4f" % (vdd / 2),
         "run",
-        "meas tran base avg i(vdd) from=%.1fn to=%.1fn" % BASE_WINDOW_NS,
-        "meas tran stop_total integ i(vdd) from=%.1fn to=%.1fn" % STOP_WINDOW_NS,
-        "let base_uw = -base * %.4f * 1e6" % env["vdd"],
-        "let stop_fc = -(stop_total - base * %.4e) * 1e15" % ((STOP_WINDOW_NS[1] - STOP_WINDOW_NS[0]) * 1e-9),
-        'echo "base_uw = $&base_uw"',
-        'echo "stop_fc = $&stop_fc"',
+        "wrdata supply.txt i(vdd) v(stop)",
         ".endc",
     ])
-    figures = run(env, "power", deck(env, "* ramtof active power", body, parents=["ramtof_loop", "ramtof_analog"]))
+    run(env, "power", deck(env, "* ramtof active power", body, parents=["ramtof_loop", "ramtof_analog"]))
     events = read_events(env["dir"] / "ctrl_events.txt")
     convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
-    if not convert or convert[0] > BASE_WINDOW_NS[0]:
-        raise SimulationError("READY not up before the power window")
+    if not convert:
+        raise SimulationError("READY did not rise within the power run")
     if len(events["code"]) != 1:
         raise SimulationError("the power run converted %d stops, expected 1" % len(events["code"]))
-    for key in ("base_uw", "stop_fc"):
-        if key not in figures:
-            raise SimulationError("power run printed no %s" % key)
-    stop_uw = figures["stop_fc"] * 1e-15 * env["vdd"] * STOP_RATE_HZ * 1e6
-    return figures["base_uw"], stop_uw
+    waves = read_wrdata(env["dir"] / "supply.txt", ["current", "stop"])
+    base_uw, stop_fc = window_power(waves, convert[0], vdd)
+    print("%s: READY at %.1f ns, base %.1f uW, one stop %.1f fC" % (env["corner"], convert[0], base_uw, stop_fc), flush=True)
+    return base_uw, stop_fc * 1e-15 * vdd * STOP_RATE_HZ * 1e6
+
+
+def window_power(waves, ready_ns, vdd):
+    """Mean supply power in the locked window after READY, and the extra charge of the one stop in fC."""
+    time_s, current = waves["time"], -waves["current"]
+    edges = crossings(time_s, waves["stop"], vdd / 2)
+    if len(edges) != 1:
+        raise SimulationError("%d stops in the power run, expected 1" % len(edges))
+    base_from, base_to = [(ready_ns + t) * 1e-9 for t in BASE_AFTER_READY_NS]
+    stop_from, stop_to = [edges[0] + t * 1e-9 for t in STOP_WINDOW_NS]
+    if not base_to <= stop_from or stop_to > time_s[-1]:
+        raise SimulationError("power windows overlap or run past the end")
+
+    def charge(start, end):
+        inside = (time_s >= start) & (time_s <= end)
+        if inside.sum() < 2:
+            raise SimulationError("no samples in a power window")
+        return np.trapezoid(current[inside], time_s[inside])
+
+    base_a = charge(base_from, base_to) / (base_to - base_from)
+    stop_c = charge(stop_from, stop_to) - base_a * (stop_to - stop_from)
+    return base_a * vdd * 1e6, stop_c * 1e15
 
 
 def logic_power(env):

@@ -1,0 +1,14 @@
+# Wake-up stalls at ss_1v62_m40: the replica loop holds a half-cycle phase error
+
+Once the logic outputs carry their corner's Liberty delay in d_cosim (1077 ps at ss_1v62_m40), the whole-macro runs no longer reach READY at ss_1v62_m40 or ff_1v98_105 (macro and wake benches of the CI run on commit 01f3a21). At tt_1v80_25 the macro still converts, with READY at 346 ns.
+
+A shortened copy of the ss macro deck (450 ns, schematic, REF, VCTRL, CKR, LOCK, RUN, FAST, UP and DN written out) shows the cause:
+
+- RUN reaches the rings and the PFD 1.55 ns after the REF edge that the logic acts on, and the replica's first CKR edge comes 1.83 ns after a REF edge.
+- The replica then runs at the right frequency (3.997 ns), because the filter starts from the searched VCTRL, but its CKR edge drifts to 2.04 ns after REF and stays there. VCTRL holds at 0.925 V from 150 ns to 450 ns.
+- UP and DN both pulse every cycle, each about 1.3 to 1.6 ns wide, and their charges cancel. The PFD resets for about 1.06 ns at this corner (loop bench), so a REF or CKR edge that arrives while the reset is still high is lost, and a phase error near half a period becomes a second stable point of the loop.
+- LOCK stays low, so the sequencer waits in acquisition and READY never rises.
+
+The old runs released RUN 1 ps after REF, so the replica started with a small phase error and the loop pulled in before the false point could hold. This is the hazard that R26 describes for the main ring, here on the replica.
+
+The fix is not made yet. Two ways are open: release the replica ring and the PFD from REF inside the analog macro, as `ramtof_release` does for the main ring, so the loop starts with a phase error of about one stage delay whatever the logic's delay; and shorten the PFD reset at ss_1v62_m40 to well under a quarter period, so no edge falls inside it. The rows that this blocks (conversion at ss and ff, wake, bad stops) stand in `signoff/pending`.
