@@ -52,9 +52,16 @@ def bench(env):
         ".tran 20p %.1fn 0 %s" % (longest_ns, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(stop) v(done) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
-        "stop when v(done) > %.4f" % half,
+        "save v(ref) v(stop) v(done) v(ready_mon) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) i(vdd)",
+        # Give up at READY_BY_NS when READY has not risen, since no sweep can follow
+        "stop when time > %.4g" % (READY_BY_NS * 1e-9),
         "run",
+        "let ready_level = v(ready_mon)[length(time) - 1]",
+        "if ready_level > %.4f" % half,
+        "delete all",
+        "stop when v(done) > %.4f" % half,
+        "resume",
+        "end",
         "let sim_end_ns = time[length(time) - 1] * 1e9",
         'echo "sim_end_ns = $&sim_end_ns"',
         "wrdata stops.txt v(stop)",
@@ -75,7 +82,7 @@ def bench(env):
 def ready_ns(events):
     convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
     if not convert:
-        raise SimulationError("READY never rose")
+        raise SimulationError("READY did not rise by %.0f ns, where the run gives up" % READY_BY_NS)
     return convert[0]
 
 

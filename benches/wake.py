@@ -85,8 +85,9 @@ def bench(env):
     failures = lock_state(env, events, edges, "replica.txt", "")
     evaluate(events, edges, valid=not failures)
 
-    # Withhold only the wake figures, so the bad-input row keeps its own
-    gap_failures = ref_gap(env, vvp, held)
+    # Withhold only the wake figures, so the bad-input row keeps its own. The REF-gap case runs only
+    # while the wake stands, because it cannot restore a wake figure that is already withheld.
+    gap_failures = ref_gap(env, vvp, held) if not failures else ["REF-gap case not run"]
     if failures or gap_failures:
         print("wake does not stand: %s" % "; ".join(failures + gap_failures), file=sys.stderr, flush=True)
 
