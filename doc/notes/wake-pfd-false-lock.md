@@ -1,6 +1,6 @@
 # Wake-up stalls at ss_1v62_m40: the replica loop holds a half-cycle phase error
 
-Once the logic outputs carry their corner's Liberty delay in d_cosim (1077 ps at ss_1v62_m40), the whole-macro runs no longer reach READY at ss_1v62_m40 or ff_1v98_105 (macro and wake benches of the CI run on commit 01f3a21). At tt_1v80_25 the macro still converts, with READY at 346 ns.
+Once the logic outputs carry their corner's Liberty delay in d_cosim (1077 ps at ss_1v62_m40), the whole-macro runs no longer reach READY at ss_1v62_m40 (macro and wake benches of the CI run on commit 01f3a21). At tt_1v80_25 the macro still converts, with READY at 346 ns. At ff_1v98_105 READY comes, but only at 646 ns in the macro run, after about 410 ns in acquisition, so the wake misses 500 ns there for another reason, which has not been traced yet.
 
 A shortened copy of the ss macro deck (450 ns, schematic, REF, VCTRL, CKR, LOCK, RUN, FAST, UP and DN written out) shows the cause:
 
