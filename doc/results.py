@@ -20,8 +20,9 @@ def bench_runs(folder):
             raise SystemExit("unknown corner folder %s" % log.parent)
         text = log.read_text()
         figures = {name: float(value) for name, value in FIGURE.findall(text)}
-        failure = re.search(r"^bench failed: (.*)$", text, re.M)
-        runs.setdefault((bench, corner), []).append((figures, failure.group(1) if failure else None))
+        failure = re.search(r"^bench failed: (.*)$|^(\w+ does not stand: .*)$", text, re.M)
+        reason = (failure.group(1) or failure.group(2)) if failure else None
+        runs.setdefault((bench, corner), []).append((figures, reason))
     if not runs:
         raise SystemExit("no bench logs under %s/spec" % folder)
     return runs

@@ -21,7 +21,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` on a clean clone of commit 01f3a21, 8 cores, 2026-12-20). Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
+The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` on a clean clone of commit 01f3a21, 8 cores, 2026-12-20), except the drawn core's row, which comes from `signoff run -j 2 signoff/ramtof_ilo.toml` on the same layout and cells. Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
 
 The whole macro converts at tt_1v80_25, but not at the other two corners. At ss_1v62_m40 it never reaches READY. With the logic outputs delayed by their corner's Liberty figures, the replica loop holds a phase error of half a cycle, where the PFD's long reset hides the edges, and the lock detector never releases the sequencer (doc/notes/wake-pfd-false-lock.md). At ff_1v98_105 acquisition takes about 410 ns and READY comes at 646 ns, past the 500 ns wake limit and too late for the macro's sweep. The rows that depend on READY at those corners are in `signoff/pending`.
 
@@ -44,41 +44,46 @@ Other figures printed by the CI run:
 
 | Row | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| function_typ | at most 1 LSB | 0.25 |  |  |
-| conversion_error | at most 1 LSB | 0.25 | 0.25 | 0.25 |
-| missing_codes | at most 0 | 0 | 0 | 0 |
-| offset | reported (stretch) | 1.05 | 1.55 | 0.55 |
-| fine_dnl | at most 0.3 LSB | 0.2825 | 0.3429 | 0.2336, 1 of 10 runs gave none |
-| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.2825 | 0.3429 | 0.2336, 1 of 10 runs gave none |
+| function_typ | at most 1 LSB | 0.7031 |  |  |
+| conversion_error | at most 1 LSB | 0.7031 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
+| missing_codes | at most 0 | 0 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
+| offset | reported (stretch) | 0.5936 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
+| fine_dnl | at most 0.3 LSB | 0.4196, 1 of 10 runs gave none | 0.2432 | 0.3566, 5 of 10 runs gave none |
+| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4196, 1 of 10 runs gave none | 0.2432 | 0.3566, 5 of 10 runs gave none |
 | inl | at most 0.5 LSB | not run | not run | not run |
 | model_agreement | at most 10 ps | not run | not run | not run |
 | precision | at most 80 ps (stretch) | not run | not run | not run |
-| wake | at most 500 ns | 292.1 | 252.1 | 476.1 |
-| ready | reported (stretch) | 272.1 | 232.1 | 460.1 |
-| active_power | at most 2.5 mW | 2.493 |  |  |
-| pd_current | at most 5 uA |  |  | 3.864 |
-| loop_stability | at least 45 deg | 49.11 | 51.21 | 46.29 |
-| startup | at most 3 us | 2.156 | no figure (READY did not rise within the 4500 ns simulated) | no figure (READY did not rise within the 4500 ns simulated) |
+| wake | at most 500 ns | no figure (wake does not stand: replica period 3992.19 ps at READY; gap_replica period 3991.84 ps at READY) | no figure (READY never rose) | no figure (READY never rose) |
+| ready | reported (stretch) | no figure (wake does not stand: replica period 3992.19 ps at READY; gap_replica period 3991.84 ps at READY) | no figure (READY never rose) | no figure (READY never rose) |
+| active_power | at most 2.5 mW | no figure (READY not up before the power window) |  |  |
+| pd_current | at most 5 uA |  |  | 4.138 |
+| loop_stability | at least 45 deg | 22.64 | 29.91 | 20.06 |
+| startup | at most 3 us | no figure (READY at 2030.1 ns does not stand: replica period 3993.67 ps at READY) | no figure (not finished) | 1.744 |
 | logic_bench | at most 0 | not run |  |  |
 | logic_reset | at most 0 | not run |  |  |
 | logic_setup | at least 0 ns | not run |  |  |
 | logic_hold | at least 0 ns | not run |  |  |
 | logic_route | at most 0 | not run |  |  |
-| lock_range | at least 1 | 1 | 1 | 0 |
-| lock_phase | at least 1 | 1 | 1 | 1 |
-| bad_stop | at most 0 | 0 | 0 | 0 |
+| lock_range | at least 1 | 1 | 1 | 1 |
+| lock_phase | at least 1 | 1 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
+| bad_stop | at most 0 | 0 | no figure (READY never rose) | no figure (READY never rose) |
+
+| Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
+|---|---|---|---|---|
+| tuning | at most 4 ns | 3.404 | 5.444 | 2.613 |
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.4 to 2.2 (1 without a figure) | 51 |
-| lockrange | 3 | 1.3 to 1.4 | 4 |
-| loop | 3 | 1.3 to 1.5 | 4 |
-| macro | 3 | 27.9 to 29.8 | 87 |
-| pd | 1 | 1.2 to 1.2 | 1 |
-| power | 1 | 8.1 to 8.1 | 8 |
-| startup | 3 | 16.1 to 16.1 (2 without a figure) | 16 |
-| wake | 3 | 11.4 to 12.5 | 36 |
-| recorded in all | | | 207 |
+| fine | 30 | 4.6 to 6.3 (6 without a figure) | 134 |
+| ilo | 3 | 0.3 to 0.3 | 1 |
+| lockrange | 3 | 5.7 to 6.8 | 18 |
+| loop | 3 | 2.2 to 3.3 | 8 |
+| macro | 3 | 49.7 to 49.7 (2 without a figure) | 50 |
+| pd | 1 | 2.0 to 2.0 | 2 |
+| power | 1 | none recorded (1 without a figure) | 0 |
+| startup | 3 | 53.2 to 53.2 (2 without a figure) | 53 |
+| wake | 3 | 44.4 to 44.4 (2 without a figure) | 44 |
+| recorded in all | | | 311 |
 
 <!-- end of results -->
 
@@ -136,4 +141,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine. All of CI is meant to stay within 200 CPU-minutes, so that a 2-core machine finishes inside 120 minutes. The CPU table in the results above gives the cost of each bench run that printed a figure. The whole-macro runs cost about 1 CPU-second per simulated nanosecond with KLU, so one 1.6 us macro run takes about 28 CPU-minutes. A startup run that misses READY simulates its full 4.5 us and prints no CPU figure, so the recorded 207 CPU-minutes leave out two such runs. The whole CI run took 65 minutes on 8 cores. The 200 CPU-minute aim is missed and listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there. That run took about 150 minutes on 8 cores, but other runs shared the machine during its first hour (the crossed corners on two cores, then one debugging run and one power run), so a clean run is faster. The whole-macro runs cost about 2 CPU-seconds per simulated nanosecond on a loaded machine, the startup bench now simulates the whole macro to 3.2 us when READY does not come, and the fine bench costs 5 to 6 CPU-minutes per sample. The 75-minute aim for CI is missed and listed in `signoff/pending`. After that run, the macro run gives up at 600 ns when READY has not risen and the wake bench skips its REF-gap case once its wake figure is withheld, which cuts the two longest failing runs.
