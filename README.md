@@ -141,4 +141,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there. That run took about 150 minutes on 8 cores, but other runs shared the machine during its first hour (the crossed corners on two cores, then one debugging run and one power run), so a clean run is faster. The whole-macro runs cost about 2 CPU-seconds per simulated nanosecond on a loaded machine, the startup bench now simulates the whole macro to 3.2 us when READY does not come, and the fine bench costs 5 to 6 CPU-minutes per sample. The 75-minute aim for CI is missed and listed in `signoff/pending`. After that run, the macro run gives up at 600 ns when READY has not risen and the wake bench skips its REF-gap case once its wake figure is withheld, which cuts the two longest failing runs.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there. That run took 135 minutes (8113 s) on 8 cores, but other runs shared the machine during its first hour (the crossed corners on two cores, then one debugging run and one power run), so a clean run is faster. The whole-macro runs cost about 2 CPU-seconds per simulated nanosecond on a loaded machine, the startup bench now simulates the whole macro to 3.2 us when READY does not come, and the fine bench costs 5 to 6 CPU-minutes per sample. The 75-minute aim for CI is missed and listed in `signoff/pending`. After that run, the macro run gives up at 600 ns when READY has not risen and the wake bench skips its REF-gap case once its wake figure is withheld, which cuts the two longest failing runs.
