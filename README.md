@@ -21,7 +21,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` on a clean clone of commit 01f3a21, 8 cores, 2026-12-20), except the drawn core's row, which comes from `signoff run -j 2 signoff/ramtof_ilo.toml` on the same layout and cells. Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
+The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` on a clean clone of commit 01f3a21, 8 cores, 2026-12-20), except the drawn core's row, which comes from `signoff run -j 2 signoff/ramtof_ilo.toml` on the same layout and cells. That run ended SIGNOFF FAIL, because its pending list did not yet name the conversion, missing-code and lock-phase rows at ss_1v62_m40 and ff_1v98_105, nor the power row. The first three are listed now, and the power bench was changed (see below). Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
 
 The whole macro converts at tt_1v80_25, but not at the other two corners. At ss_1v62_m40 it never reaches READY. With the logic outputs delayed by their corner's Liberty figures, the replica loop holds a phase error of half a cycle, where the PFD's long reset hides the edges, and the lock detector never releases the sequencer (doc/notes/wake-pfd-false-lock.md). At ff_1v98_105 acquisition takes about 410 ns and READY comes at 646 ns, past the 500 ns wake limit and too late for the macro's sweep. The rows that depend on READY at those corners are in `signoff/pending`.
 
