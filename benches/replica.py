@@ -24,7 +24,10 @@ def replica_period_ns(env, vctrl, name, max_step=MAX_STEP):
         "ven en vss {vdd}",
         "vtrack track vss 0",
         "vrun run vss pwl(0 0 2n 0 2.1n {vdd})",
-        "xloop vss run en track vss pb nb ckr vctrl up dn vdd vss ramtof_loop",
+        # one REF edge releases the replica, then REF stays low
+        "vref ref_src vss pwl(0 0 2.45n 0 2.55n {vdd} 4.45n {vdd} 4.55n 0)",
+        "rref ref_src ref 50",
+        "xloop ref run en track vss pb nb ckr vctrl up dn vdd vss ramtof_loop",
         "cwire_ckr ckr vss 15f",
         filter_ic(vctrl, top=""),
         ".tran 20p 60n 0 %s" % max_step,

@@ -47,7 +47,10 @@ def deck(env, title, body, parents=()):
 def run(env, name, text, log=True):
     """Run one deck in the bench's folder and return its printed figures."""
     folder = env["dir"]
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    # Keep trtol at 7 in decks with XSPICE devices too, where ngspice would drop it to 1. At 1
+    # the replica runs 0.15% slower than in the pure-analog search deck at the same 50 ps cap
+    # (4.0063 against 4.0004 ns at tt_1v80_25, 3.9983 ns at a 5 ps cap with either).
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset xtrtol=7\n")
     path = folder / (name + ".sp")
     path.write_text(text)
     wall = time.time()

@@ -1,8 +1,16 @@
 * ramtof replica bias loop
 .subckt ramtof_loop REF RUN EN TRACK FAST PB NB CKR VCTRL UP DN VDD VSS
 
+* replica released on a REF rising edge, detector one half period later
+* The logic's RUN comes up to about 1.5 ns after REF at ss_1v62_m40. Started from it, the
+* replica's first edge falls near half a period from REF, where the detector's reset hides edges
+* and the loop can hold. Both are therefore timed from REF here, whatever the logic's delay.
+xrelease REF RUN run_ring VDD VSS ramtof_release
+XPFDRUN REF run_ring RUN VSS VSS VDD VDD run_pfd sky130_fd_sc_hd__dfrtn_1
+Crun_pfd run_pfd VSS 2f   $ wire
+
 * detector, pump and filter
-xpfd REF CKR RUN UP DN VDD VSS ramtof_pfd
+xpfd REF CKR run_pfd UP DN VDD VSS ramtof_pfd
 xcp UP DN RUN FAST cpout VCTRL VDD VSS ramtof_cp
 xfilter cpout TRACK FAST VCTRL VDD VSS ramtof_filter
 
@@ -10,7 +18,7 @@ xfilter cpout TRACK FAST VCTRL VDD VSS ramtof_filter
 xbias VCTRL EN PB NB VDD VSS ramtof_bias
 
 * replica ring, injection held off
-xreplica VSS RUN PB NB ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 CKR ck8 VDD VSS ramtof_ilo
+xreplica VSS run_ring PB NB ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 CKR ck8 VDD VSS ramtof_ilo
 
 * sampler loads, two inputs on every phase as in the main ring
 xload0 ph0 ph8 VDD VSS ramtof_sampler_dummy
