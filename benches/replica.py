@@ -5,9 +5,9 @@ from spicerun import SimulationError, crossings, deck, run
 
 FILTER = "xloop.xfilter"
 TARGET_PERIOD_NS = 4.0
-# Whole-macro runs cap the timestep at 50 ps. The replica search uses the same cap, because the
-# simulated ring period moves by about 0.2% with it.
-MAX_STEP = "50p"
+# Whole-macro runs cap the timestep at 30 ps with trtol 7 (doc/notes/mixed-deck-step-control.md).
+# The replica search uses the same cap, because the simulated ring period moves with it.
+MAX_STEP = "30p"
 
 
 def filter_ic(vctrl, top="xana"):

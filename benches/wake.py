@@ -18,8 +18,8 @@ STATE_CONVERT = 4
 STATE_OFF = 0
 # REF stops during acquisition and returns later; the wake must complete from there
 GAP_START_NS = 130.0
-GAP_NS = 300.0
-GAP_LIMIT_NS = 1500.0
+GAP_NS = 100.0
+GAP_LIMIT_NS = 1100.0
 GAP_FIRST_STOP_NS = 560.0
 GAP_STOP_PERIOD_NS = 24.3125
 GAP_AFTER_READY_NS = 90.0

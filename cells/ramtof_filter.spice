@@ -33,5 +33,17 @@ XPK2 CPOUT CPOUT keep_p2 VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=4 nf=1 ad=0.12
 XNK2 CPOUT CPOUT keep_n2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ subthreshold diode
 XNK1 keep_n2 keep_n2 keep_n1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ subthreshold diode
 XNKE keep_n1 track_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable, off while tracking
+* cold-start kick
+* Below about an NMOS threshold the replica cannot run, so the loop is open there. Under FAST a
+* current source charges the integrating capacitor until VCTRL passes the detector's trip
+* (0.69 / 0.72 / 0.65 V at tt / ss / ff, below every locked VCTRL). Without it VCTRL climbs at
+* 0.57 V/us at ss_1v62_m40 and the replica starts only after 0.9 us.
+XNDET det VCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ trip near a threshold, long for matching to the starve devices
+XPDET det fast_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak load, 1 to 2 uA, on only under FAST
+XNDETF det fast_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds the kick off without FAST
+XPKB kick_b det VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum
+XNKB kick_b det VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
+XPKICK filter_r kick_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 45 / 88 / 136 uA at ss / tt / ff; L=0.5 keeps its leakage off the held node
+
 Cvctrl VCTRL VSS 5f   $ wire
 .ends ramtof_filter

@@ -12,3 +12,9 @@ A shortened copy of the ss macro deck (450 ns, schematic, REF, VCTRL, CKR, LOCK,
 The old runs released RUN 1 ps after REF, so the replica started with a small phase error and the loop pulled in before the false point could hold. This is the hazard that R26 describes for the main ring, here on the replica.
 
 The fix is not made yet. Two ways are open: release the replica ring and the PFD from REF inside the analog macro, as `ramtof_release` does for the main ring, so the loop starts with a phase error of about one stage delay whatever the logic's delay; and shorten the PFD reset at ss_1v62_m40 to well under a quarter period, so no edge falls inside it. The rows that this blocks (conversion at ss and ff, wake, bad stops) stand in `signoff/pending`.
+
+## Fix
+
+The replica ring and the detector are now released from REF inside `ramtof_loop`. A `ramtof_release` cell starts the replica on the first REF rising edge after the logic's RUN, and a kit `dfrtn_1` enables the detector on the REF falling edge after that. The replica's first CKR edge then falls 0.5 to 1 ns after a REF edge at every corner, whatever the logic's delay, and the detector's first pair of edges is a REF edge followed by that CKR edge. The pump, the filter and the lock detector still take the logic's RUN.
+
+With this change the wake bench at ss_1v62_m40 (`signoff sim signoff/ramtof.toml wake --corner ss_1v62_m40`, schematic, trtol 7 at a 50 ps cap) reached READY at 360 ns and the first code at 380 ns, with the replica period 0.004% from 4 ns over the 16 REF cycles after READY. The whole-macro run at the same corner converted its sweep. The replica search now gives the ring one REF edge, because the replica no longer starts without one.
