@@ -257,7 +257,15 @@ module ramtof_ctrl #(
 
   assign pending = toggle_sync[1] ^ toggle_copy;
   assign code_enable = state == OFF || (pending && READY);
-  assign ARM = READY && !(stop_toggle ^ toggle_copy);
+  // Arm two REF cycles after READY. In the first cycle counter B has not started, and a stop
+  // there took B's count plus one for a fine code below 6 (16 LSB high, wake bench at tt_1v80_25).
+  logic [1:0] ready_age;
+
+  always_ff @(posedge REF or posedge down)
+    if (down) ready_age <= 2'b00;
+    else ready_age <= {ready_age[0], READY};
+
+  assign ARM = READY && ready_age[1] && !(stop_toggle ^ toggle_copy);
 
   // Decode the held samples
   logic [15:0] corrected;
