@@ -140,7 +140,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R26
      - The logic released the main ring, so its cell delays set the first injection phase. At ss_1v62_m40 the first PH0 landed 0.45 ns from the wrong lock point, which the 1 ps d_cosim outputs hid. READY also reached counter A's release 0.14 ns after CK0 at ff_1v98_105.
      - serious
-     - The main ring's release is timed from REF next to the core, or the polarity is checked before READY. Logic outputs in d_cosim carry their corner's Liberty delay.
+     - The main ring's release is timed from REF next to the core, or the polarity is checked before READY. Logic outputs in d_cosim carry their corner's Liberty delay. With those delays the same hazard held the replica loop half a cycle off at ss_1v62_m40, so the replica and the PFD are now released from REF inside the loop as well.
      - ``startup`` and ``macro`` benches (``lock_phase``), and a wrong-polarity start in the startup bench.
    * - R27
      - The pump's up and down currents differed by 24% at ff_1v98_105, so a static phase error of 0.3 ns kept LOCK low and a cold start never gave READY.
@@ -150,7 +150,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R28
      - The boost fingers had three PMOS in series, so a cold start at ss_1v62_m40 stalled near 0.73 V, and FAST followed the replica's frequency, so a part-charged filter started at the slow rate.
      - serious
-     - A boost path with headroom at 1.62 V and -40 C, and FAST raised on a count of missed replica steps.
+     - A boost path with headroom at 1.62 V and -40 C, and FAST raised on a count of missed replica steps. Under FAST a kick current also charges the filter while VCTRL is below the replica's start, and the PFD's latches are NAND gates, whose reset ends 0.79 ns after REF at ss_1v62_m40 instead of 1.06 ns.
      - ``startup`` bench at each corner, and a run from a part-charged filter recorded in the notes.
    * - R29
      - The boosted gear was never composed. Its margin came to about 28 degrees at tt_1v80_25 and 23 at ff_1v98_105, and FAST could fall on the edge that released the main ring.
