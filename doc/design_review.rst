@@ -101,12 +101,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The injector acts alike on both crossings, so the main ring has two lock phases 2 ns apart. After a cold start it may settle on the wrong one and every code is 8 LSB off while READY is high.
      - serious
      - The main ring has its own run signal (RUNM). It stays in reset until the replica has locked and is released on a REF rising edge, so it starts at the right frequency and a known phase.
-     - ``macro`` and ``startup`` benches check that PH0 crosses PH8 upwards during the injection pulse (``lock_phase_ok``, a project row of the sign-off configuration). The startup bench checks the lock phase rather than a code, because the offset of the corner comes from another bench.
+     - ``macro`` and ``startup`` benches check that PH0 crosses PH8 upwards during the injection pulse (``lock_phase_ok``, a project row of the sign-off configuration). The startup and wake benches also convert the stops after READY and fail a code more than 4 LSB from its interval, halfway to the 8 LSB of a wrong lock.
    * - R19
      - No bench measures the lock range. An unlocked ring at equal frequencies passes every conversion row.
      - serious
      - Lock range checked at every corner with the bias fixed and REF moved 3% each way, with the lock polarity checked too.
-     - ``lockrange`` bench and its project row. Met at tt_1v80_25 and ss_1v62_m40 after the injection driver was strengthened; at ff_1v98_105 with REF 3% slow the ring locks on the wrong crossing, which stays open.
+     - ``lockrange`` bench and its project row, met at all three corners. Mismatch and the crossed corners are not covered yet and are listed in ``signoff/pending``.
    * - R20
      - The logic sees only REF and CKR, so it cannot resolve a 0.2 ns phase error, and clock-tree skew would decide lock.
      - serious

@@ -21,52 +21,52 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` on a clean clone of commit 01f3a21, 8 cores, 2026-12-20), except the drawn core's row, which comes from `signoff run -j 2 signoff/ramtof_ilo.toml` on the same layout and cells. That run ended SIGNOFF FAIL, because its pending list did not yet name the conversion, missing-code and lock-phase rows at ss_1v62_m40 and ff_1v98_105, nor the power row. The first three are listed now, and the power bench was changed (see below). Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
+The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 3f347cd, 8 cores, 2026-12-20), which ended SIGNOFF OPEN for both configurations after 7037 s. Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
 
-The whole macro converts at tt_1v80_25, but not at the other two corners. At ss_1v62_m40 it never reaches READY. With the logic outputs delayed by their corner's Liberty figures, the replica loop holds a phase error of half a cycle, where the PFD's long reset hides the edges, and the lock detector never releases the sequencer (doc/notes/wake-pfd-false-lock.md). At ff_1v98_105 acquisition takes about 410 ns and READY comes at 646 ns, past the 500 ns wake limit and too late for the macro's sweep. The rows that depend on READY at those corners are in `signoff/pending`.
+The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The replica ring and the PFD are released from REF inside the loop, so the loop no longer holds the half-cycle phase error that stopped ss_1v62_m40 before (doc/notes/wake-pfd-false-lock.md). The wake meets 500 ns at ss_1v62_m40 only. At tt_1v80_25 the replica's phase still creeps at READY, so the bench gives no figure, and at ff_1v98_105 READY comes at 636 ns. Both come from the slow tail of the loop's phase settling (doc/notes/acquisition-slow-tail.md). A cold start reaches READY in 1.20 us at tt_1v80_25 and 1.10 us at ff_1v98_105, helped by a kick current under FAST and a faster PFD (doc/notes/cold-start-kick.md), but takes 3.13 us at ss_1v62_m40, where the same slow tail holds acquisition for 1.2 us after the boost ends.
 
-In that run the power bench still took its window at a fixed 300 ns, before READY, and gave no figure. The bench now takes its window and its one stop after READY. Run alone on the same commit plus that change (`signoff sim signoff/ramtof.toml power --corner tt_1v80_25`), it gives 1.33 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.65 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 1.99 mW in all, against the 2.5 mW limit.
+Active power at tt_1v80_25 is 1.36 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.04 mW in all, against the 2.5 mW limit.
 
 Other figures printed by the CI run:
 
 | Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|
-| macro: READY, smallest capture margin of the selected counter | 346 ns, 1.04 ns | no READY in 1.66 us | 646 ns, too late for the sweep |
-| wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.02 mV | 0.03 mV | 0.04 mV |
-| wake: replica period error at READY | -0.195% | no READY | no READY |
-| loop: crossover of the slow and boosted gear | 2.41 MHz, 7.28 MHz | 1.20 MHz, 6.09 MHz | 2.58 MHz, 7.11 MHz |
-| loop: Kvco, pump mismatch | 895 MHz/V, 0.15% | 370 MHz/V, 0.09% | 1077 MHz/V, 0.30% |
-| loop: bias-line pole over crossover, slow and boosted gear | 4.94, 1.64 | 12.5, 2.46 | 4.62, 1.68 |
+| macro: READY (epoch), smallest capture margin of the selected counter | 466 ns, 1.04 ns | 298 ns, 0.47 ns | 650 ns, 0.91 ns |
+| wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.06 mV | 0.01 mV | -0.20 mV |
+| wake: replica period error at READY | -0.151% | -0.046% | no READY before the last stop |
+| startup: FAST falls, READY | 0.63 us, 1.20 us | 1.06 us, none by 3.2 us | 0.50 us, 1.10 us |
+| loop: crossover of the slow and boosted gear | 2.41 MHz, 7.73 MHz | 1.20 MHz, 6.83 MHz | 2.58 MHz, 7.25 MHz |
+| loop: Kvco, pump mismatch, PFD reset after REF | 895 MHz/V, 0.15%, 490 ps | 370 MHz/V, 0.09%, 785 ps | 1078 MHz/V, 0.30%, 386 ps |
+| loop: bias-line pole over crossover, slow and boosted gear | 4.94, 1.54 | 12.5, 2.20 | 4.62, 1.64 |
 | lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.0%, 4.0% | 3.5%, 4.0% |
-| lockrange: PH0 after REF with REF 3% slow, 3% fast | 61 ps, 155 ps | 108 ps, 288 ps | 17 ps, 122 ps |
 
 <!-- results: generated by doc/results.py -->
 
 | Row | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| function_typ | at most 1 LSB | 0.7031 |  |  |
-| conversion_error | at most 1 LSB | 0.7031 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
-| missing_codes | at most 0 | 0 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
-| offset | reported (stretch) | 0.5936 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
-| fine_dnl | at most 0.3 LSB | 0.4196, 1 of 10 runs gave none | 0.2432 | 0.3566, 5 of 10 runs gave none |
-| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4196, 1 of 10 runs gave none | 0.2432 | 0.3566, 5 of 10 runs gave none |
+| function_typ | at most 1 LSB | 0.7187 |  |  |
+| conversion_error | at most 1 LSB | 0.7187 | 0.6093 | 0.2501 |
+| missing_codes | at most 0 | 0 | 0 | 0 |
+| offset | reported (stretch) | 0.5779 | 1.187 | 0.5465 |
+| fine_dnl | at most 0.3 LSB | 0.489, 1 of 10 runs gave none | 0.2242, 1 of 10 runs gave none | 0.5045, 3 of 10 runs gave none |
+| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.489, 1 of 10 runs gave none | 0.2242, 1 of 10 runs gave none | 0.5045, 3 of 10 runs gave none |
 | inl | at most 0.5 LSB | not run | not run | not run |
 | model_agreement | at most 10 ps | not run | not run | not run |
 | precision | at most 80 ps (stretch) | not run | not run | not run |
-| wake | at most 500 ns | no figure (wake does not stand: replica period 3992.19 ps at READY; gap_replica period 3991.84 ps at READY) | no figure (READY never rose) | no figure (READY never rose) |
-| ready | reported (stretch) | no figure (wake does not stand: replica period 3992.19 ps at READY; gap_replica period 3991.84 ps at READY) | no figure (READY never rose) | no figure (READY never rose) |
-| active_power | at most 2.5 mW | no figure (READY not up before the power window) |  |  |
-| pd_current | at most 5 uA |  |  | 4.138 |
-| loop_stability | at least 45 deg | 22.64 | 29.91 | 20.06 |
-| startup | at most 3 us | no figure (READY at 2030.1 ns does not stand: replica period 3993.67 ps at READY) | no figure (not finished) | 1.744 |
+| wake | at most 500 ns | no figure (wake does not stand: replica period 3993.98 ps at READY; REF-gap case not run) | 316.1 | no figure (no code after READY) |
+| ready | reported (stretch) | no figure (wake does not stand: replica period 3993.98 ps at READY; REF-gap case not run) | 292.1 | no figure (no code after READY) |
+| active_power | at most 2.5 mW | 2.037 |  |  |
+| pd_current | at most 5 uA |  |  | 4.252 |
+| loop_stability | at least 45 deg | 20.81 | 21.88 | 19.93 |
+| startup | at most 3 us | 1.2 | no figure (16 clock rises after 3134.1 ns, 17 needed) | 1.104 |
 | logic_bench | at most 0 | not run |  |  |
 | logic_reset | at most 0 | not run |  |  |
 | logic_setup | at least 0 ns | not run |  |  |
 | logic_hold | at least 0 ns | not run |  |  |
 | logic_route | at most 0 | not run |  |  |
 | lock_range | at least 1 | 1 | 1 | 1 |
-| lock_phase | at least 1 | 1 | no figure (READY never rose) | no figure (62 of 64 stops after READY; the run ended early) |
-| bad_stop | at most 0 | 0 | no figure (READY never rose) | no figure (READY never rose) |
+| lock_phase | at least 1 | 1 | 1 | 1 |
+| bad_stop | at most 0 | 0 | 0 | no figure (no code after READY) |
 
 | Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -74,16 +74,16 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 4.6 to 6.3 (6 without a figure) | 134 |
-| ilo | 3 | 0.3 to 0.3 | 1 |
-| lockrange | 3 | 5.7 to 6.8 | 18 |
-| loop | 3 | 2.2 to 3.3 | 8 |
-| macro | 3 | 49.7 to 49.7 (2 without a figure) | 50 |
-| pd | 1 | 2.0 to 2.0 | 2 |
-| power | 1 | none recorded (1 without a figure) | 0 |
-| startup | 3 | 53.2 to 53.2 (2 without a figure) | 53 |
-| wake | 3 | 44.4 to 44.4 (2 without a figure) | 44 |
-| recorded in all | | | 311 |
+| fine | 30 | 4.1 to 6.0 (5 without a figure) | 126 |
+| ilo | 3 | 0.5 to 0.5 | 1 |
+| lockrange | 3 | 5.2 to 5.8 | 17 |
+| loop | 3 | 3.1 to 4.9 | 12 |
+| macro | 3 | 32.9 to 41.4 | 112 |
+| pd | 1 | 2.2 to 2.2 | 2 |
+| power | 1 | 16.0 to 16.0 | 16 |
+| startup | 3 | 34.7 to 36.4 (1 without a figure) | 71 |
+| wake | 3 | 17.1 to 31.0 (1 without a figure) | 48 |
+| recorded in all | | | 404 |
 
 <!-- end of results -->
 
@@ -141,4 +141,5 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there. That run took 135 minutes (8113 s) on 8 cores, but other runs shared the machine during its first hour (the crossed corners on two cores, then one debugging run and one power run), so a clean run is faster. The whole-macro runs cost about 2 CPU-seconds per simulated nanosecond on a loaded machine, the startup bench now simulates the whole macro to 3.2 us when READY does not come, and the fine bench costs 5 to 6 CPU-minutes per sample. The 75-minute aim for CI is missed and listed in `signoff/pending`. After that run, the macro run gives up at 600 ns when READY has not risen and the wake bench skips its REF-gap case once its wake figure is withheld, which cuts the two longest failing runs.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 117 minutes (7037 s) on 8 cores with nothing else running. The whole-macro runs cost about 1.3 CPU-seconds per simulated nanosecond at trtol 7 with a 30 ps step cap (doc/notes/mixed-deck-step-control.md), and the fine bench costs 4 to 6 CPU-minutes per sample. The fine runs and the three whole-macro sweeps fill the cores for the first 40 minutes, and the startup runs, which `signoff` dispatches after them, then set the end: the run at ss_1v62_m40, which misses its row, took 73 minutes for its 3.2 us. Its bench now stops at 50 minutes, which should bring CI near 95 minutes, but that has not been measured in a full run. The 75-minute aim for CI is missed and listed in `signoff/pending`.
+
