@@ -20,7 +20,8 @@ STATE_OFF = 0
 GAP_START_NS = 130.0
 GAP_NS = 100.0
 GAP_LIMIT_NS = 1100.0
-GAP_FIRST_STOP_NS = 560.0
+# Stops run from well before the earliest READY, so at least three fall in the window after it
+GAP_FIRST_STOP_NS = 300.0
 GAP_STOP_PERIOD_NS = 24.3125
 GAP_AFTER_READY_NS = 90.0
 MIN_CODES = 2
@@ -83,11 +84,11 @@ def bench(env):
     events = read_events(env["dir"] / "ctrl_events.txt")
     fast_history(events, "wake")
     failures = lock_state(env, events, edges, "replica.txt", "")
-    evaluate(events, edges, valid=not failures)
 
-    # Withhold only the wake figures, so the bad-input row keeps its own. The REF-gap case runs only
-    # while the wake stands, because it cannot restore a wake figure that is already withheld.
+    # Run the REF-gap case only while the wake stands. A failure of either withholds the wake
+    # figures, and the bad-input row keeps its own.
     gap_failures = ref_gap(env, vvp, held) if not failures else ["REF-gap case not run"]
+    evaluate(events, edges, valid=not failures and not gap_failures)
     if failures or gap_failures:
         print("wake does not stand: %s" % "; ".join(failures + gap_failures), file=sys.stderr, flush=True)
 
