@@ -14,9 +14,14 @@ SEARCH_STOP = 68e-9
 LOCK_STOP = 96e-9
 SEARCH_CYCLES = 2
 LOCK_CYCLES = 4
-GUESS = {"tt": (0.818, 0.830), "ss": (0.916, 0.928), "ff": (0.795, 0.807)}
-RAMP_MV = 120.0
-RAMP_CLOCKS = 48
+# First guess, replica slope there (Hz/V) and change of slope (Hz/V per V) for each process, fitted
+# to the searches of the ten mismatch samples of each corner in the CI run on commit 3f347cd. They
+# only save search runs: the secant takes over wherever the second guess misses by more than 1 ps.
+START = {"tt": (0.8275, 878e6, -0.41e9), "ss": (0.928, 352e6, -0.84e9), "ff": (0.8045, 1061e6, -2.6e9)}
+# The offset ramp rises 5 mV a clock, the resolution of the offsets. Sampler offsets so far lie
+# within 70 mV, so the narrow ramp usually serves, and the wide one is run only when it does not.
+RAMP_STEP_MV = 5.0
+RAMPS_MV = (80.0, 120.0)
 CLOCK = 2.5e-9
 
 
@@ -64,7 +69,8 @@ def ring_control(env):
     diff = " ".join("v(m%d)-v(m%d)" % (k, (k + 8) % 16) for k in range(16))
     saves = " ".join("v(m%d)" % k for k in range(16))
     lines = [".save v(ref) v(r0) v(xmain.inj) i(vddm) " + saves, ".control"]
-    lines += ringsearch.search(env, GUESS[env["process"]], SEARCH_STOP, SEARCH_CYCLES)
+    first, slope, bend = START[env["process"]]
+    lines += ringsearch.slope_search(env, first, slope, bend, SEARCH_STOP, SEARCH_CYCLES)
     lines += [
         "if $?found",
         "let e_pct = 100 * ($replica_s / $main_s - 1)",
@@ -96,17 +102,21 @@ def ring_control(env):
     return "\n".join(lines)
 
 
-def offset_body(env):
-    """Sixteen samplers on a slow differential ramp, clocked repeatedly."""
+def ramp_clocks(ramp_mv):
+    return int(round(2 * ramp_mv / RAMP_STEP_MV))
+
+
+def offset_body(env, ramp_mv, waves):
+    """Sixteen samplers on a slow differential ramp from -ramp_mv to ramp_mv, clocked repeatedly."""
     vdd = env["vdd"]
-    span = RAMP_CLOCKS * CLOCK
+    span = ramp_clocks(ramp_mv) * CLOCK
     lines = [
         "vdd vdd 0 %g" % vdd,
         # the ramp as the sources give it, for reading the levels back
-        "vdiff d 0 pwl 0 %gm %gn %gm" % (-RAMP_MV, span * 1e9, RAMP_MV),
+        "vdiff d 0 pwl 0 %gm %gn %gm" % (-ramp_mv, span * 1e9, ramp_mv),
         # drive each input with half the ramp about mid-supply, through 50 ohm
-        "vinp inpsrc 0 pwl 0 %gm %gn %gm" % (vdd / 2e-3 - RAMP_MV / 2, span * 1e9, vdd / 2e-3 + RAMP_MV / 2),
-        "vinn innsrc 0 pwl 0 %gm %gn %gm" % (vdd / 2e-3 + RAMP_MV / 2, span * 1e9, vdd / 2e-3 - RAMP_MV / 2),
+        "vinp inpsrc 0 pwl 0 %gm %gn %gm" % (vdd / 2e-3 - ramp_mv / 2, span * 1e9, vdd / 2e-3 + ramp_mv / 2),
+        "vinn innsrc 0 pwl 0 %gm %gn %gm" % (vdd / 2e-3 + ramp_mv / 2, span * 1e9, vdd / 2e-3 - ramp_mv / 2),
         "rinp inpsrc inp 50",
         "rinn innsrc inn 50",
         "cinp inp 0 20f",
@@ -120,30 +130,43 @@ def offset_body(env):
     lines += [
         ".control",
         "tran 20p %gn" % (span * 1e9),
-        "wrdata offsets.txt v(ck) v(d) " + " ".join("v(q%d)" % k for k in range(16)),
+        "wrdata %s v(ck) v(d) " % waves + " ".join("v(q%d)" % k for k in range(16)),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def sampler_offsets(env):
-    """Input voltage at which each sampler first decides INP above INN."""
-    figures = run(env, "offsets", deck(env, "* fine sampler offsets", offset_body(env)))
+def ramp_offsets(path, vdd, ramp_mv):
+    """Offsets of the samplers from one ramp run, or None where a sampler did not flip inside it."""
     names = ["ck", "d"] + ["q%d" % k for k in range(16)]
-    waves = read_wrdata(env["dir"] / "offsets.txt", names)
-    half = env["vdd"] / 2
+    waves = read_wrdata(path, names)
+    half = vdd / 2
     edges = crossings(waves["time"], waves["ck"], half, rising=False)
-    if len(edges) < RAMP_CLOCKS - 2:
+    if len(edges) < ramp_clocks(ramp_mv) - 2:
         raise SimulationError("sampler clock edges missing")
     levels = np.interp(edges, waves["time"], waves["d"])
     offsets = []
     for k in range(16):
         decisions = np.interp(edges, waves["time"], waves["q%d" % k]) > half
         if decisions[0] or not decisions[-1]:
-            raise SimulationError("sampler %d did not flip inside the ramp" % k)
+            print("sampler %d did not flip inside +-%g mV" % (k, ramp_mv), flush=True)
+            return None
         first = int(np.argmax(decisions))
         offsets.append(0.5 * (levels[first] + levels[first - 1]))
-    return np.array(offsets), figures["_wall_s"]
+    return np.array(offsets)
+
+
+def sampler_offsets(env):
+    """Input voltage at which each sampler first decides INP above INN."""
+    wall = 0.0
+    for ramp_mv in RAMPS_MV:
+        name = "offsets_%dmv" % ramp_mv
+        figures = run(env, name, deck(env, "* fine sampler offsets", offset_body(env, ramp_mv, name + ".txt")))
+        wall += figures["_wall_s"]
+        offsets = ramp_offsets(env["dir"] / (name + ".txt"), env["vdd"], ramp_mv)
+        if offsets is not None:
+            return offsets, wall
+    raise SimulationError("a sampler did not flip inside the widest ramp, +-%g mV" % RAMPS_MV[-1])
 
 
 def bench(env):

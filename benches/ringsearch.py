@@ -2,6 +2,7 @@
 PERIOD = 4e-9
 TOLERANCE = 1e-12
 STEPS = 6
+MAX_STEP = 0.05
 
 
 def free_run(env, vctrl, stop, cycles, main=True):
@@ -30,44 +31,89 @@ def free_run(env, vctrl, stop, cycles, main=True):
     return lines
 
 
-def search(env, guesses, stop, cycles, main=True, steps=STEPS):
-    """Secant search of VCTRL until the replica period is within 1 ps of 4 ns, at most steps runs.
+def limit_step(origin):
+    """Lines that keep the vector next within MAX_STEP of the shell variable origin."""
+    return [
+        "if next > $%s + %g" % (origin, MAX_STEP),
+        "let next = $%s + %g" % (origin, MAX_STEP),
+        "end",
+        "if next < $%s - %g" % (origin, MAX_STEP),
+        "let next = $%s - %g" % (origin, MAX_STEP),
+        "end",
+    ]
 
-    On success the shell variables found, replica_s (and main_s) are set; the caller tests $?found.
-    """
-    first, second = guesses
+
+def accept(vctrl, main):
+    """Lines that record a run within TOLERANCE of PERIOD as the result."""
+    lines = ['set found = "%s"' % vctrl, 'set replica_s = "$&replica"']
+    if main:
+        lines.append('set main_s = "$&free"')
+    return lines
+
+
+def first_run(env, first, stop, cycles, main):
+    """The run at the first guess, its frequency kept in fa."""
+    lines = ["set va = %g" % first] + free_run(env, "$va", stop, cycles, main)
+    return lines + ["let fa = 1 / replica", 'set fa = "$&fa"']
+
+
+def secant(env, stop, cycles, main, steps):
+    """Runs from vb on, each followed by a secant step on frequency, until one is within 1 ps."""
     # Step on frequency, which is closer to linear in VCTRL than the period. Each transient
     # starts a new plot, so the values are carried in shell variables.
-    lines = ["set va = %g" % first] + free_run(env, "$va", stop, cycles, main)
-    lines += ["let fa = 1 / replica", 'set fa = "$&fa"', "set vb = %g" % second, "set steps = 0"]
-    lines += ["repeat %d" % steps] + free_run(env, "$vb", stop, cycles, main)
+    lines = ["repeat %d" % steps] + free_run(env, "$vb", stop, cycles, main)
     lines += [
         "let steps = $steps + 1",
         'set steps = "$&steps"',
         "let miss = abs(replica - %g)" % PERIOD,
         "if miss < %g" % TOLERANCE,
-        'set found = "$vb"',
-        'set replica_s = "$&replica"',
     ]
-    if main:
-        lines.append('set main_s = "$&free"')
+    lines += accept("$vb", main)
     lines += [
         "break",
         "end",
         "let fb = 1 / replica",
         "let next = $vb + (%g - fb) * ($vb - $va) / (fb - $fa)" % (1 / PERIOD),
-
-        # keep each step inside 50 mV
-        "if next > $vb + 0.05",
-        "let next = $vb + 0.05",
-        "end",
-        "if next < $vb - 0.05",
-        "let next = $vb - 0.05",
-        "end",
+    ]
+    lines += limit_step("vb")
+    lines += [
         'set va = "$vb"',
         'set fa = "$&fb"',
         'set vb = "$&next"',
         "end",
-        'echo "search_steps = $steps"',
     ]
     return lines
+
+
+def search(env, guesses, stop, cycles, main=True, steps=STEPS):
+    """Secant search of VCTRL from two guesses until the replica period is within 1 ps of 4 ns.
+
+    At most steps runs follow the first.
+    On success the shell variables found, replica_s (and main_s) are set; the caller tests $?found.
+    """
+    first, second = guesses
+    lines = first_run(env, first, stop, cycles, main) + ["set vb = %g" % second, "set steps = 0"]
+    lines += secant(env, stop, cycles, main, steps)
+    return lines + ['echo "search_steps = $steps"']
+
+
+def slope_search(env, first, slope, bend, stop, cycles, main=True, steps=STEPS):
+    """The same search from one guess, whose run sets the second guess through a nominal slope.
+
+    slope is the replica's slope at the first guess (Hz/V) and bend its change per volt (Hz/V per V).
+    A first run already within 1 ps ends the search with no further step.
+    """
+    lines = first_run(env, first, stop, cycles, main) + ["set steps = 0"]
+    lines += ["let miss = abs(replica - %g)" % PERIOD, "if miss < %g" % TOLERANCE]
+    lines += accept("$va", main)
+
+    # step to the second guess on the slope at the middle of the step
+    lines += [
+        "else",
+        "let step = (%g - fa) / %g" % (1 / PERIOD, slope),
+        "let next = $va + (%g - fa) / (%g + %g * step / 2)" % (1 / PERIOD, slope, bend),
+    ]
+    lines += limit_step("va")
+    lines += ['set vb = "$&next"']
+    lines += secant(env, stop, cycles, main, steps)
+    return lines + ["end", 'echo "search_steps = $steps"']

@@ -141,5 +141,5 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 117 minutes (7037 s) on 8 cores with nothing else running. The whole-macro runs cost about 1.3 CPU-seconds per simulated nanosecond at trtol 7 with a 30 ps step cap (doc/notes/mixed-deck-step-control.md), and the fine bench costs 4 to 6 CPU-minutes per sample. The fine runs and the three whole-macro sweeps fill the cores for the first 40 minutes, and the startup runs, which `signoff` dispatches after them, then set the end: the run at ss_1v62_m40, which misses its row, took 73 minutes for its 3.2 us. Its bench now stops at 50 minutes, which should bring CI near 95 minutes, but that has not been measured in a full run. The 75-minute aim for CI is missed and listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 117 minutes (7037 s) on 8 cores with nothing else running. The whole-macro runs cost about 1.3 CPU-seconds per simulated nanosecond at trtol 7 with a 30 ps step cap (doc/notes/mixed-deck-step-control.md), and the fine bench cost 4 to 6 CPU-minutes per sample in that run. Its replica search now starts from a fitted slope and its offset ramp is narrower, which took about a quarter off a sample in side-by-side runs (doc/notes/fine-bench-cost.md), not yet measured in a full CI run. The fine runs and the three whole-macro sweeps fill the cores for the first 40 minutes, and the startup runs, which `signoff` dispatches after them, then set the end: the run at ss_1v62_m40, which misses its row, took 73 minutes for its 3.2 us. Its bench now stops at 50 minutes, which should bring CI near 95 minutes, but that has not been measured in a full run. The 75-minute aim for CI is missed and listed in `signoff/pending`.
 
