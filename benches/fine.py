@@ -15,9 +15,11 @@ LOCK_STOP = 96e-9
 SEARCH_CYCLES = 2
 LOCK_CYCLES = 4
 # First guess, replica slope there (Hz/V) and change of slope (Hz/V per V) for each process, fitted
-# to the searches of the ten mismatch samples of each corner in the CI run on commit 3f347cd. They
-# only save search runs: the secant takes over wherever the second guess misses by more than 1 ps.
-START = {"tt": (0.8275, 878e6, -0.41e9), "ss": (0.928, 352e6, -0.84e9), "ff": (0.8045, 1061e6, -2.6e9)}
+# to the searches of the ten mismatch samples of each corner in the CI run on commit 3f347cd. The
+# first guesses are moved by the change of the locked VCTRL with the doubled bias lines (loop bench,
+# +0.7, +1.7 and +1.0 mV). They only save search runs: the secant takes over wherever the second
+# guess misses by more than 1 ps.
+START = {"tt": (0.8282, 878e6, -0.41e9), "ss": (0.9297, 352e6, -0.84e9), "ff": (0.8055, 1061e6, -2.6e9)}
 # The offset ramp rises 5 mV a clock, the resolution of the offsets. Sampler offsets so far lie
 # within 70 mV, so the narrow ramp usually serves, and the wide one is run only when it does not.
 RAMP_STEP_MV = 5.0

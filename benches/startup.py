@@ -13,7 +13,7 @@ LIMIT_NS = 3200.0
 # Stops run from the earliest READY that a cold start can reach and convert only once READY has
 # armed the stop receiver. The run ends once the replica period over 16 cycles and two conversions
 # after READY are known.
-FIRST_STOP_NS = 1000.0
+FIRST_STOP_NS = 400.0
 STOP_PERIOD_NS = 24.3125
 AFTER_READY_NS = 90.0
 MIN_CODES = 2

@@ -7,17 +7,18 @@ XM2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 
 * control voltage to current
 * PB sits near 0.3 V at ss_1v62_m40, so the converter is a wide lvt device with a small degeneration drop.
-XM3 PB VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ low overdrive, stays saturated at ss
-XR1 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 l=3 $ about 2.8 kohm, sets Kvco
-XM4 S2 EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, 20 mV drop
+XM3 PB VCTRL S1 VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ low overdrive, stays saturated at ss; twice the current for the line poles
+XR1 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 l=3 $ about 2.8 kohm, with XR2 sets Kvco
+XR2 S1 S2 VSS sky130_fd_pr__res_high_po_0p35 l=3 $ same as XR1, halves the degeneration for the doubled current
+XM4 S2 EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, 20 mV drop
 
 * PMOS starve reference
-XM5 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.6 of a ring starve, gm for the PB pole
+XM5 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.6 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 1.2 of a ring starve, gm for the PB pole
 XM6 PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls PB to VDD in power-down
 
 * NMOS starve reference
-XM7 NB PB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one ring starve, gm for the NB pole
-XM8 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one ring starve, balances rise and fall
+XM7 NB PB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=0.6 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ two ring starves, gm for the NB pole
+XM8 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1.25 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two ring starves, balances rise and fall
 XM9 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls NB to VSS in power-down
 
 * start-up pull on PB while NB is low

@@ -15,12 +15,12 @@ XNH VCTRL TRACK CPOUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as
 XPH VCTRL track_b CPOUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum diffusion, long for leakage
 
 * second-order filter
-XR1 VCTRL filter_r VSS sky130_fd_pr__res_high_po W=2 L=54   $ zero resistor, about 9k, zero near a fifth of the 2.5 MHz crossover
-* Under the 8x boost the zero resistor drops to about a third, so the bandwidth rises by
-* about the square root of the boost; the composed loop gain keeps about 35 degrees of margin.
-XRF VCTRL fast_r VSS sky130_fd_pr__res_high_po W=2 L=27   $ about 4.5k, with the switch about 5k across R1
-XNF fast_r FAST filter_r VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch, about 0.5k on
-XPF fast_r fast_b filter_r VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ switch, covers VCTRL above 0.9 V
+XR1 VCTRL filter_r VSS sky130_fd_pr__res_high_po W=2 L=86   $ zero resistor, about 14k, zero near a fifth of the 3.5 MHz crossover
+* Under the 8x boost the zero resistor drops to about a sixth, which keeps the boosted crossover
+* near 6 MHz, below the 22 MHz bias-line pole. The composed loop keeps 34 to 47 degrees there.
+XRF VCTRL fast_r VSS sky130_fd_pr__res_high_po W=2 L=14   $ about 2.3k, with the switch about 2.8k across R1
+XNF fast_r FAST filter_r VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch for VCTRL below about 0.85 V; an lvt device here leaks 16 pA into the held filter at ff_1v98_105
+XPF fast_r fast_b filter_r VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ switch; lvt, because a standard PMOS is off at VCTRL 0.92 V at ss_1v62_m40
 XC1 filter_r VSS sky130_fd_pr__cap_mim_m3_1 W=109 L=109   $ integrating capacitor
 XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23   $ ripple capacitor, C1/C2 about 22
 
@@ -46,4 +46,6 @@ XNKB kick_b det VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XPKICK filter_r kick_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 45 / 88 / 136 uA at ss / tt / ff; L=0.5 keeps its leakage off the held node
 
 Cvctrl VCTRL VSS 5f   $ wire
+Cdet det VSS 1f   $ wire
+Ckick kick_b VSS 1f   $ wire
 .ends ramtof_filter

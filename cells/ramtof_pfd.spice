@@ -70,4 +70,7 @@ XNDN DN fb_qb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 XPDN DN fb_qb VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives pump switch and wire
 Cup UP VSS 3f   $ wire
 Cdn DN VSS 3f   $ wire
+Crstb RSTB VSS 2f   $ wire to the four latches
+Cboth both_b VSS 1f   $ wire
+Crst rst VSS 1f   $ wire
 .ends ramtof_pfd

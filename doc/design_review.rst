@@ -155,7 +155,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R29
      - The boosted gear was never composed. Its margin came to about 28 degrees at tt_1v80_25 and 23 at ff_1v98_105, and FAST could fall on the edge that released the main ring.
      - serious
-     - The loop bench composes both gears at every corner, and the main ring waits for the end of the boost.
+     - The loop bench composes both gears at every corner, and the main ring waits for the end of the boost. The bias lines were doubled and the boost shunt's PMOS is an lvt device, which lifted the boosted gear to 39, 47 and 34 degrees (still listed). The boost ends only once LOCK has held after its step run, or 96 REF cycles after it, so the slow gear starts inside the lock window.
      - ``loop`` bench (``loop_stability`` takes the worse gear).
    * - R30
      - REF loss was watched only after the main ring ran. REF stopping during acquisition left DN set and drained the filter.

@@ -3,6 +3,8 @@
 module ramtof_ctrl #(
   parameter int BIAS_CYCLES = 12,
   parameter int LOCK_CYCLES = 4,
+  parameter int BOOST_LOCK_CYCLES = 4,
+  parameter int BOOST_WAIT_CYCLES = 96,
   parameter int READY_CYCLES = 16,
   parameter int MAIN_START_CYCLES = 4,
   // Sample the CK0 domain on the REF falling edge when CK0 lies within 1 ns of a REF rising edge.
@@ -137,21 +139,29 @@ module ramtof_ctrl #(
   assign replica_step = replica_seen ^ replica_prev;
 
   // Boost the loop while fewer than 12 of 16 REF cycles show a replica step, which a replica
-  // near REF never gives, and end the boost after sixteen cycles in a row with one step each.
-  // LOCK plays no part, because it reads high while the ring has no bias.
+  // near REF never gives. End the boost once sixteen cycles in a row have shown one step each and
+  // LOCK has then held for BOOST_LOCK_CYCLES more. LOCK reads high while the ring has no bias, so
+  // it counts only after the step run. Leaving the boost with the replica's phase still out of the
+  // lock window started the slow gear's long tail (0.4 ns at tt_1v80_25). At ff_1v98_105 the
+  // boosted gear holds a static error of about 0.25 ns, outside the window, so the boost also ends
+  // BOOST_WAIT_CYCLES after the step run.
   logic [3:0] window;
   logic [2:0] misses;
   logic [3:0] step_run;
+  logic [2:0] boost_lock;
+  logic [6:0] boost_wait;
   logic       boost;
   logic       acquired;
 
   always_ff @(posedge ref_wake or posedge down)
     if (down) begin
-      window   <= '0;
-      misses   <= '0;
-      step_run <= '0;
-      boost    <= 1'b0;
-      acquired <= 1'b0;
+      window     <= '0;
+      misses     <= '0;
+      step_run   <= '0;
+      boost_lock <= '0;
+      boost_wait <= '0;
+      boost      <= 1'b0;
+      acquired   <= 1'b0;
     end else if (state == ACQUIRE && !acquired) begin
       window <= window + 4'd1;
       if (window == 4'd15) misses <= '0;
@@ -159,8 +169,16 @@ module ramtof_ctrl #(
       if (misses == 3'd5) boost <= 1'b1;
 
       if (!replica_step) step_run <= '0;
-      else if (step_run == 4'd15) acquired <= 1'b1;
-      else step_run <= step_run + 4'd1;
+      else if (step_run != 4'd15) step_run <= step_run + 4'd1;
+
+      if (step_run != 4'd15 || !replica_step || !lock_sync[1]) boost_lock <= '0;
+      else if (boost_lock == 3'(BOOST_LOCK_CYCLES - 1)) acquired <= 1'b1;
+      else boost_lock <= boost_lock + 3'd1;
+
+      if (step_run == 4'd15) begin
+        if (boost_wait == 7'(BOOST_WAIT_CYCLES - 1)) acquired <= 1'b1;
+        else boost_wait <= boost_wait + 7'd1;
+      end
     end
 
   // Sequence wake-up

@@ -1,6 +1,6 @@
 # ramtof
 
-ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR receiver in SKY130. It timestamps each rising edge on STOP against a 250 MHz reference (REF) with a 250 ps LSB over a 2.048 us range. A 9-bit coarse count of ring cycles is combined with a 4-bit fine code taken from an eight-stage injection-locked ring oscillator (ILO), whose 16 phases lie 250 ps apart. A replica ring in a phase-locked loop sets the starve bias that both rings share, so the ILO free-runs close to 250 MHz across PVT and injection lock holds with a small correction. On a cold start, which shows as fewer than 12 of 16 REF cycles with a replica step, the logic raises FAST, which boosts the pump eightfold and lowers the filter's zero resistor until the replica keeps step with REF. The main ring stays in reset until the replica has locked, and a kit flip-flop beside it (`ramtof_release`) then starts it on the next REF rising edge, so the logic's delay cannot choose its lock polarity. The replica ring and the PFD are released from REF in the same way, so the loop always starts with the replica's first edge shortly after a REF edge. Below about an NMOS threshold on VCTRL, where the replica cannot run, FAST also turns on a kick current that charges the filter quickly. Once READY rises, ARM follows two REF cycles later, when both coarse counters run, so a stop in those first 8 ns is ignored like a stop before READY. The macro uses 1.8 V devices only, runs from 1.62 to 1.98 V and from -40 to 105 C, and is not trimmed.
+ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR receiver in SKY130. It timestamps each rising edge on STOP against a 250 MHz reference (REF) with a 250 ps LSB over a 2.048 us range. A 9-bit coarse count of ring cycles is combined with a 4-bit fine code taken from an eight-stage injection-locked ring oscillator (ILO), whose 16 phases lie 250 ps apart. A replica ring in a phase-locked loop sets the starve bias that both rings share, so the ILO free-runs close to 250 MHz across PVT and injection lock holds with a small correction. On a cold start, which shows as fewer than 12 of 16 REF cycles with a replica step, the logic raises FAST, which boosts the pump eightfold and lowers the filter's zero resistor until the replica keeps step with REF and the lock detector has held for four cycles (or 96 cycles have passed). The main ring stays in reset until the replica has locked, and a kit flip-flop beside it (`ramtof_release`) then starts it on the next REF rising edge, so the logic's delay cannot choose its lock polarity. The replica ring and the PFD are released from REF in the same way, so the loop always starts with the replica's first edge shortly after a REF edge. Below about an NMOS threshold on VCTRL, where the replica cannot run, FAST also turns on a kick current that charges the filter quickly. Once READY rises, ARM follows two REF cycles later, when both coarse counters run, so a stop in those first 8 ns is ignored like a stop before READY. The macro uses 1.8 V devices only, runs from 1.62 to 1.98 V and from -40 to 105 C, and is not trimmed.
 
 ```
               +------------------------------- ramtof ---------------------------------+

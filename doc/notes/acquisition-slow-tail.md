@@ -13,3 +13,9 @@ Ways that are open, none made yet:
 - Move the filter zero closer to the crossover, which shortens the tail but costs slow-gear margin, now 46.5 degrees at ff_1v98_105.
 - Keep the replica running, with the detector idle, from the start of the BIAS state, and restart it on a REF edge when acquisition begins, so it starts on settled bias lines.
 - Start the main ring with a share of its current already drawn from the bias lines, so its release does not throw the replica back.
+
+## Faster loop and the boost's exit
+
+The bias lines were then made twice as fast and the zero resistor 1.6 times larger (`loop-bias-line-pole.md`), which moves the crossover, the zero and with them the tail's time constant by about 1.5. With that alone the wake met 500 ns at every corner on the wake bench (first code 348, 292 and 476 ns at tt_1v80_25, ss_1v62_m40 and ff_1v98_105, `signoff sim signoff/ramtof.toml wake --corner CORNER`, schematic, before the PFD's wire loads and the boost switch's lvt PMOS went in). A cold start was still held by the same tail, because the boost ended with the replica's phase up to 0.44 ns out (`boost-exit-phase.md`). The boost now also waits for LOCK, and a cold start reaches READY at 1.37 us at ss_1v62_m40 (`signoff sim signoff/ramtof.toml startup --corner ss_1v62_m40`), against 3.13 us before.
+
+The other two ways above (restarting the replica on settled bias lines, and pre-loading the bias lines for the main ring's start) were not needed and were not built.
