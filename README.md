@@ -21,44 +21,44 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 3f347cd, 8 cores, 2026-12-20), which ended SIGNOFF OPEN for both configurations after 7037 s. Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
+The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 15eb78a, 8 cores, 2026-12-21), which ended SIGNOFF OPEN for both configurations after 6181 s (103 minutes). Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
 
-The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The replica ring and the PFD are released from REF inside the loop, so the loop no longer holds the half-cycle phase error that stopped ss_1v62_m40 before (doc/notes/wake-pfd-false-lock.md). The wake meets 500 ns at ss_1v62_m40 only. At tt_1v80_25 the replica's phase still creeps at READY, so the bench gives no figure, and at ff_1v98_105 READY comes at 636 ns. Both come from the slow tail of the loop's phase settling (doc/notes/acquisition-slow-tail.md). A cold start reaches READY in 1.20 us at tt_1v80_25 and 1.10 us at ff_1v98_105, helped by a kick current under FAST and a faster PFD (doc/notes/cold-start-kick.md), but takes 3.13 us at ss_1v62_m40, where the same slow tail holds acquisition for 1.2 us after the boost ends.
+The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The replica loop's bias lines are twice as fast as before and its zero resistor 1.6 times larger, so the loop settles about 1.5 times faster (doc/notes/loop-bias-line-pole.md), and the boost ends only once the replica sits inside the lock window (doc/notes/boost-exit-phase.md). The wake meets 500 ns at tt_1v80_25 (348 ns) and ss_1v62_m40 (292 ns), REF-gap case included, and misses it by 0.07 ns at ff_1v98_105, where the boost shunt's lvt PMOS adds hold leakage. A cold start reaches READY in 0.78 us at tt_1v80_25 and 1.37 us at ss_1v62_m40 (3.13 us before), though the CI run at ss_1v62_m40 stopped at the bench's 50-minute limit in its late-arm cases after READY, because it shared the cores. It reaches no READY at ff_1v98_105, where the boosted gear holds a static phase error of about 0.25 ns outside the lock window, so the boost ends on its 96-cycle limit and the slow gear had not locked by 1.6 us (doc/notes/boost-static-phase-at-ff.md).
 
-Active power at tt_1v80_25 is 1.36 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.04 mW in all, against the 2.5 mW limit.
+Active power at tt_1v80_25 is 1.59 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.27 mW in all, against the 2.5 mW limit. The doubled bias branches added about 0.24 mW.
 
 Other figures printed by the CI run:
 
 | Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|
-| macro: READY (epoch), smallest capture margin of the selected counter | 466 ns, 1.04 ns | 298 ns, 0.47 ns | 650 ns, 0.91 ns |
-| wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.06 mV | 0.01 mV | -0.20 mV |
-| wake: replica period error at READY | -0.151% | -0.046% | no READY before the last stop |
-| startup: FAST falls, READY | 0.63 us, 1.20 us | 1.06 us, none by 3.2 us | 0.50 us, 1.10 us |
-| loop: crossover of the slow and boosted gear | 2.41 MHz, 7.73 MHz | 1.20 MHz, 6.83 MHz | 2.58 MHz, 7.25 MHz |
-| loop: Kvco, pump mismatch, PFD reset after REF | 895 MHz/V, 0.15%, 490 ps | 370 MHz/V, 0.09%, 785 ps | 1078 MHz/V, 0.30%, 386 ps |
-| loop: bias-line pole over crossover, slow and boosted gear | 4.94, 1.54 | 12.5, 2.20 | 4.62, 1.64 |
-| lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.0%, 4.0% | 3.5%, 4.0% |
+| macro: READY (epoch), smallest capture margin of the selected counter | 330 ns, 1.04 ns | 274 ns, 0.47 ns | 470 ns, 0.91 ns |
+| wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.07 mV | 0.01 mV | 0.21 mV |
+| wake: READY, replica period error after it | 324 ns, -0.092% | 268 ns, -0.008% | 480 ns, -0.084% |
+| startup: FAST falls, READY | 0.63 us, 0.78 us | no figure (READY at 1.37 us in the events, the run stops at its 50-minute limit in the late-arm cases) | no figure (the run stops at its 50-minute limit) |
+| loop: crossover of the slow and boosted gear | 3.53 MHz, 6.63 MHz | 1.69 MHz, 5.22 MHz | 3.75 MHz, 6.39 MHz |
+| loop: Kvco, pump mismatch, PFD reset after REF | 892 MHz/V, 0.15%, 523 ps | 365 MHz/V, 0.10%, 839 ps | 1063 MHz/V, 0.30%, 411 ps |
+| loop: bias-line pole over crossover, slow and boosted gear | 6.35, 3.39 | 16.8, 5.42 | 5.99, 3.52 |
+| lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.5%, 4.0% | 3.5%, 4.0% |
 
 <!-- results: generated by doc/results.py -->
 
 | Row | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
 | function_typ | at most 1 LSB | 0.7187 |  |  |
-| conversion_error | at most 1 LSB | 0.7187 | 0.6093 | 0.2501 |
+| conversion_error | at most 1 LSB | 0.7187 | 0.625 | 0.2501 |
 | missing_codes | at most 0 | 0 | 0 | 0 |
-| offset | reported (stretch) | 0.5779 | 1.187 | 0.5465 |
-| fine_dnl | at most 0.3 LSB | 0.489, 1 of 10 runs gave none | 0.2242, 1 of 10 runs gave none | 0.5045, 3 of 10 runs gave none |
-| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.489, 1 of 10 runs gave none | 0.2242, 1 of 10 runs gave none | 0.5045, 3 of 10 runs gave none |
+| offset | reported (stretch) | 0.5779 | 1.172 | 0.5465 |
+| fine_dnl | at most 0.3 LSB | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
+| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
 | inl | at most 0.5 LSB | not run | not run | not run |
 | model_agreement | at most 10 ps | not run | not run | not run |
 | precision | at most 80 ps (stretch) | not run | not run | not run |
-| wake | at most 500 ns | no figure (wake does not stand: replica period 3993.98 ps at READY; REF-gap case not run) | 316.1 | no figure (no code after READY) |
-| ready | reported (stretch) | no figure (wake does not stand: replica period 3993.98 ps at READY; REF-gap case not run) | 292.1 | no figure (no code after READY) |
-| active_power | at most 2.5 mW | 2.037 |  |  |
-| pd_current | at most 5 uA |  |  | 4.252 |
-| loop_stability | at least 45 deg | 20.81 | 21.88 | 19.93 |
-| startup | at most 3 us | 1.2 | no figure (16 clock rises after 3134.1 ns, 17 needed) | 1.104 |
+| wake | at most 500 ns | 348.1 | 292.1 | 500.1 |
+| ready | reported (stretch) | 324.1 | 268.1 | 480.1 |
+| active_power | at most 2.5 mW | 2.273 |  |  |
+| pd_current | at most 5 uA |  |  | 4.661 |
+| loop_stability | at least 45 deg | 39.33 | 47.06 | 33.8 |
+| startup | at most 3 us | 0.7801 | no figure (not finished) | no figure (not finished) |
 | logic_bench | at most 0 | not run |  |  |
 | logic_reset | at most 0 | not run |  |  |
 | logic_setup | at least 0 ns | not run |  |  |
@@ -66,24 +66,24 @@ Other figures printed by the CI run:
 | logic_route | at most 0 | not run |  |  |
 | lock_range | at least 1 | 1 | 1 | 1 |
 | lock_phase | at least 1 | 1 | 1 | 1 |
-| bad_stop | at most 0 | 0 | 0 | no figure (no code after READY) |
+| bad_stop | at most 0 | 0 | 0 | 0 |
 
 | Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| tuning | at most 4 ns | 3.404 | 5.444 | 2.613 |
+| tuning | at most 4 ns | 3.403 | 5.457 | 2.614 |
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 4.1 to 6.0 (5 without a figure) | 126 |
+| fine | 30 | 3.4 to 5.6 (3 without a figure) | 118 |
 | ilo | 3 | 0.5 to 0.5 | 1 |
-| lockrange | 3 | 5.2 to 5.8 | 17 |
-| loop | 3 | 3.1 to 4.9 | 12 |
-| macro | 3 | 32.9 to 41.4 | 112 |
-| pd | 1 | 2.2 to 2.2 | 2 |
-| power | 1 | 16.0 to 16.0 | 16 |
-| startup | 3 | 34.7 to 36.4 (1 without a figure) | 71 |
-| wake | 3 | 17.1 to 31.0 (1 without a figure) | 48 |
-| recorded in all | | | 404 |
+| lockrange | 3 | 6.9 to 7.4 | 21 |
+| loop | 3 | 4.4 to 6.2 | 15 |
+| macro | 3 | 35.5 to 41.4 | 114 |
+| pd | 1 | 2.8 to 2.8 | 3 |
+| power | 1 | 14.5 to 14.5 | 14 |
+| startup | 3 | 29.2 to 29.2 (2 without a figure) | 29 |
+| wake | 3 | 34.4 to 38.8 | 111 |
+| recorded in all | | | 428 |
 
 <!-- end of results -->
 
@@ -141,5 +141,5 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 117 minutes (7037 s) on 8 cores with nothing else running. The whole-macro runs cost about 1.3 CPU-seconds per simulated nanosecond at trtol 7 with a 30 ps step cap (doc/notes/mixed-deck-step-control.md), and the fine bench cost 4 to 6 CPU-minutes per sample in that run. Its replica search now starts from a fitted slope and its offset ramp is narrower, which took about a quarter off a sample in side-by-side runs (doc/notes/fine-bench-cost.md), not yet measured in a full CI run. The fine runs and the three whole-macro sweeps fill the cores for the first 40 minutes, and the startup runs, which `signoff` dispatches after them, then set the end: the run at ss_1v62_m40, which misses its row, took 73 minutes for its 3.2 us. Its bench now stops at 50 minutes, which should bring CI near 95 minutes, but that has not been measured in a full run. The 75-minute aim for CI is missed and listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 103 minutes (6181 s) on 8 cores with nothing else running. The whole-macro runs cost about 1.3 CPU-seconds per simulated nanosecond at trtol 7 with a 30 ps step cap (doc/notes/mixed-deck-step-control.md), and the fine bench cost 3.4 to 5.6 CPU-minutes per sample, after its replica search was seeded from a fitted slope (doc/notes/fine-bench-cost.md). The fine runs and the three whole-macro sweeps fill the cores for the first 40 minutes, so the startup runs, which `signoff` dispatches after the wake, power and loop runs, start about 45 minutes in. The run at ff_1v98_105 reaches no READY and stops at the bench's 50-minute limit, which sets the end of CI, and the run at ss_1v62_m40, slowed by sharing the cores, stopped at the same limit in its late-arm cases after READY. Neither has a figure in the table. The 75-minute aim for CI is missed and listed in `signoff/pending`.
 
