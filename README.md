@@ -25,7 +25,7 @@ The error model does not exist yet, so the model and logic rows are not measured
 
 The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The replica loop's bias lines are twice as fast as before and its zero resistor 1.6 times larger, so the loop settles about 1.5 times faster (doc/notes/loop-bias-line-pole.md), and the boost ends only once the replica sits inside the lock window (doc/notes/boost-exit-phase.md). The wake meets 500 ns at tt_1v80_25 (348 ns) and ss_1v62_m40 (292 ns), REF-gap case included, and misses it by 0.07 ns at ff_1v98_105, where the boost shunt's lvt PMOS adds hold leakage. A cold start reaches READY in 0.78 us at tt_1v80_25 and 1.37 us at ss_1v62_m40 (3.13 us before), though the CI run at ss_1v62_m40 stopped at the bench's 50-minute limit in its late-arm cases after READY, because it shared the cores. It reaches no READY at ff_1v98_105, where the boosted gear holds a static phase error of about 0.25 ns outside the lock window, so the boost ends on its 96-cycle limit and the slow gear had not locked by 1.6 us (doc/notes/boost-static-phase-at-ff.md).
 
-Active power at tt_1v80_25 is 1.59 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.27 mW in all, against the 2.5 mW limit. The doubled bias branches added about 0.24 mW.
+Active power at tt_1v80_25 is 1.59 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.27 mW in all, against the 2.5 mW limit. The doubled bias branches added about 0.24 mW. The power-down current at ff_1v98_105 is 4.66 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty. The ten flops of the boost's new exit counters added 0.41 uA of it, which leaves 0.34 uA of margin.
 
 Other figures printed by the CI run:
 
