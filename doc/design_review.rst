@@ -172,3 +172,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - serious
      - The macro sweep starts from READY and the run ends when the last stop has converted, and every bench stops once its figure is known.
      - CPU table in the README, measured on a clean clone.
+   * - R33
+     - The pump switched each source at its drain. The switched nodes swung by up to 0.8 V and kicked the source gates, so an UP pulse carried about twice the charge of a DN pulse of the same width, and the replica loop settled 0.2 to 0.34 ns off REF in both gears, outside the lock window. A cold start at ff_1v98_105 never ended its boost on LOCK.
+     - serious
+     - Current steering into a node held at VCTRL by a unity-gain amplifier, with make-before-break dummy switches; the boost follows the same timing under FAST.
+     - ``startup`` bench at each corner; the replica-loop runs in the notes.
