@@ -21,23 +21,24 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 15eb78a, 8 cores, 2026-12-21), which ended SIGNOFF OPEN for both configurations after 6181 s (103 minutes). Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
+The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit c8c81ac, 8 cores, 2026-12-21), which took 4107 s (68 minutes) and ended SIGNOFF FAIL for the macro, because the startup row had been taken off `signoff/pending` before that run and its run at ss_1v62_m40 gave no figure (the row is listed again), and SIGNOFF OPEN for the drawn core. Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
 
-The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The replica loop's bias lines are twice as fast as before and its zero resistor 1.6 times larger, so the loop settles about 1.5 times faster (doc/notes/loop-bias-line-pole.md), and the boost ends only once the replica sits inside the lock window (doc/notes/boost-exit-phase.md). The wake meets 500 ns at tt_1v80_25 (348 ns) and ss_1v62_m40 (292 ns), REF-gap case included, and misses it by 0.07 ns at ff_1v98_105, where the boost shunt's lvt PMOS adds hold leakage. A cold start reaches READY in 0.78 us at tt_1v80_25 and 1.37 us at ss_1v62_m40 (3.13 us before), though the CI run at ss_1v62_m40 stopped at the bench's 50-minute limit in its late-arm cases after READY, because it shared the cores. It reaches no READY at ff_1v98_105, where the boosted gear holds a static phase error of about 0.25 ns outside the lock window, so the boost ends on its 96-cycle limit and the slow gear had not locked by 1.6 us (doc/notes/boost-static-phase-at-ff.md).
+The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The charge pump now steers its currents into a buffered copy of VCTRL with make-before-break dummy switches, so an UP and a DN pulse of the same width carry the same charge; before, the switched drain nodes had left the replica loop 0.2 to 0.34 ns off REF, outside the lock window, in both gears (doc/notes/boost-static-phase-at-ff.md). A cold start now reaches READY in 0.87 us at tt_1v80_25 and 0.90 us at ff_1v98_105, where it reached none before. At ss_1v62_m40, READY rises at 1.61 us on a cold start and at 362 ns on a wake, but the replica's period is still 0.12 to 0.13% off 4 ns there, against 0.1%, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by 5 ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (316 ns) and misses it at ff_1v98_105 (548 ns), where the main ring's start throws the replica out of the window and the same tail brings it back.
 
-Active power at tt_1v80_25 is 1.59 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.27 mW in all, against the 2.5 mW limit. The doubled bias branches added about 0.24 mW. The power-down current at ff_1v98_105 is 4.66 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty. The ten flops of the boost's new exit counters added 0.41 uA of it, which leaves 0.34 uA of margin.
+Active power at tt_1v80_25 is 1.63 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.31 mW in all, against the 2.5 mW limit. The steered pump and its VDUM amplifier added about 0.04 mW. The power-down current at ff_1v98_105 is 4.67 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty; the ten flops of the boost's exit counters are 0.41 uA of it.
 
 Other figures printed by the CI run:
 
 | Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|
-| macro: READY (epoch), smallest capture margin of the selected counter | 330 ns, 1.04 ns | 274 ns, 0.47 ns | 470 ns, 0.91 ns |
-| wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.07 mV | 0.01 mV | 0.21 mV |
-| wake: READY, replica period error after it | 324 ns, -0.092% | 268 ns, -0.008% | 480 ns, -0.084% |
-| startup: FAST falls, READY | 0.63 us, 0.78 us | no figure (READY at 1.37 us in the events, the run stops at its 50-minute limit in the late-arm cases) | no figure (the run stops at its 50-minute limit) |
-| loop: crossover of the slow and boosted gear | 3.53 MHz, 6.63 MHz | 1.69 MHz, 5.22 MHz | 3.75 MHz, 6.39 MHz |
-| loop: Kvco, pump mismatch, PFD reset after REF | 892 MHz/V, 0.15%, 523 ps | 365 MHz/V, 0.10%, 839 ps | 1063 MHz/V, 0.30%, 411 ps |
-| loop: bias-line pole over crossover, slow and boosted gear | 6.35, 3.39 | 16.8, 5.42 | 5.99, 3.52 |
+| macro: READY (epoch), smallest capture margin of the selected counter | 298 ns, 1.04 ns | 358 ns, 0.47 ns | 510 ns, 0.91 ns |
+| wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.06 mV | 0.01 mV | 0.19 mV |
+| wake: READY, replica period error after it | 288 ns, 0.018% | 362 ns in the events, 0.130% (does not stand, no figure) | 524 ns, 0.010% |
+| wake, REF-gap case: first code, replica period error | 300 ns, 0.090% | not run | 300 ns, -0.011% |
+| startup: FAST falls, READY, replica period error | 0.78 us, 0.87 us, 0.043% | 1.52 us, 1.61 us, 0.122% (does not stand, no figure) | 0.75 us, 0.90 us, -0.055% |
+| loop: crossover of the slow and boosted gear | 3.51 MHz, 6.57 MHz | 1.68 MHz, 5.17 MHz | 3.71 MHz, 6.32 MHz |
+| loop: Kvco, pump mismatch, PFD reset after REF | 885 MHz/V, 0.06%, 514 ps | 363 MHz/V, 0.10%, 826 ps | 1052 MHz/V, 0.15%, 404 ps |
+| loop: bias-line pole over crossover, slow and boosted gear | 6.78, 3.62 | 16.8, 5.47 | 6.06, 3.55 |
 | lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.5%, 4.0% | 3.5%, 4.0% |
 
 <!-- results: generated by doc/results.py -->
@@ -45,20 +46,20 @@ Other figures printed by the CI run:
 | Row | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
 | function_typ | at most 1 LSB | 0.7187 |  |  |
-| conversion_error | at most 1 LSB | 0.7187 | 0.625 | 0.2501 |
+| conversion_error | at most 1 LSB | 0.7187 | 0.6406 | 0.2501 |
 | missing_codes | at most 0 | 0 | 0 | 0 |
-| offset | reported (stretch) | 0.5779 | 1.172 | 0.5465 |
+| offset | reported (stretch) | 0.5779 | 1.156 | 0.5465 |
 | fine_dnl | at most 0.3 LSB | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
 | fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
 | inl | at most 0.5 LSB | not run | not run | not run |
 | model_agreement | at most 10 ps | not run | not run | not run |
 | precision | at most 80 ps (stretch) | not run | not run | not run |
-| wake | at most 500 ns | 348.1 | 292.1 | 500.1 |
-| ready | reported (stretch) | 324.1 | 268.1 | 480.1 |
-| active_power | at most 2.5 mW | 2.273 |  |  |
-| pd_current | at most 5 uA |  |  | 4.661 |
-| loop_stability | at least 45 deg | 39.33 | 47.06 | 33.8 |
-| startup | at most 3 us | 0.7801 | no figure (not finished) | no figure (not finished) |
+| wake | at most 500 ns | 316.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 548.1 |
+| ready | reported (stretch) | 288.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 524.1 |
+| active_power | at most 2.5 mW | 2.314 |  |  |
+| pd_current | at most 5 uA |  |  | 4.665 |
+| loop_stability | at least 45 deg | 39.52 | 47.28 | 33.91 |
+| startup | at most 3 us | 0.8681 | no figure (READY at 1606.1 ns does not stand: replica period 4004.89 ps at READY) | 0.9041 |
 | logic_bench | at most 0 | not run |  |  |
 | logic_reset | at most 0 | not run |  |  |
 | logic_setup | at least 0 ns | not run |  |  |
@@ -74,16 +75,16 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 3.4 to 5.6 (3 without a figure) | 118 |
-| ilo | 3 | 0.5 to 0.5 | 1 |
-| lockrange | 3 | 6.9 to 7.4 | 21 |
-| loop | 3 | 4.4 to 6.2 | 15 |
-| macro | 3 | 35.5 to 41.4 | 114 |
-| pd | 1 | 2.8 to 2.8 | 3 |
-| power | 1 | 14.5 to 14.5 | 14 |
-| startup | 3 | 29.2 to 29.2 (2 without a figure) | 29 |
-| wake | 3 | 34.4 to 38.8 | 111 |
-| recorded in all | | | 428 |
+| fine | 30 | 2.5 to 3.8 (3 without a figure) | 78 |
+| ilo | 3 | 0.3 to 0.4 | 1 |
+| lockrange | 3 | 3.2 to 3.5 | 10 |
+| loop | 3 | 3.0 to 3.6 | 10 |
+| macro | 3 | 27.6 to 31.6 | 89 |
+| pd | 1 | 2.4 to 2.4 | 2 |
+| power | 1 | 10.2 to 10.2 | 10 |
+| startup | 3 | 21.3 to 22.1 (1 without a figure) | 43 |
+| wake | 3 | 13.8 to 23.2 | 60 |
+| recorded in all | | | 303 |
 
 <!-- end of results -->
 
@@ -141,5 +142,5 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 103 minutes (6181 s) on 8 cores with nothing else running. The whole-macro runs cost about 1.3 CPU-seconds per simulated nanosecond at trtol 7 with a 30 ps step cap (doc/notes/mixed-deck-step-control.md), and the fine bench cost 3.4 to 5.6 CPU-minutes per sample, after its replica search was seeded from a fitted slope (doc/notes/fine-bench-cost.md). The fine runs and the three whole-macro sweeps fill the cores for the first 40 minutes, so the startup runs, which `signoff` dispatches after the wake, power and loop runs, start about 45 minutes in. The run at ff_1v98_105 reaches no READY and stops at the bench's 50-minute limit, which sets the end of CI, and the run at ss_1v62_m40, slowed by sharing the cores, stopped at the same limit in its late-arm cases after READY. Neither has a figure in the table. The 75-minute aim for CI is missed and listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 68 minutes (4107 s) on 8 cores with nothing else running. The fine decks were the same as in the run before it (commit 15eb78a, 103 minutes), yet each fine run cost 2.5 to 3.8 CPU-minutes against 3.4 to 5.6 there, and every other bench fell by a similar share, so part of the drop is the machine's and was not traced. The fine runs and the three whole-macro sweeps fill the cores first, and the startup runs, which `signoff` dispatches after the wake, power and loop runs, started about 36 minutes in. In that run the wake at ss_1v62_m40 skipped its REF-gap case and the startup at ss_1v62_m40 its late-arm cases, because their READY did not stand, so a run in which both stand will take a few minutes more; the 75-minute aim stays listed in `signoff/pending` until such a run is measured.
 
