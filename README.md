@@ -25,7 +25,7 @@ The error model does not exist yet, so the model and logic rows are not measured
 
 The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The charge pump now steers its currents into a buffered copy of VCTRL with make-before-break dummy switches, so an UP and a DN pulse of the same width carry the same charge; before, the switched drain nodes had left the replica loop 0.2 to 0.34 ns off REF, outside the lock window, in both gears (doc/notes/boost-static-phase-at-ff.md). A cold start now reaches READY in 0.87 us at tt_1v80_25 and 0.90 us at ff_1v98_105, where it reached none before. At ss_1v62_m40, READY rises at 1.61 us on a cold start and at 362 ns on a wake, but the replica's period is still 0.12 to 0.13% off 4 ns there, against 0.1%, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by 5 ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (316 ns) and misses it at ff_1v98_105 (548 ns), where the main ring's start throws the replica out of the window and the same tail brings it back.
 
-Active power at tt_1v80_25 is 1.63 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.31 mW in all, against the 2.5 mW limit. The steered pump and its VDUM amplifier added about 0.04 mW. The power-down current at ff_1v98_105 is 4.67 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty; the ten flops of the boost's exit counters are 0.41 uA of it.
+Active power at tt_1v80_25 is 1.63 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.31 mW in all, against the 2.5 mW limit. The analog share rose by 0.04 mW with the steered pump, whose own power rose by 0.017 mW (loop bench); the rest was not traced. The power-down current at ff_1v98_105 is 4.67 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty; the ten flops of the boost's exit counters are 0.41 uA of it.
 
 Other figures printed by the CI run:
 

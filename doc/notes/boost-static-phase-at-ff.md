@@ -26,4 +26,4 @@ Replica loop alone, 300 ns, schematic, phase of CKR against REF at the end:
 | ss_1v62_m40 | not run | -4 ps / 0.09 ns, still moving, LOCK high |
 | ff_1v98_105 | -0.34 ns / -0.22 ns | -18 ps / 12 ps, LOCK high |
 
-VDUM settles from 0 V to within 10% of VCTRL 20.6 ns after RUN at ss_1v62_m40 and stays 11.6 mV below it there (the amplifier's systematic offset), inside the 48 ns BIAS state. The pump draws about 8 uA more while it runs (the amplifier and the steered sources).
+VDUM settles from 0 V to within 10% of VCTRL 20.6 ns after RUN at ss_1v62_m40 and stays 11.6 mV below it there (the amplifier's systematic offset), inside the 48 ns BIAS state. The pump draws about 9 uA more while it runs, the amplifier and the sources that now run between pulses (pump power 43.4 against 26.3 uW at tt_1v80_25, `signoff sim signoff/ramtof.toml loop`).
