@@ -5,7 +5,7 @@ CORNER  ?= tt_1v80_25
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_105
 PYTHON  ?= python3
 
-.PHONY: typ corners mc wake loop startup power pd lockrange fine crossed gds layout model logic datasheet test signoff ci setup
+.PHONY: typ corners mc wake loop startup power pd lockrange fine model crossed gds layout logic datasheet test signoff ci setup
 
 typ:
 	signoff sim $(CONFIG) macro --corner tt_1v80_25
@@ -20,7 +20,7 @@ endif
 mc fine:
 	signoff sim $(CONFIG) fine --corner $(CORNER)
 
-wake loop startup power pd lockrange:
+wake loop startup power pd lockrange model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # crossed process, supply, temperature and passive corners, outside CI
@@ -29,7 +29,7 @@ CROSSED := ss_1v62_105,ff_1v98_m40,ff_1v62_105,ss_1v62_m40_lowrc,ff_1v98_105_hig
 crossed:
 	signoff sim benches/crossed.toml loop lockrange pd --corner $(CROSSED) --samples 0 --out build/crossed
 
-model logic datasheet:
+logic:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # draw the core, check it, extract it and rerun the fine bench on the extracted rings
@@ -44,9 +44,12 @@ layout: gds
 	$(PYTHON) layout/phase_wiring.py
 	signoff sim layout/extracted.toml fine --corner $(CORNER) --samples 2 --out build/sim-fine-ext
 
+# datasheet tables and plots from the last signoff run
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/ramtof build/signoff/ramtof_ilo
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy scipy matplotlib pytest
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -63,3 +66,4 @@ signoff: gds
 	test $$macro -eq 0 && test $$core_status -eq 0
 
 ci: test signoff
+	$(MAKE) datasheet

@@ -75,9 +75,10 @@ def bench(env):
         ".tran 20p %.1fn 0 %s" % (END_NS, MAX_STEP),
         ".control",
         "set num_threads=1",
-        "save v(ref) v(stop) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(ready_mon)",
+        "save v(ref) v(stop) v(vctrl) v(ck0) v(ckr) v(sckl) v(lock) v(ready_mon) v(pd) v(valid_mon)",
         "run",
         "wrdata replica.txt v(ckr)",
+        "wrdata wake_wave.txt v(pd) v(vctrl) v(ready_mon) v(valid_mon)",
         ".endc",
     ])
     run(env, "wake", deck(env, "* ramtof wake-up", body, parents=["ramtof_loop", "ramtof_analog"]))

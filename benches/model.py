@@ -1,0 +1,173 @@
+"""Error model from block runs at one corner"""
+import sys
+
+import numpy as np
+
+import fine
+import finephase
+import modelruns
+import ringsearch
+from macro_netlist import clock_to_q_ps, lock_phase_ok
+from spicerun import ROOT, SimulationError, deck, main, report, run
+
+sys.path.insert(0, str(ROOT / "model"))
+import ramtof_model as model  # noqa: E402
+
+PERIOD = finephase.PERIOD
+STOPS_PER_CODE = 64
+PRECISION_STOPS = 131072
+DENSITY_SEED = 1
+PRECISION_SEED = 2
+
+
+def locked_rings(env):
+    """Replica search and the injected run of the fine bench, without mismatch."""
+    netlist = open(env["netlist"]).read()
+    body, replica_load = fine.ring_body(env, netlist)
+    if not replica_load:
+        raise SimulationError("ramtof_sampler_dummy is not in the bench netlist")
+    print("%s: searching the replica bias, then the injected run" % env["corner"], flush=True)
+    figures = run(env, "rings", deck(env, "* model rings, main and replica", body + "\n" + fine.ring_control(env)))
+    if "vctrl_v" not in figures:
+        raise SimulationError("replica search did not reach 1 ps of 4 ns in %d steps" % ringsearch.STEPS)
+    for name in ("search_steps", "e_pct", "replica_period_ps"):
+        if name not in figures:
+            raise SimulationError("%s missing from the ring run" % name)
+    report("vctrl_v", figures["vctrl_v"], "%.5f")
+    report("search_steps", figures["search_steps"], "%d")
+    report("replica_period_ps", figures["replica_period_ps"], "%.2f")
+    report("e_pct", figures["e_pct"], "%.4f")
+    if abs(figures["replica_period_ps"] * 1e-12 - PERIOD) > 0.001 * PERIOD:
+        raise SimulationError("replica moved off 4 ns in the locked run: %.2f ps" % figures["replica_period_ps"])
+
+    # Measure the locked crossings over the fine bench's cycles
+    time_s, ref, phases = finephase.read_phases(env["dir"] / "locked.txt", env["vdd"])
+    start = fine.LOCK_STOP - (fine.LOCK_CYCLES + 1.5) * PERIOD
+    delays, slopes = finephase.locked_delays(time_s, ref, phases, env["vdd"], start, fine.LOCK_STOP)
+    crossing, drift = modelruns.unwrapped_crossings(delays)
+    report("lock_drift_ps", drift * 1e12, "%.3f")
+    if drift > finephase.DRIFT_LIMIT:
+        raise SimulationError("PH delay drifts by %.2f ps over %d cycles, the rings are not locked"
+                              % (drift * 1e12, len(delays)))
+    return figures["vctrl_v"], figures["search_steps"], crossing, slopes, delays
+
+
+def stage_noise(env, vctrl):
+    """Integrated output noise of one ring stage at its crossing, in volts rms."""
+    text = deck(env, "* model ring stage noise", modelruns.stage_noise_body(env, vctrl))
+    header = open(env["header"]).read()
+    # KLU gives wrong .noise results, so the noise decks keep the default solver
+    if "klu" in text.lower() or "klu" in header.lower():
+        raise SimulationError("the noise deck would run with KLU")
+    figures = run(env, "stage_noise", text)
+    for name in ("trip_v", "output_v", "output_split_v"):
+        if name not in figures:
+            raise SimulationError("%s missing from the stage noise run" % name)
+    if abs(figures["output_split_v"]) > 1e-3 or abs(figures["output_v"] - figures["trip_v"]) > 5e-3:
+        raise SimulationError("the stage is not at its crossing: outputs %.4f V apart, %.4f V against %.4f V"
+                              % (figures["output_split_v"], figures["output_v"], figures["trip_v"]))
+    report("stage_trip_v", figures["trip_v"], "%.4f")
+    freq, density = model.read_noise_spectrum(env["dir"] / "stage_noise.txt")
+    return model.integrate_noise(freq, density, modelruns.NOISE_LOW_HZ, modelruns.NOISE_HIGH_HZ)
+
+
+def check_resistor_noise(env):
+    """Fail when the kit's poly resistor is silent in .noise."""
+    figures = run(env, "resistor_noise", deck(env, "* res_high_po noise", modelruns.resistor_noise_body()))
+    if "resistor_ohm" not in figures:
+        raise SimulationError("resistor noise run printed no resistance")
+    freq, density = model.read_noise_spectrum(env["dir"] / "resistor_noise.txt")
+    ratio = modelruns.resistor_noise_ratio(freq, density, figures["resistor_ohm"], env["temp"])
+    report("resistor_noise_ratio", ratio, "%.4f")
+    if abs(ratio - 1) > modelruns.RESISTOR_TOLERANCE:
+        raise SimulationError("res_high_po gives %.2f of 4kTR in .noise" % ratio)
+
+
+def macro_window(env, vctrl):
+    """Crossings and counter timing of the whole analog macro with the filter held at vctrl."""
+    print("%s: whole-macro window at VCTRL %.5f V" % (env["corner"], vctrl), flush=True)
+    figures = run(env, "window", deck(env, "* model whole-macro window", modelruns.window_body(env, vctrl),
+                                      parents=["ramtof_loop", "ramtof_analog"]))
+    report("window_wall_s", figures["_wall_s"], "%.1f")
+    waves = model.read_raw(env["dir"] / "window.raw")
+    time_s, ref, phases = modelruns.window_vectors(waves)
+    vdd = env["vdd"]
+    half = vdd / 2
+
+    # Check the main ring's lock before taking anything from it
+    polarity = lock_phase_ok(env["dir"] / "lockphase.txt", vdd)
+    report("window_lock_phase_ok", polarity, "%d")
+    if polarity != 1:
+        raise SimulationError("main ring locked in the wrong polarity")
+    start, stop = modelruns.MEASURE_FROM_NS * 1e-9, modelruns.MEASURE_TO_NS * 1e-9
+    delays, _ = finephase.locked_delays(time_s, ref, phases, vdd, start, stop)
+    crossing, drift = modelruns.unwrapped_crossings(delays)
+    report("window_drift_ps", drift * 1e12, "%.3f")
+    if drift > finephase.DRIFT_LIMIT:
+        raise SimulationError("window PH delay drifts by %.2f ps over %d cycles, the main ring is not locked"
+                              % (drift * 1e12, len(delays)))
+
+    # Time the counter clocks and the stop path
+    ck0, ck0_spread = modelruns.clock_delay(time_s, phases[0], waves["v(ck0)"], half, start, stop)
+    ck8, ck8_spread = modelruns.clock_delay(time_s, phases[8], waves["v(ck8)"], half, start, stop)
+    after = stop
+    sample = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(xana.sck)"], half, after)
+    capture = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(sckl)"], half, after)
+    tcq = clock_to_q_ps(env) * 1e-12
+    for name, value in (("ck0_delay_ps", ck0), ("ck8_delay_ps", ck8), ("ck0_spread_ps", ck0_spread),
+                        ("ck8_spread_ps", ck8_spread), ("sample_delay_ps", sample),
+                        ("capture_delay_ps", capture), ("clock_to_q_ps", tcq)):
+        report(name, value * 1e12, "%.2f")
+    timing = model.CounterTiming(sample_delay_s=sample, capture_delay_s=capture, ck0_delay_s=ck0,
+                                 ck8_delay_s=ck8, clock_to_q_s=tcq)
+    return crossing, timing
+
+
+def bench(env):
+    if env["seed"]:
+        raise SimulationError("the model's block runs take no mismatch sample (seed %d)" % env["seed"])
+    try:
+        evaluate(env)
+    except model.ModelInputError as error:
+        raise SimulationError("model input: %s" % error)
+
+
+def evaluate(env):
+    vctrl, steps, crossing, slopes, delays = locked_rings(env)
+
+    print("%s: sampler offsets" % env["corner"], flush=True)
+    offsets, _ = fine.sampler_offsets(env)
+    report("sampler_offset_max_mv", np.abs(offsets).max() * 1e3, "%.2f")
+
+    print("%s: stage noise at VCTRL %.5f V" % (env["corner"], vctrl), flush=True)
+    check_resistor_noise(env)
+    noise = stage_noise(env, vctrl)
+    slope = float(np.mean(slopes))
+    jitter = model.stage_jitter(noise, slope)
+    report("stage_noise_uv", noise * 1e6, "%.2f")
+    report("crossing_slope_v_per_ns", slope * 1e-9, "%.3f")
+
+    macro_crossing, timing = macro_window(env, vctrl)
+
+    # Model at this corner
+    print("%s: code density over the whole range; the stage jitter is an estimate from .noise of one "
+          "ring stage at its crossing, because ngspice has no periodic noise analysis" % env["corner"], flush=True)
+    stage = model.FineStage(crossing_s=crossing, slope_v_per_s=slopes, offset_v=offsets, stage_jitter_s=jitter)
+    histogram = model.code_density(stage, timing, stops_per_code=STOPS_PER_CODE, seed=DENSITY_SEED)
+    dnl, inl = model.dnl_inl(histogram)
+    fine_figures = finephase.phase_figures(delays, slopes, offsets)
+    modelruns.write_density(env["dir"] / "density.csv", histogram, dnl, inl)
+    modelruns.write_crossings(env["dir"] / "crossings.csv", crossing, macro_crossing)
+
+    report("dnl_lsb", np.abs(dnl).max(), "%.4f")
+    report("inl_lsb", np.abs(inl).max(), "%.4f")
+    report("crossing_error_ps", model.crossing_error(crossing, macro_crossing) * 1e12, "%.3f")
+    report("precision_ps", model.precision(stage, timing, stops=PRECISION_STOPS, seed=PRECISION_SEED) * 1e12, "%.3f")
+    report("fine_dnl_lsb", fine_figures["dnl_lsb"], "%.4f")
+    report("t_inj_ps", crossing[0] * 1e12, "%.2f")
+    report("stage_jitter_fs", jitter * 1e15, "%.1f")
+    report("capture_margin_ns", model.capture_margin(stage, timing) * 1e9, "%.4f")
+
+
+if __name__ == "__main__":
+    main(bench)

@@ -124,9 +124,11 @@ bash .ci/run
 | `make layout` | draws the core, runs DRC, LVS and extraction, reports the wiring on each phase and runs the fine bench on the extracted rings |
 | `make crossed` | loop, lock-range and power-down benches at five crossed corners (outside CI) |
 | `make test` | unit tests of the measurement code |
-| `make ci` | unit tests, the core's drawing, then `signoff run` on both configurations |
+| `make model` | error model at `CORNER`: block runs, then full-range DNL, INL, precision and the crossing agreement |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` in `build/signoff/` |
+| `make ci` | unit tests, the core's drawing, `signoff run` on both configurations, then the datasheet from that run |
 
-`make model`, `make logic` and `make datasheet` are not built yet and stop with an error.
+`make logic` is not built yet and stops with an error.
 
 ## Layout of the repository
 
@@ -137,8 +139,9 @@ bash .ci/run
 | `benches/` | command benches (Python around ngspice decks), the d_cosim wrappers and the logic workload |
 | `layout/` | the klayout.db script that draws `ramtof_ilo`, its picture, LVS-netlist and phase-wiring scripts |
 | `signoff/` | the sign-off configurations (the whole macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
+| `model/` | the error model: fine bins from the phase crossings, sampler offsets referred to time, jitter, counter alignment, code density |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the notes on design failures and the layout picture |
+| `doc/` | the datasheet with its generator and plots, the design review table, the notes on design failures and the layout picture |
 
 ## CPU cost
 
