@@ -108,11 +108,11 @@ def macro_window(env, vctrl):
                               % (drift * 1e12, len(delays)))
 
     # Time the counter clocks and the stop path
-    ck0, ck0_spread = modelruns.clock_delay(time_s, phases[0], waves["v(ck0)"], half, start, stop)
-    ck8, ck8_spread = modelruns.clock_delay(time_s, phases[8], waves["v(ck8)"], half, start, stop)
+    ck0, ck0_spread = modelruns.clock_delay(time_s, phases[0], waves["v(ck0_b)"], half, start, stop)
+    ck8, ck8_spread = modelruns.clock_delay(time_s, phases[8], waves["v(ck8_b)"], half, start, stop)
     after = stop
     sample = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(xana.sck)"], half, after)
-    capture = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(sckl)"], half, after)
+    capture = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(sckl_b)"], half, after)
     tcq = clock_to_q_ps(env) * 1e-12
     for name, value in (("ck0_delay_ps", ck0), ("ck8_delay_ps", ck8), ("ck0_spread_ps", ck0_spread),
                         ("ck8_spread_ps", ck8_spread), ("sample_delay_ps", sample),
@@ -121,6 +121,38 @@ def macro_window(env, vctrl):
     timing = model.CounterTiming(sample_delay_s=sample, capture_delay_s=capture, ck0_delay_s=ck0,
                                  ck8_delay_s=ck8, clock_to_q_s=tcq)
     return crossing, timing
+
+
+def sampling_instant(env, slope):
+    """STOP pin to the samplers' effective sampling instant, by bisection on the input crossing.
+
+    A StrongARM decides later than its clock's 50% crossing, by more at slow corners, so the
+    clock edge alone would misplace the fine boundaries against the counters.
+    """
+    print("%s: sampling instant, %d bisection runs" % (env["corner"], modelruns.APERTURE_STEPS + 2), flush=True)
+    early, late = (modelruns.APERTURE_STOP_NS + span for span in modelruns.APERTURE_SPAN_NS)
+    decisions = {}
+    for name, cross in (("aperture_early", early), ("aperture_late", late)):
+        figures = run(env, name, deck(env, "* model sampling instant", modelruns.aperture_body(env, slope, cross)), log=False)
+        decisions[name] = modelruns.crossing_first(figures, env["vdd"])
+    if decisions["aperture_early"] is not True or decisions["aperture_late"] is not False:
+        raise SimulationError("the samplers do not resolve a crossing at the ends of the search span")
+    if "stop_at_s" not in figures:
+        raise SimulationError("aperture run printed no STOP crossing")
+    stop_at = figures["stop_at_s"] * 1e9
+    for step in range(modelruns.APERTURE_STEPS):
+        middle = 0.5 * (early + late)
+        figures = run(env, "aperture_%d" % step, deck(env, "* model sampling instant",
+                                                      modelruns.aperture_body(env, slope, middle)), log=False)
+        first = modelruns.crossing_first(figures, env["vdd"])
+        if first is None:
+            early = late = middle
+            break
+        if first:
+            early = middle
+        else:
+            late = middle
+    return (0.5 * (early + late) - stop_at) * 1e-9
 
 
 def bench(env):
@@ -148,6 +180,10 @@ def evaluate(env):
     report("crossing_slope_v_per_ns", slope * 1e-9, "%.3f")
 
     macro_crossing, timing = macro_window(env, vctrl)
+    clock_sample = timing.sample_delay_s
+    timing.sample_delay_s = sampling_instant(env, slope)
+    report("sampling_instant_ps", timing.sample_delay_s * 1e12, "%.2f")
+    report("aperture_after_sck_ps", (timing.sample_delay_s - clock_sample) * 1e12, "%.2f")
 
     # Model at this corner
     print("%s: code density over the whole range; the stage jitter is an estimate from .noise of one "

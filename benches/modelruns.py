@@ -31,7 +31,15 @@ STOP_WIDTH_NS = 4.0
 WINDOW_END_NS = 103.0
 WINDOW_STEP = "20p"
 PHASE_NODES = ["xana.ph%d" % k for k in range(16)]
-WINDOW_NODES = ["ref", "stop", "xana.sck", "sckl", "ck0", "ck8", "ckr", "vctrl"] + PHASE_NODES
+
+# Sampling instant: STOP at 2 ns, input crossings searched over the next nanosecond to 1 ps
+APERTURE_STOP_NS = 2.0
+APERTURE_SPAN_NS = (0.0, 1.0)
+APERTURE_STEPS = 10
+APERTURE_SWING = 0.9
+# The counters and their capture flops sit behind the logic's input buffers, so their clocks are
+# timed at the buffer outputs (ck0_b, ck8_b, sckl_b)
+WINDOW_NODES = ["ref", "stop", "xana.sck", "sckl_b", "ck0_b", "ck8_b", "ckr", "vctrl"] + PHASE_NODES
 
 
 # Noise of one ring stage
@@ -133,6 +141,72 @@ def resistor_noise_ratio(freq_hz, density, resistance_ohm, temp_c, band=RESISTOR
         raise SimulationError("resistor noise run gave no usable numbers")
     thermal = 4 * BOLTZMANN * (temp_c + 273.15) * resistance_ohm
     return float(np.mean(density[inside] ** 2) / thermal)
+
+
+# Sampling instant
+
+def aperture_body(env, slope_v_per_s, cross_ns):
+    """Stop receiver and the sampler array on one STOP edge, every input pair crossing at cross_ns
+    with the ring's differential slope; samplers 0 to 7 read 1 when the crossing came first."""
+    vdd = env["vdd"]
+    half = vdd / 2
+    # PH k rises as PH k+8 falls, so the difference swings twice as far at the ring's slope
+    ramp_ns = 2 * APERTURE_SWING / (slope_v_per_s * 1e-9)
+    low, high = half - APERTURE_SWING / 2, half + APERTURE_SWING / 2
+    rising = "0 %.4f %.4fn %.4f %.4fn %.4f" % (low, cross_ns - ramp_ns / 2, low, cross_ns + ramp_ns / 2, high)
+    falling = "0 %.4f %.4fn %.4f %.4fn %.4f" % (high, cross_ns - ramp_ns / 2, high, cross_ns + ramp_ns / 2, low)
+    phases = " ".join("ph%d" % k for k in range(16))
+    outputs = " ".join("sq%d" % k for k in range(16))
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vstop stop_src 0 pwl(0 0 %.4fn 0 %.4fn %.4f)" % (APERTURE_STOP_NS - 0.05, APERTURE_STOP_NS + 0.05, vdd),
+        "rstop stop_src stop 50",
+        "cwire_stop stop 0 10f",
+        "varm arm_d 0 %.4f" % vdd,
+        "xbuf_arm arm_d 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2",
+        "cout_arm arm 0 10f",
+        "xstop stop arm sck sckl vdd 0 ramtof_stop_rx",
+        "xbuf_sckl sckl 0 0 vdd vdd sckl_b sky130_fd_sc_hd__buf_1",
+        "cin_sckl sckl_b 0 2f",
+        "xsamplers %s sck %s vdd 0 ramtof_samplers" % (phases, outputs),
+    ]
+
+    # Drive the phase nodes through 50 ohm, PH k up and PH k+8 down
+    for k in range(16):
+        lines.append("vph%d ph%d_src 0 pwl(%s)" % (k, k, rising if k < 8 else falling))
+        lines.append("rph%d ph%d_src ph%d 50" % (k, k, k))
+    for k in range(16):
+        lines.append("xbuf_sq%d sq%d 0 0 vdd vdd sq%d_b sky130_fd_sc_hd__buf_1" % (k, k, k))
+        lines.append("cin_sq%d sq%d_b 0 2f" % (k, k))
+    lines += [
+        ".tran 5p %.4fn" % (APERTURE_STOP_NS + APERTURE_SPAN_NS[1] + 1.5),
+        ".control",
+        "set num_threads=1",
+        "run",
+        "meas tran stop_at when v(stop)=%.4f rise=1" % half,
+        'echo "stop_at_s = $&stop_at"',
+    ]
+    for k in range(8):
+        lines.append("let level%d = v(sq%d)[length(time) - 1]" % (k, k))
+        lines.append('echo "sq%d_v = $&level%d"' % (k, k))
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def crossing_first(figures, vdd):
+    """True when samplers 0 to 7 all read the crossing as before the sampling instant, False when
+    none does; a split decision is returned as None."""
+    levels = []
+    for k in range(8):
+        name = "sq%d_v" % k
+        if name not in figures:
+            raise SimulationError("aperture run printed no %s" % name)
+        levels.append(figures[name] > vdd / 2)
+    if all(levels):
+        return True
+    if not any(levels):
+        return False
+    return None
 
 
 # Whole-macro window

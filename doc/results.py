@@ -60,10 +60,21 @@ def results_table(runs, limits):
     return "\n".join(lines)
 
 
+def fault_runs(folder):
+    """Runs of every planted fault, keyed as 'fault NAME (BENCH)' and corner."""
+    runs = {}
+    for run in sorted(Path(folder).glob("faults/*/run")):
+        if not list(run.glob("spec/*/*/command.log")):
+            continue
+        for (bench, corner), entries in bench_runs(run).items():
+            runs[("fault %s (%s)" % (run.parent.name, bench), corner)] = entries
+    return runs
+
+
 def cpu_table(runs):
     lines = ["| Bench | Runs | CPU-minutes per run | CPU-minutes in all |", "|---|---|---|---|"]
     total = 0.0
-    benches = sorted({bench for bench, _ in runs})
+    benches = sorted({bench for bench, _ in runs}, key=lambda name: (name.startswith("fault"), name))
     for bench in benches:
         values = [f["bench_cpu_s"] / 60 for c in CORNERS for f, _ in runs.get((bench, c), []) if "bench_cpu_s" in f]
         count = sum(len(runs.get((bench, c), [])) for c in CORNERS)
@@ -92,6 +103,8 @@ def main(folder, readme, core_folder=None):
         tables.append(results_table(core_runs, {"spec": core["spec"]}).replace(
             "| Row | Limit |", "| Row of the drawn core (extracted) | Limit |"))
         runs.update(core_runs)
+        runs.update(fault_runs(core_folder))
+    runs.update(fault_runs(folder))
     block = "\n".join([BEGIN, ""] + [t + "\n" for t in tables] + [cpu_table(runs), "", END])
     text = Path(readme).read_text()
     if BEGIN not in text or END not in text:

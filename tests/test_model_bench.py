@@ -181,3 +181,38 @@ def test_csv_files(tmp_path):
     assert len(lines) == 8193
     assert lines[0] == "code,hits,dnl_lsb,inl_lsb"
     assert lines[-1] == "8191,8191,0.000000,1.000000"
+
+
+# Sampling instant
+
+def levels(values):
+    return {"sq%d_v" % k: value for k, value in enumerate(values)}
+
+
+def test_crossing_first_reads_all_high_all_low_and_split():
+    print("eight samplers high, low and split")
+    assert modelruns.crossing_first(levels([1.7] * 8), VDD) is True
+    assert modelruns.crossing_first(levels([0.05] * 8), VDD) is False
+    assert modelruns.crossing_first(levels([1.7] * 4 + [0.05] * 4), VDD) is None
+
+
+def test_crossing_first_fails_on_a_missing_sampler():
+    figures = levels([1.7] * 8)
+    del figures["sq5_v"]
+    with pytest.raises(SimulationError):
+        modelruns.crossing_first(figures, VDD)
+
+
+def test_aperture_ramp_has_the_given_slope_and_crossing():
+    env = {"vdd": VDD}
+    body = modelruns.aperture_body(env, 10e9, 2.3)
+    line = next(l for l in body.splitlines() if l.startswith("vph0 "))
+    points = [float(x.rstrip("n")) for x in line.split("pwl(")[1].rstrip(")").split()]
+    (t1, v1), (t2, v2) = (points[2], points[3]), (points[4], points[5])
+    print("PH0 ramp from %.4f ns to %.4f ns" % (t1, t2))
+    assert 0.5 * (t1 + t2) == pytest.approx(2.3, abs=1e-4)
+    line8 = next(l for l in body.splitlines() if l.startswith("vph8 "))
+    points8 = [float(x.rstrip("n")) for x in line8.split("pwl(")[1].rstrip(")").split()]
+    difference = ((v2 - v1) - (points8[5] - points8[3])) / (t2 - t1)
+    print("PH0 - PH8 slope %.3f V/ns" % difference)
+    assert difference == pytest.approx(10.0, rel=1e-3)

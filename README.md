@@ -51,9 +51,9 @@ Other figures printed by the CI run:
 | offset | reported (stretch) | 0.5779 | 1.156 | 0.5465 |
 | fine_dnl | at most 0.3 LSB | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
 | fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
-| inl | at most 0.5 LSB | not run | not run | not run |
-| model_agreement | at most 10 ps | not run | not run | not run |
-| precision | at most 80 ps (stretch) | not run | not run | not run |
+| inl | at most 0.5 LSB | 0.2321 | 0.088 | 0.1501 |
+| model_agreement | at most 10 ps | 5.055 | 6.864 | 5.521 |
+| precision | at most 80 ps (stretch) | 73.77 | 72.43 | 72.91 |
 | wake | at most 500 ns | 316.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 548.1 |
 | ready | reported (stretch) | 288.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 524.1 |
 | active_power | at most 2.5 mW | 2.314 |  |  |
@@ -68,6 +68,7 @@ Other figures printed by the CI run:
 | lock_range | at least 1 | 1 | 1 | 1 |
 | lock_phase | at least 1 | 1 | 1 | 1 |
 | bad_stop | at most 0 | 0 | 0 | 0 |
+| capture_margin | at least 0.4 ns | 0.9483 | 0.6014 | 0.7958 |
 
 | Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -75,20 +76,29 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 2.5 to 3.8 (3 without a figure) | 78 |
-| ilo | 3 | 0.3 to 0.4 | 1 |
-| lockrange | 3 | 3.2 to 3.5 | 10 |
-| loop | 3 | 3.0 to 3.6 | 10 |
-| macro | 3 | 27.6 to 31.6 | 89 |
-| pd | 1 | 2.4 to 2.4 | 2 |
-| power | 1 | 10.2 to 10.2 | 10 |
-| startup | 3 | 21.3 to 22.1 (1 without a figure) | 43 |
-| wake | 3 | 13.8 to 23.2 | 60 |
-| recorded in all | | | 303 |
+| fine | 30 | 1.5 to 2.8 (3 without a figure) | 58 |
+| ilo | 3 | 0.3 to 0.3 | 1 |
+| lockrange | 3 | 2.6 to 2.9 | 8 |
+| loop | 3 | 2.4 to 2.7 | 8 |
+| macro | 3 | 23.2 to 25.8 | 72 |
+| model | 3 | 4.1 to 5.2 | 14 |
+| pd | 1 | 1.7 to 1.7 | 2 |
+| power | 1 | 7.9 to 7.9 | 8 |
+| startup | 3 | 17.7 to 18.0 (1 without a figure) | 36 |
+| wake | 3 | 11.9 to 20.0 | 52 |
+| fault circuit_injector_on_vss (lockrange) | 3 | 3.2 to 3.2 | 9 |
+| fault circuit_sampler_copy (model) | 3 | 4.5 to 5.1 | 15 |
+| recorded in all | | | 282 |
 
 <!-- end of results -->
 
 Rows that are not met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. Design failures met on the way, with their causes and fixes, are kept in `doc/notes/`, and the findings of the design review are in `doc/design_review.rst`.
+
+## Error model
+
+The error model (`model/ramtof_model.py`) turns block runs of one corner into the converter's linearity over the whole range. Each fine code is as wide as the time between two sampler decisions, and a decision is the phase's crossing after REF, moved by the sampler's offset over the crossing slope. Jitter is Gaussian, with one stage's sigma from `.noise` of a ring stage at its crossing, growing as the square root of the stages since injection. It is an estimate, because ngspice has no periodic noise analysis, and the injection is taken to reset the phase every REF cycle. The counters change a pick-off delay and a Liberty clock-to-output after PH0 and PH8, are captured a stop-path delay after STOP, and are selected by the fine code as the logic selects them. Stops spread evenly over the 2.048 us range give DNL and INL from code density, and the single-shot precision with quantization included.
+
+The `model` bench runs at each corner without mismatch. It runs the fine bench's two-core run with the replica searched to 1 ps of 4 ns, the sampler offsets, `.noise` of a ring stage (default solver, with a check that res_high_po gives 4kTR of noise), and a 103 ns window of the whole analog macro with VCTRL held at the searched value. That window gives the 16 crossings that the model's are compared with, and the counter timing. The samplers' effective sampling instant, which lies well after their clock edge at the slow corner, is found by bisection on an input ramp at the stop receiver and the sampler array. What these runs leave out is listed in doc/notes/model-block-runs.md. The model's capture margin is held to 0.4 ns by a row of the project's own (`capture_margin`).
 
 ## Drawn core
 
@@ -124,7 +134,7 @@ bash .ci/run
 | `make layout` | draws the core, runs DRC, LVS and extraction, reports the wiring on each phase and runs the fine bench on the extracted rings |
 | `make crossed` | loop, lock-range and power-down benches at five crossed corners (outside CI) |
 | `make test` | unit tests of the measurement code |
-| `make model` | error model at `CORNER`: block runs, then full-range DNL, INL, precision and the crossing agreement |
+| `make model` | error model at `CORNER`: block runs, then full-range DNL, INL, precision, capture margin and the crossing agreement |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` in `build/signoff/` |
 | `make ci` | unit tests, the core's drawing, `signoff run` on both configurations, then the datasheet from that run |
 

@@ -1,10 +1,16 @@
 # Error model: what its block runs leave out
 
-The `model` bench takes the 16 crossing times from the fine bench's two-core run at the searched replica bias, and compares them with a short window of the whole analog macro. Three limits of those runs were found while the bench was built. Figures are from the model bench at each corner (`signoff sim`, schematic, on the tree of commit c019ea3) unless named otherwise.
+The `model` bench takes the 16 crossing times from the fine bench's two-core run at the searched replica bias, and compares them with a short window of the whole analog macro. Four limits of those runs were found while the bench was built. Figures are from the model bench at each corner (`signoff sim`, schematic, on the tree of commit c019ea3) unless named otherwise.
 
 ## VCTRL held, not tracking, in the window
 
 The window holds TRACK low, so VCTRL stays at the searched value while the main ring locks. With the loop closed, the replica is still in its acquisition tail 100 ns after release, and 10 ps of crossing needs the frequency within about 0.03%. The held filter is still kicked when both rings start: VCTRL falls by about 6 mV and comes back to 0.09 mV below the searched value at tt_1v80_25, where the replica then runs at 4001.6 ps against 4000.4 ps in the search. That offset and the macro's other loads take 5 to 7 ps of the 10 ps crossing budget (5.1, 6.9 and 5.5 ps at tt_1v80_25, ss_1v62_m40 and ff_1v98_105). The reference spur of the closed loop is not in the comparison.
+
+## Sampling instant after the clock edge
+
+The model first placed the sampling instant at the 50% crossing of the samplers' clock (SCK) in the window. That put its capture margin at ss_1v62_m40 at 0.60 ns, while the macro bench's 64 stops gave 0.47 ns (CI run on commit ddfb20e, schematic), so the model missed about 0.13 ns of the counter alignment at the slow corner. A StrongARM decides after its clock's midpoint, and later at the slow corner. The bench now finds the instant by bisection on the crossing of a differential input ramp with the ring's slope, on the stop receiver and the sampler array with their real loads: 77, 124 and 45 ps after SCK at tt_1v80_25, ss_1v62_m40 and ff_1v98_105. The model's capture margin at ss_1v62_m40 then becomes 0.50 ns, 24 ps above the macro's sampled minimum. Driving the inputs through 3 kohm instead of 50 ohm moved the instant by 11 ps at tt_1v80_25, so the sampler's kickback into the ring's node does not set it.
+
+The macro bench's offset row cannot check this instant closely. Its stops step by half an LSB, so the mean of the floor in each code takes only two values, and the reported offset can lie up to 0.25 LSB from the converter's true offset before INL is counted.
 
 ## Stage jitter without the bias lines
 
