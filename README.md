@@ -21,9 +21,11 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-The error model does not exist yet, so the model and logic rows are not measured. Every figure of the macro's rows below is from the schematic, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit c8c81ac, 8 cores, 2026-12-21), which took 4107 s (68 minutes) and ended SIGNOFF FAIL for the macro, because the startup row had been taken off `signoff/pending` before that run and its run at ss_1v62_m40 gave no figure (the row is listed again), and SIGNOFF OPEN for the drawn core. Each cell is the worst value over the corner's runs. The last three rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, and wrong codes from the bad-stop cases of the wake bench).
+Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows are not built yet. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit be623fb, 8 cores, 2026-12-21), which took 3847 s (64 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
 
 The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The charge pump now steers its currents into a buffered copy of VCTRL with make-before-break dummy switches, so an UP and a DN pulse of the same width carry the same charge; before, the switched drain nodes had left the replica loop 0.2 to 0.34 ns off REF, outside the lock window, in both gears (doc/notes/boost-static-phase-at-ff.md). A cold start now reaches READY in 0.87 us at tt_1v80_25 and 0.90 us at ff_1v98_105, where it reached none before. At ss_1v62_m40, READY rises at 1.61 us on a cold start and at 362 ns on a wake, but the replica's period is still 0.12 to 0.13% off 4 ns there, against 0.1%, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by 5 ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (316 ns) and misses it at ff_1v98_105 (548 ns), where the main ring's start throws the replica out of the window and the same tail brings it back.
+
+The error model puts the full-range INL at 0.23, 0.09 and 0.16 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0, which the pulse pulls 57 ps early at tt_1v80_25. Its 16 crossings lie within 5.1, 6.9 and 5.5 ps of the whole-macro window against 10 ps. Precision is 73.8, 72.4 and 72.9 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.11 to 0.33 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The model's capture margin is 0.94, 0.50 and 0.84 ns, against the 1.04, 0.47 and 0.91 ns that the macro bench's 64 stops sample. It agrees at ss_1v62_m40 only since the bench finds the samplers' effective sampling instant, 79, 124 and 45 ps after their clock edge. Timed at the clock edge, the model had given 0.60 ns there (CI run on commit ddfb20e).
 
 Active power at tt_1v80_25 is 1.63 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.31 mW in all, against the 2.5 mW limit. The analog share rose by 0.04 mW with the steered pump, whose own power rose by 0.017 mW (loop bench); the rest was not traced. The power-down current at ff_1v98_105 is 4.67 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty; the ten flops of the boost's exit counters are 0.41 uA of it.
 
@@ -38,6 +40,8 @@ Other figures printed by the CI run:
 | startup: FAST falls, READY, replica period error | 0.78 us, 0.87 us, 0.043% | 1.52 us, 1.61 us, 0.122% (does not stand, no figure) | 0.75 us, 0.90 us, -0.055% |
 | loop: crossover of the slow and boosted gear | 3.51 MHz, 6.57 MHz | 1.68 MHz, 5.17 MHz | 3.71 MHz, 6.32 MHz |
 | loop: Kvco, pump mismatch, PFD reset after REF | 885 MHz/V, 0.06%, 514 ps | 363 MHz/V, 0.10%, 826 ps | 1052 MHz/V, 0.15%, 404 ps |
+| model: sampling instant after STOP (after the samplers' clock), stage jitter | 392 ps (79 ps), 0.19 ps | 575 ps (124 ps), 0.11 ps | 320 ps (45 ps), 0.33 ps |
+| model: injection delay t_inj, full-range DNL from 64 stops a code | 146 ps, 0.23 LSB | 250 ps, 0.09 LSB | 125 ps, 0.17 LSB |
 | loop: bias-line pole over crossover, slow and boosted gear | 6.78, 3.62 | 16.8, 5.47 | 6.06, 3.55 |
 | lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.5%, 4.0% | 3.5%, 4.0% |
 
@@ -51,9 +55,9 @@ Other figures printed by the CI run:
 | offset | reported (stretch) | 0.5779 | 1.156 | 0.5465 |
 | fine_dnl | at most 0.3 LSB | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
 | fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
-| inl | at most 0.5 LSB | 0.2321 | 0.088 | 0.1501 |
+| inl | at most 0.5 LSB | 0.2291 | 0.0937 | 0.1565 |
 | model_agreement | at most 10 ps | 5.055 | 6.864 | 5.521 |
-| precision | at most 80 ps (stretch) | 73.77 | 72.43 | 72.91 |
+| precision | at most 80 ps (stretch) | 73.78 | 72.42 | 72.91 |
 | wake | at most 500 ns | 316.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 548.1 |
 | ready | reported (stretch) | 288.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 524.1 |
 | active_power | at most 2.5 mW | 2.314 |  |  |
@@ -68,7 +72,7 @@ Other figures printed by the CI run:
 | lock_range | at least 1 | 1 | 1 | 1 |
 | lock_phase | at least 1 | 1 | 1 | 1 |
 | bad_stop | at most 0 | 0 | 0 | 0 |
-| capture_margin | at least 0.4 ns | 0.9483 | 0.6014 | 0.7958 |
+| capture_margin | at least 0.4 ns | 0.9372 | 0.4958 | 0.8411 |
 
 | Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -76,19 +80,19 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.5 to 2.8 (3 without a figure) | 58 |
-| ilo | 3 | 0.3 to 0.3 | 1 |
-| lockrange | 3 | 2.6 to 2.9 | 8 |
-| loop | 3 | 2.4 to 2.7 | 8 |
-| macro | 3 | 23.2 to 25.8 | 72 |
-| model | 3 | 4.1 to 5.2 | 14 |
-| pd | 1 | 1.7 to 1.7 | 2 |
+| fine | 30 | 1.8 to 4.3 (3 without a figure) | 71 |
+| ilo | 3 | 0.2 to 0.2 | 1 |
+| lockrange | 3 | 2.7 to 3.4 | 10 |
+| loop | 3 | 1.9 to 2.7 | 7 |
+| macro | 3 | 26.7 to 30.1 | 84 |
+| model | 3 | 5.1 to 5.8 | 16 |
+| pd | 1 | 2.1 to 2.1 | 2 |
 | power | 1 | 7.9 to 7.9 | 8 |
-| startup | 3 | 17.7 to 18.0 (1 without a figure) | 36 |
-| wake | 3 | 11.9 to 20.0 | 52 |
-| fault circuit_injector_on_vss (lockrange) | 3 | 3.2 to 3.2 | 9 |
-| fault circuit_sampler_copy (model) | 3 | 4.5 to 5.1 | 15 |
-| recorded in all | | | 282 |
+| startup | 3 | 18.5 to 18.9 (1 without a figure) | 37 |
+| wake | 3 | 11.9 to 21.3 | 54 |
+| fault circuit_injector_on_vss (lockrange) | 3 | 3.2 to 3.3 | 10 |
+| fault circuit_sampler_copy (model) | 3 | 4.9 to 5.7 | 16 |
+| recorded in all | | | 316 |
 
 <!-- end of results -->
 
@@ -155,5 +159,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 68 minutes (4107 s) on 8 cores with nothing else running. The fine decks were the same as in the run before it (commit 15eb78a, 103 minutes), yet each fine run cost 2.5 to 3.8 CPU-minutes against 3.4 to 5.6 there, and every other bench fell by a similar share, so part of the drop is the machine's and was not traced. The fine runs and the three whole-macro sweeps fill the cores first, and the startup runs, which `signoff` dispatches after the wake, power and loop runs, started about 36 minutes in. In that run the wake at ss_1v62_m40 skipped its REF-gap case and the startup at ss_1v62_m40 its late-arm cases, because their READY did not stand, so a run in which both stand will take a few minutes more; the 75-minute aim stays listed in `signoff/pending` until such a run is measured.
-
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 64 minutes (3847 s) on 8 cores with nothing else running. It counts the reruns of the planted faults too, which the tables before left out. A run that gives no figure prints no CPU time, so the three fine samples and the wake and startup runs at ss_1v62_m40 without a figure are missing from the 316 CPU-minutes recorded. The model bench took 16 CPU-minutes over its three corners and its planted fault 16 more. The same decks cost from 10 to 20% less in the CI run on commit ddfb20e earlier the same day (fine 58, macro 72 CPU-minutes), so the cost of a run moves with the machine by about that much. All of CI is held to 200 CPU-minutes, and the run is far over it, which stays listed in `signoff/pending`.
