@@ -179,7 +179,7 @@ def aperture_body(env, slope_v_per_s, cross_ns):
         lines.append("xbuf_sq%d sq%d 0 0 vdd vdd sq%d_b sky130_fd_sc_hd__buf_1" % (k, k, k))
         lines.append("cin_sq%d sq%d_b 0 2f" % (k, k))
     lines += [
-        # A 20 ps step moves the found instant by under 0.1 ps against a 5 ps step (ss_1v62_m40)
+        # A 20 ps step moves the found instant against a 5 ps step by 2 ps at tt_1v80_25 and under 0.1 ps at ss_1v62_m40
         ".tran 20p %.4fn" % (APERTURE_STOP_NS + APERTURE_SPAN_NS[1] + 1.5),
         ".control",
         "set num_threads=1",
