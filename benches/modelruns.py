@@ -72,10 +72,10 @@ def stage_noise_body(env, vctrl):
     for node in ("ph2", "ph10"):
         lines.append("xpick_%s 0 %s 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (node, node))
     lines += [
-        # Tie each stage's outputs together at DC only, so that the operating point is the
-        # crossing and not one of the latch's stable states. 1 H is open above 1 MHz.
-        "ltie ph2 ph10 1",
-        "ltie_next ph3 ph11 1",
+        # Start the operating point search with both outputs of each stage equal, so that it ends
+        # at the crossing and not in one of the latch's stable states; the bench checks that it did
+        ".nodeset v(ph2)=%.4f v(ph10)=%.4f" % (vdd / 2, vdd / 2),
+        ".nodeset v(ph3)=%.4f v(ph11)=%.4f" % (vdd / 2, vdd / 2),
 
         "* the other stages of both rings and their pulse generators on PB and NB, held static",
     ]

@@ -1,4 +1,6 @@
 import functools
+import shutil
+import subprocess
 import time
 from pathlib import Path
 
@@ -266,10 +268,21 @@ def test_garbled_phase_set_fails():
         model.dnl_inl(np.zeros(CODES))
 
 
-def test_raw_file_reads_the_rc_step():
-    # model_rc_step.raw was written by ngspice 45 from tests/cases/model_rc.sp: a 1 V step with a
-    # 50 ps ramp at 0.1 ns through 1 kohm into 1 pF
-    waves = model.read_raw(CASES / "model_rc_step.raw")
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    """ASCII raw file and noise spectrum of tests/cases/model_rc.sp, written by ngspice here."""
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "model_rc.sp", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    print("running ngspice on model_rc.sp")
+    result = subprocess.run(["ngspice", "-b", "model_rc.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def test_raw_file_reads_the_rc_step(rc_run):
+    # A 1 V step with a 50 ps ramp at 0.1 ns through 1 kohm into 1 pF
+    waves = model.read_raw(rc_run / "model_rc_step.raw")
     time_s, output = waves["time"], waves["v(b)"]
     after = time_s > 0.15e-9
     tau, ramp = 1e-9, 50e-12
@@ -281,8 +294,15 @@ def test_raw_file_reads_the_rc_step():
     assert np.allclose(output[after], expected, atol=1e-3)
 
 
-def cut_copy(tmp_path, edit):
-    text = (CASES / "model_rc_step.raw").read_text()
+def replace_last_value(text, new):
+    """The raw file with the last value of its last point replaced."""
+    lines = text.rstrip("\n").splitlines()
+    lines[-1] = lines[-1].replace(lines[-1].split()[-1], new)
+    return "\n".join(lines) + "\n"
+
+
+def cut_copy(rc_run, tmp_path, edit):
+    text = (rc_run / "model_rc_step.raw").read_text()
     path = tmp_path / "cut.raw"
     path.write_text(edit(text))
     return path
@@ -292,15 +312,15 @@ def cut_copy(tmp_path, edit):
     ("last point cut inside a value", lambda t: t.rstrip("\n")[:-12], "cut short"),
     ("last point cut at a line end", lambda t: "\n".join(t.rstrip("\n").splitlines()[:-1]) + "\n", "holds"),
     ("last point dropped", lambda t: "\n".join(t.rstrip("\n").splitlines()[:-4]) + "\n", "holds"),
-    ("a value that is not a number", lambda t: t.replace("8.467197596488113e-01", "8.46719759x488113e-01"), "number"),
-    ("a value of nan", lambda t: t.replace("8.467197596488113e-01", "nan"), "number"),
+    ("a value that is not a number", lambda t: replace_last_value(t, "8.46719759x488113e-01"), "number"),
+    ("a value of nan", lambda t: replace_last_value(t, "nan"), "number"),
     ("header without its point count", lambda t: t.replace("No. Points: 56\n", ""), "point count"),
     ("complex data", lambda t: t.replace("Flags: real", "Flags: complex"), "real"),
 ])
-def test_damaged_raw_file_fails(tmp_path, name, edit, match):
+def test_damaged_raw_file_fails(rc_run, tmp_path, name, edit, match):
     print("raw file with %s" % name)
     with pytest.raises(ModelInputError, match=match):
-        model.read_raw(cut_copy(tmp_path, edit))
+        model.read_raw(cut_copy(rc_run, tmp_path, edit))
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -310,10 +330,9 @@ def test_missing_raw_file_fails(tmp_path):
 
 # Noise
 
-def test_noise_spectrum_of_the_rc_gives_kt_over_c():
-    # model_rc_noise.txt was written by ngspice 45 from tests/cases/model_rc.sp at 27 C, the
-    # output noise of the same RC from 1 Hz to 1 THz at ten points a decade
-    freq, density = model.read_noise_spectrum(CASES / "model_rc_noise.txt")
+def test_noise_spectrum_of_the_rc_gives_kt_over_c(rc_run):
+    # The output noise of the same RC at 27 C from 1 Hz to 1 THz at ten points a decade
+    freq, density = model.read_noise_spectrum(rc_run / "model_rc_noise.txt")
     kt = 1.380649e-23 * 300.15
     for low, high in ((1.0, 1e12), (1e8, 3e8)):
         band = np.arctan(2 * np.pi * high * 1e-9) - np.arctan(2 * np.pi * low * 1e-9)

@@ -14,7 +14,7 @@ The macro bench's offset row cannot check this instant closely. Its stops step b
 
 ## Stage jitter without the bias lines
 
-The stage's noise is taken from `.noise` of one ring stage at its crossing, with both outputs tied together through 1 H so that the operating point is the crossing and not a latched state (without the tie, PH2 sat at 1.80 V and PH10 at 0.37 V at tt_1v80_25). PB and NB come from `ramtof_bias` at the searched VCTRL, but they move both halves of the stage alike, so their noise cancels in the differential output: 1 uF on both lines changed the differential noise by about 5e-7. The delay modulation that bias-line noise causes in a running ring is therefore not in the estimate. A single-ended estimate gives 238 fs per stage at tt_1v80_25 against 194 fs from the differential one. Either is far below the 72 ps of quantization, so precision does not depend on it.
+The stage's noise is taken from `.noise` of one ring stage at its crossing, with the operating point search started from equal outputs (`.nodeset`), so that it ends at the crossing and not in a latched state (without it, PH2 sat at 1.80 V and PH10 at 0.37 V at tt_1v80_25). A first cut tied the outputs together through an ideal 1 H inductor instead. The `.nodeset` form gives the same integrated noise within 0.01% at ss_1v62_m40 and puts no ideal part between the stages. PB and NB come from `ramtof_bias` at the searched VCTRL, but they move both halves of the stage alike, so their noise cancels in the differential output: 1 uF on both lines changed the differential noise by about 5e-7. The delay modulation that bias-line noise causes in a running ring is therefore not in the estimate. A single-ended estimate gives 238 fs per stage at tt_1v80_25 against 194 fs from the differential one. Either is far below the 72 ps of quantization, so precision does not depend on it.
 
 ## A fault the crossings cannot see
 
