@@ -21,7 +21,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows are not built yet. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit be623fb, 8 cores, 2026-12-21), which took 3847 s (64 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
+Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows are not built yet. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit fe3ab40, 8 cores, 2026-12-21), which took 1877 s (31 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
 
 The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The charge pump now steers its currents into a buffered copy of VCTRL with make-before-break dummy switches, so an UP and a DN pulse of the same width carry the same charge; before, the switched drain nodes had left the replica loop 0.2 to 0.34 ns off REF, outside the lock window, in both gears (doc/notes/boost-static-phase-at-ff.md). A cold start now reaches READY in 0.87 us at tt_1v80_25 and 0.90 us at ff_1v98_105, where it reached none before. At ss_1v62_m40, READY rises at 1.61 us on a cold start and at 362 ns on a wake, but the replica's period is still 0.12 to 0.13% off 4 ns there, against 0.1%, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by 5 ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (316 ns) and misses it at ff_1v98_105 (548 ns), where the main ring's start throws the replica out of the window and the same tail brings it back.
 
@@ -80,19 +80,19 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.8 to 4.3 (3 without a figure) | 71 |
-| ilo | 3 | 0.2 to 0.2 | 1 |
-| lockrange | 3 | 2.7 to 3.4 | 10 |
-| loop | 3 | 1.9 to 2.7 | 7 |
-| macro | 3 | 26.7 to 30.1 | 84 |
-| model | 3 | 5.1 to 5.8 | 16 |
-| pd | 1 | 2.1 to 2.1 | 2 |
-| power | 1 | 7.9 to 7.9 | 8 |
-| startup | 3 | 18.5 to 18.9 (1 without a figure) | 37 |
-| wake | 3 | 11.9 to 21.3 | 54 |
-| fault circuit_injector_on_vss (lockrange) | 3 | 3.2 to 3.3 | 10 |
-| fault circuit_sampler_copy (model) | 3 | 4.9 to 5.7 | 16 |
-| recorded in all | | | 316 |
+| fine | 30 | 1.1 to 1.6 (3 without a figure) | 34 |
+| ilo | 3 | 0.1 to 0.1 | 0 |
+| lockrange | 3 | 1.8 to 2.0 | 6 |
+| loop | 3 | 1.4 to 1.7 | 5 |
+| macro | 3 | 10.8 to 12.3 | 34 |
+| model | 3 | 2.6 to 3.0 | 8 |
+| pd | 1 | 0.9 to 0.9 | 1 |
+| power | 1 | 4.6 to 4.6 | 5 |
+| startup | 3 | 9.5 to 10.4 (1 without a figure) | 20 |
+| wake | 3 | 6.4 to 10.9 | 28 |
+| fault circuit_injector_on_vss (lockrange) | 3 | 2.0 to 2.1 | 6 |
+| fault circuit_sampler_copy (model) | 3 | 2.9 to 3.4 | 9 |
+| recorded in all | | | 156 |
 
 <!-- end of results -->
 
@@ -159,4 +159,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed a figure, from the CI run named there, which took 64 minutes (3847 s) on 8 cores with nothing else running. It counts the reruns of the planted faults too, which the tables before left out. A run that gives no figure prints no CPU time, so the three fine samples and the wake and startup runs at ss_1v62_m40 without a figure are missing from the 316 CPU-minutes recorded. The model bench took 16 CPU-minutes over its three corners and its planted fault 16 more. The same decks cost from 10 to 20% less in the CI run on commit ddfb20e earlier the same day (fine 58, macro 72 CPU-minutes), so the cost of a run moves with the machine by about that much. All of CI is held to 200 CPU-minutes, and the run is far over it, which stays listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed its CPU time, from the CI run named there, which took 31 minutes (1877 s) on 8 cores with nothing else running. It counts the reruns of the planted faults. The three fine samples and the startup run at ss_1v62_m40 that gave no figure print no CPU time, and the tests, the drawn core's checks and the datasheet are not timed, so they are missing from the 156 CPU-minutes recorded. The model bench took 8 CPU-minutes over its three corners and its planted fault 9 more. The same decks recorded 316 CPU-minutes in 64 minutes in the CI run on commit be623fb earlier the same day, and every figure of the two runs is the same, so the cost of a run moves with the machine by a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; the budget stays listed in `signoff/pending` until the whole of CI is timed within it on the slower of the two machines.
