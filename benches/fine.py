@@ -171,17 +171,18 @@ def sampler_offsets(env):
     raise SimulationError("a sampler did not flip inside the widest ramp, +-%g mV" % RAMPS_MV[-1])
 
 
-def bench(env):
+def locked_run(env, title):
+    """The replica search and the injected run of both rings, with the ring figures printed and
+    the locked cycles read: the figures, and each cycle's crossing delays and slopes."""
     netlist = open(env["netlist"]).read()
     body, replica_load = ring_body(env, netlist)
     if not replica_load:
         print("sampler dummy not in the bench netlist, included from cells/", flush=True)
     parents = [] if replica_load else ["ramtof_sampler_dummy"]
-    figures = run(env, "rings", deck(env, "* fine phases, main and replica", body + "\n" + ring_control(env),
-                                     parents=parents))
+    figures = run(env, "rings", deck(env, title, body + "\n" + ring_control(env), parents=parents))
     if "vctrl_v" not in figures:
         raise SimulationError("replica search did not reach 1 ps of 4 ns in %d steps" % ringsearch.STEPS)
-    for name in ("e_pct", "replica_period_ps", "supply_ma", "pulse_ps"):
+    for name in ("search_steps", "replica_search_ps", "e_pct", "replica_period_ps", "supply_ma", "pulse_ps"):
         if name not in figures:
             raise SimulationError("%s missing from the ring run" % name)
 
@@ -196,10 +197,15 @@ def bench(env):
     if abs(figures["replica_period_ps"] * 1e-12 - PERIOD) > 0.001 * PERIOD:
         raise SimulationError("replica moved off 4 ns in the locked run: %.2f ps" % figures["replica_period_ps"])
 
-    # measure the locked crossings over the last cycles
+    # the locked crossings over the last cycles
     time_s, ref, phases = finephase.read_phases(env["dir"] / "locked.txt", env["vdd"])
     start = LOCK_STOP - (LOCK_CYCLES + 1.5) * PERIOD
     delays, slopes = finephase.locked_delays(time_s, ref, phases, env["vdd"], start, LOCK_STOP)
+    return figures, delays, slopes
+
+
+def bench(env):
+    figures, delays, slopes = locked_run(env, "* fine phases, main and replica")
     offsets, offset_wall = sampler_offsets(env)
     result = finephase.phase_figures(delays, slopes, offsets, drift_limit=np.inf)
     report("skew_0_ps", result["skew"][0] * 1e12, "%.3f")

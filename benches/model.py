@@ -22,28 +22,8 @@ PRECISION_SEED = 2
 
 def locked_rings(env):
     """Replica search and the injected run of the fine bench, without mismatch."""
-    netlist = open(env["netlist"]).read()
-    body, replica_load = fine.ring_body(env, netlist)
-    if not replica_load:
-        raise SimulationError("ramtof_sampler_dummy is not in the bench netlist")
     print("%s: searching the replica bias, then the injected run" % env["corner"], flush=True)
-    figures = run(env, "rings", deck(env, "* model rings, main and replica", body + "\n" + fine.ring_control(env)))
-    if "vctrl_v" not in figures:
-        raise SimulationError("replica search did not reach 1 ps of 4 ns in %d steps" % ringsearch.STEPS)
-    for name in ("search_steps", "e_pct", "replica_period_ps"):
-        if name not in figures:
-            raise SimulationError("%s missing from the ring run" % name)
-    report("vctrl_v", figures["vctrl_v"], "%.5f")
-    report("search_steps", figures["search_steps"], "%d")
-    report("replica_period_ps", figures["replica_period_ps"], "%.2f")
-    report("e_pct", figures["e_pct"], "%.4f")
-    if abs(figures["replica_period_ps"] * 1e-12 - PERIOD) > 0.001 * PERIOD:
-        raise SimulationError("replica moved off 4 ns in the locked run: %.2f ps" % figures["replica_period_ps"])
-
-    # Measure the locked crossings over the fine bench's cycles
-    time_s, ref, phases = finephase.read_phases(env["dir"] / "locked.txt", env["vdd"])
-    start = fine.LOCK_STOP - (fine.LOCK_CYCLES + 1.5) * PERIOD
-    delays, slopes = finephase.locked_delays(time_s, ref, phases, env["vdd"], start, fine.LOCK_STOP)
+    figures, delays, slopes = fine.locked_run(env, "* model rings, main and replica")
     crossing, drift = modelruns.unwrapped_crossings(delays)
     report("lock_drift_ps", drift * 1e12, "%.3f")
     if drift > finephase.DRIFT_LIMIT:
@@ -123,36 +103,39 @@ def macro_window(env, vctrl):
     return crossing, timing
 
 
-def sampling_instant(env, slope):
-    """STOP pin to the samplers' effective sampling instant, by bisection on the input crossing.
+def sampling_instant(env, vctrl, slope):
+    """STOP pin to the samplers' effective sampling instant: the time at which a crossing of the
+    driven phase nodes turns from read as early to read as late, found by bisection on the
+    crossing time of the driving stages' inputs.
 
     A StrongARM decides later than its clock's 50% crossing, by more at slow corners, so the
     clock edge alone would misplace the fine boundaries against the counters.
     """
     print("%s: sampling instant, %d bisection runs" % (env["corner"], modelruns.APERTURE_STEPS + 2), flush=True)
+
+    def attempt(name, cross):
+        figures = run(env, name, deck(env, "* model sampling instant",
+                                      modelruns.aperture_body(env, vctrl, slope, cross)), log=False)
+        if "stop_at_s" not in figures:
+            raise SimulationError("aperture run printed no STOP crossing")
+        node = modelruns.node_crossing(figures) - figures["stop_at_s"]
+        return modelruns.crossing_first(figures, env["vdd"]), node
+
     early, late = (modelruns.APERTURE_STOP_NS + span for span in modelruns.APERTURE_SPAN_NS)
-    decisions = {}
-    for name, cross in (("aperture_early", early), ("aperture_late", late)):
-        figures = run(env, name, deck(env, "* model sampling instant", modelruns.aperture_body(env, slope, cross)), log=False)
-        decisions[name] = modelruns.crossing_first(figures, env["vdd"])
-    if decisions["aperture_early"] is not True or decisions["aperture_late"] is not False:
+    first_early, node_early = attempt("aperture_early", early)
+    first_late, node_late = attempt("aperture_late", late)
+    if first_early is not True or first_late is not False:
         raise SimulationError("the samplers do not resolve a crossing at the ends of the search span")
-    if "stop_at_s" not in figures:
-        raise SimulationError("aperture run printed no STOP crossing")
-    stop_at = figures["stop_at_s"] * 1e9
     for step in range(modelruns.APERTURE_STEPS):
         middle = 0.5 * (early + late)
-        figures = run(env, "aperture_%d" % step, deck(env, "* model sampling instant",
-                                                      modelruns.aperture_body(env, slope, middle)), log=False)
-        first = modelruns.crossing_first(figures, env["vdd"])
+        first, node = attempt("aperture_%d" % step, middle)
         if first is None:
-            early = late = middle
-            break
+            return node
         if first:
-            early = middle
+            early, node_early = middle, node
         else:
-            late = middle
-    return (0.5 * (early + late) - stop_at) * 1e-9
+            late, node_late = middle, node
+    return 0.5 * (node_early + node_late)
 
 
 def bench(env):
@@ -181,7 +164,7 @@ def evaluate(env):
 
     macro_crossing, timing = macro_window(env, vctrl)
     clock_sample = timing.sample_delay_s
-    timing.sample_delay_s = sampling_instant(env, slope)
+    timing.sample_delay_s = sampling_instant(env, vctrl, slope)
     report("sampling_instant_ps", timing.sample_delay_s * 1e12, "%.2f")
     report("aperture_after_sck_ps", (timing.sample_delay_s - clock_sample) * 1e12, "%.2f")
 

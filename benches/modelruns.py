@@ -32,11 +32,11 @@ WINDOW_END_NS = 103.0
 WINDOW_STEP = "20p"
 PHASE_NODES = ["xana.ph%d" % k for k in range(16)]
 
-# Sampling instant: STOP at 2 ns, input crossings searched over the next nanosecond to 1 ps
+# Sampling instant: STOP at 2 ns; the driving stages' input crossing is searched from 0.5 ns
+# before it to 1 ns after it, to under 1 ps in 11 halvings
 APERTURE_STOP_NS = 2.0
-APERTURE_SPAN_NS = (0.0, 1.0)
-APERTURE_STEPS = 10
-APERTURE_SWING = 0.9
+APERTURE_SPAN_NS = (-0.5, 1.0)
+APERTURE_STEPS = 11
 # The counters and their capture flops sit behind the logic's input buffers, so their clocks are
 # timed at the buffer outputs (ck0_b, ck8_b, sckl_b)
 WINDOW_NODES = ["ref", "stop", "xana.sck", "sckl_b", "ck0_b", "ck8_b", "ckr", "vctrl"] + PHASE_NODES
@@ -47,15 +47,7 @@ WINDOW_NODES = ["ref", "stop", "xana.sck", "sckl_b", "ck0_b", "ck8_b", "ckr", "v
 def stage_noise_body(env, vctrl):
     """Stage 3 at its crossing, loaded as in the core, on bias lines driven from vctrl."""
     vdd = env["vdd"]
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vrun run 0 {vdd}",
-        "vctrl vctrl 0 %.5f" % vctrl,
-        "xbias vctrl en pb nb vdd 0 ramtof_bias",
-        "cwire_pb pb 0 30f",
-        "cwire_nb nb 0 30f",
-
+    lines = ["vdd vdd 0 {vdd}"] + bias_lines(vctrl) + [
         "* stage under test, PH1 and PH9 in, PH2 and PH10 out",
         "vcm cm 0 %.4f" % (vdd / 2),
         "vinp ph1 cm dc 0 ac 1",
@@ -83,9 +75,7 @@ def stage_noise_body(env, vctrl):
         lines.append("xheld%d vdd 0 hp%d hn%d pb nb 0 run vdd 0 ramtof_ring_stage" % (k, k, k))
         lines.append("chp%d hp%d 0 5f" % (k, k))
         lines.append("chn%d hn%d 0 5f" % (k, k))
-    for name in ("main", "replica"):
-        lines.append("xpulse_%s 0 vdd pb nb inj_%s vdd 0 ramtof_pulse_gen" % (name, name))
-        lines.append("cinj_%s inj_%s 0 2f" % (name, name))
+    lines += pulse_loads()
     lines += [
         ".control",
         "set num_threads=1",
@@ -145,20 +135,41 @@ def resistor_noise_ratio(freq_hz, density, resistance_ohm, temp_c, band=RESISTOR
 
 # Sampling instant
 
-def aperture_body(env, slope_v_per_s, cross_ns):
-    """Stop receiver and the sampler array on one STOP edge, every input pair crossing at cross_ns
-    with the ring's differential slope; samplers 0 to 7 read 1 when the crossing came first."""
+def bias_lines(vctrl):
+    """The bias cell at vctrl with the wire of the core's PB and NB lines."""
+    return [
+        "ven en 0 {vdd}",
+        "vrun run 0 {vdd}",
+        "vctrl vctrl 0 %.5f" % vctrl,
+        "xbias vctrl en pb nb vdd 0 ramtof_bias",
+        "cwire_pb pb 0 30f",
+        "cwire_nb nb 0 30f",
+    ]
+
+
+def pulse_loads():
+    """Both rings' pulse generators, held off, as loads on PB and NB."""
+    lines = []
+    for name in ("main", "replica"):
+        lines.append("xpulse_%s 0 vdd pb nb inj_%s vdd 0 ramtof_pulse_gen" % (name, name))
+        lines.append("cinj_%s inj_%s 0 2f" % (name, name))
+    return lines
+
+
+def aperture_body(env, vctrl, slope_v_per_s, cross_ns):
+    """Stop receiver and the sampler array on one STOP edge. Eight ring stages at the core's bias
+    drive the sixteen phase nodes, each loaded as in the core, so the samplers' kickback meets a
+    stage's output as it does in the ring. The stages' inputs cross at cross_ns with the ring's
+    slope; samplers 0 to 7 read 1 when their node pair crossed before the sampling instant, and the
+    run prints when each pair crossed."""
     vdd = env["vdd"]
-    half = vdd / 2
-    # PH k rises as PH k+8 falls, so the difference swings twice as far at the ring's slope
-    ramp_ns = 2 * APERTURE_SWING / (slope_v_per_s * 1e-9)
-    low, high = half - APERTURE_SWING / 2, half + APERTURE_SWING / 2
-    rising = "0 %.4f %.4fn %.4f %.4fn %.4f" % (low, cross_ns - ramp_ns / 2, low, cross_ns + ramp_ns / 2, high)
-    falling = "0 %.4f %.4fn %.4f %.4fn %.4f" % (high, cross_ns - ramp_ns / 2, high, cross_ns + ramp_ns / 2, low)
+    # Each input swings rail to rail at half the differential slope of PH k - PH k+8
+    ramp_ns = 2 * vdd / (slope_v_per_s * 1e-9)
+    rising = "0 0 %.4fn 0 %.4fn %.4f" % (cross_ns - ramp_ns / 2, cross_ns + ramp_ns / 2, vdd)
+    falling = "0 %.4f %.4fn %.4f %.4fn 0" % (vdd, cross_ns - ramp_ns / 2, vdd, cross_ns + ramp_ns / 2)
     phases = " ".join("ph%d" % k for k in range(16))
     outputs = " ".join("sq%d" % k for k in range(16))
-    lines = [
-        "vdd vdd 0 {vdd}",
+    lines = ["vdd vdd 0 {vdd}"] + bias_lines(vctrl) + [
         "vstop stop_src 0 pwl(0 0 %.4fn 0 %.4fn %.4f)" % (APERTURE_STOP_NS - 0.05, APERTURE_STOP_NS + 0.05, vdd),
         "rstop stop_src stop 50",
         "cwire_stop stop 0 10f",
@@ -169,29 +180,52 @@ def aperture_body(env, slope_v_per_s, cross_ns):
         "xbuf_sckl sckl 0 0 vdd vdd sckl_b sky130_fd_sc_hd__buf_1",
         "cin_sckl sckl_b 0 2f",
         "xsamplers %s sck %s vdd 0 ramtof_samplers" % (phases, outputs),
+        "* inputs of the driving stages, the previous phases of the ring",
+        "vinp inp 0 pwl(%s)" % rising,
+        "vinn inn 0 pwl(%s)" % falling,
     ]
-
-    # Drive the phase nodes through 50 ohm, PH k up and PH k+8 down
+    for k in range(8):
+        lines += [
+            # stage k drives PH k up and PH k+8 down, as the ring's stage k+1 does
+            "xdrive%d inp inn ph%d ph%d pb nb 0 run vdd 0 ramtof_ring_stage" % (k, k, k + 8),
+            # the next stage's inputs, with its own outputs loaded like a phase
+            "xnext%d ph%d ph%d np%d nn%d pb nb 0 run vdd 0 ramtof_ring_stage" % (k, k, k + 8, k, k),
+            "cnp%d np%d 0 5f" % (k, k),
+            "cnn%d nn%d 0 5f" % (k, k),
+        ]
     for k in range(16):
-        lines.append("vph%d ph%d_src 0 pwl(%s)" % (k, k, rising if k < 8 else falling))
-        lines.append("rph%d ph%d_src ph%d 50" % (k, k, k))
-    for k in range(16):
+        # the core's wire estimate and the pick-off's input device on every phase
+        lines.append("cph%d ph%d 0 5f" % (k, k))
+        lines.append("xpick%d 0 ph%d 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (k, k))
         lines.append("xbuf_sq%d sq%d 0 0 vdd vdd sq%d_b sky130_fd_sc_hd__buf_1" % (k, k, k))
         lines.append("cin_sq%d sq%d_b 0 2f" % (k, k))
+    lines += pulse_loads()
     lines += [
         # A 20 ps step moves the found instant against a 5 ps step by 2 ps at tt_1v80_25 and under 0.1 ps at ss_1v62_m40
         ".tran 20p %.4fn" % (APERTURE_STOP_NS + APERTURE_SPAN_NS[1] + 1.5),
         ".control",
         "set num_threads=1",
         "run",
-        "meas tran stop_at when v(stop)=%.4f rise=1" % half,
+        "meas tran stop_at when v(stop)=%.4f rise=1" % (vdd / 2),
         'echo "stop_at_s = $&stop_at"',
     ]
     for k in range(8):
+        lines.append("let pair%d = v(ph%d) - v(ph%d)" % (k, k, k + 8))
+        lines.append("meas tran cross%d when pair%d=0 rise=1" % (k, k))
+        lines.append('echo "cross%d_s = $&cross%d"' % (k, k))
         lines.append("let level%d = v(sq%d)[length(time) - 1]" % (k, k))
         lines.append('echo "sq%d_v = $&level%d"' % (k, k))
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def node_crossing(figures):
+    """Mean time at which the eight driven node pairs crossed."""
+    names = ["cross%d_s" % k for k in range(8)]
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise SimulationError("aperture run printed no %s" % ", ".join(missing))
+    return float(np.mean([figures[n] for n in names]))
 
 
 def crossing_first(figures, vdd):

@@ -203,16 +203,36 @@ def test_crossing_first_fails_on_a_missing_sampler():
         modelruns.crossing_first(figures, VDD)
 
 
-def test_aperture_ramp_has_the_given_slope_and_crossing():
+def test_aperture_inputs_have_the_given_slope_and_crossing():
     env = {"vdd": VDD}
-    body = modelruns.aperture_body(env, 10e9, 2.3)
-    line = next(l for l in body.splitlines() if l.startswith("vph0 "))
-    points = [float(x.rstrip("n")) for x in line.split("pwl(")[1].rstrip(")").split()]
-    (t1, v1), (t2, v2) = (points[2], points[3]), (points[4], points[5])
-    print("PH0 ramp from %.4f ns to %.4f ns" % (t1, t2))
+    body = modelruns.aperture_body(env, 0.9, 10e9, 2.3)
+
+    def ramp(name):
+        line = next(l for l in body.splitlines() if l.startswith(name + " "))
+        points = [float(x.rstrip("n")) for x in line.split("pwl(")[1].rstrip(")").split()]
+        return (points[2], points[3]), (points[4], points[5])
+
+    (t1, v1), (t2, v2) = ramp("vinp")
+    (_, w1), (_, w2) = ramp("vinn")
+    print("INP ramp from %.4f ns to %.4f ns" % (t1, t2))
     assert 0.5 * (t1 + t2) == pytest.approx(2.3, abs=1e-4)
-    line8 = next(l for l in body.splitlines() if l.startswith("vph8 "))
-    points8 = [float(x.rstrip("n")) for x in line8.split("pwl(")[1].rstrip(")").split()]
-    difference = ((v2 - v1) - (points8[5] - points8[3])) / (t2 - t1)
-    print("PH0 - PH8 slope %.3f V/ns" % difference)
+    difference = ((v2 - v1) - (w2 - w1)) / (t2 - t1)
+    print("INP - INN slope %.3f V/ns" % difference)
     assert difference == pytest.approx(10.0, rel=1e-3)
+
+
+def test_aperture_phases_are_driven_by_ring_stages_not_sources():
+    body = modelruns.aperture_body({"vdd": VDD}, 0.9, 10e9, 2.3)
+    for k in range(16):
+        assert not any(l.split()[1:2] == ["ph%d" % k] for l in body.splitlines() if l.lower().startswith(("v", "r"))), k
+    drivers = [l for l in body.splitlines() if l.startswith("xdrive")]
+    print("%d driving stages" % len(drivers))
+    assert len(drivers) == 8 and all(l.endswith("ramtof_ring_stage") for l in drivers)
+
+
+def test_node_crossing_needs_every_pair():
+    figures = {"cross%d_s" % k: 2.3e-9 + k * 1e-13 for k in range(8)}
+    assert modelruns.node_crossing(figures) == pytest.approx(2.30035e-9)
+    del figures["cross3_s"]
+    with pytest.raises(SimulationError):
+        modelruns.node_crossing(figures)
