@@ -8,7 +8,9 @@ The window holds TRACK low, so VCTRL stays at the searched value while the main 
 
 ## Sampling instant after the clock edge
 
-The model first placed the sampling instant at the 50% crossing of the samplers' clock (SCK) in the window. That put its capture margin at ss_1v62_m40 at 0.60 ns, while the macro bench's 64 stops gave 0.47 ns (CI run on commit ddfb20e, schematic), so the model missed about 0.13 ns of the counter alignment at the slow corner. A StrongARM decides after its clock's midpoint, and later at the slow corner. The bench now finds the instant by bisection on the crossing of a differential input ramp with the ring's slope, on the stop receiver and the sampler array with their real loads: 79, 124 and 45 ps after SCK at tt_1v80_25, ss_1v62_m40 and ff_1v98_105 (CI run on commit be623fb, 20 ps steps; 5 ps steps gave 2 ps less at tt_1v80_25). The model's capture margin at ss_1v62_m40 then becomes 0.50 ns, 24 ps above the macro's sampled minimum. Driving the inputs through 3 kohm instead of 50 ohm moved the instant by 11 ps at tt_1v80_25, so the sampler's kickback into the ring's node does not set it.
+The model first placed the sampling instant at the 50% crossing of the samplers' clock (SCK) in the window. That put its capture margin at ss_1v62_m40 at 0.60 ns, while the macro bench's 64 stops gave 0.47 ns (CI run on commit ddfb20e, schematic), so the model missed about 0.13 ns of the counter alignment at the slow corner. A StrongARM decides after its clock's midpoint, and later at the slow corner. The bench now finds the instant by bisection on the stop receiver and the sampler array with their real loads: 79, 124 and 45 ps after SCK at tt_1v80_25, ss_1v62_m40 and ff_1v98_105 (CI run on commit be623fb, 20 ps steps; 5 ps steps gave 2 ps less at tt_1v80_25), with the model's capture margin at ss_1v62_m40 at 0.50 ns, 24 ps above the macro's sampled minimum.
+
+Those runs drove the sixteen phase nodes from ramps through 50 ohm, so the samplers' kickback met an ideal source where the ring has a starved stage's output. Eight ring stages at the core's bias now drive the nodes, each node loaded as in the core (the next stage's inputs, the pick-off's input device, 5 fF of wire), the stages' inputs are ramped at the ring's slope, and the instant is taken from the nodes' own crossing. The instant moved later by 11, 14 and 4 ps: 90, 138 and 50 ps after SCK, 403, 589 and 324 ps after STOP, and the model's capture margin became 0.93, 0.48 and 0.85 ns, 11 ps above the macro's sampled minimum at ss_1v62_m40 (model bench by `signoff sim` at each corner on the tree of commit 7c93798, schematic). The bench costs about 0.5 CPU-minutes more at each corner.
 
 The macro bench's offset row cannot check this instant closely. Its stops step by half an LSB, so the mean of the floor in each code takes only two values, and the reported offset can lie up to 0.25 LSB from the converter's true offset before INL is counted.
 
