@@ -21,11 +21,11 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows are not built yet. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit fe3ab40, 8 cores, 2026-12-21), which took 1877 s (31 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
+Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows are not built yet. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 4a1fdc0, 8 cores, 2026-12-21), which took 2233 s (37 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
 
 The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The charge pump now steers its currents into a buffered copy of VCTRL with make-before-break dummy switches, so an UP and a DN pulse of the same width carry the same charge; before, the switched drain nodes had left the replica loop 0.2 to 0.34 ns off REF, outside the lock window, in both gears (doc/notes/boost-static-phase-at-ff.md). A cold start now reaches READY in 0.87 us at tt_1v80_25 and 0.90 us at ff_1v98_105, where it reached none before. At ss_1v62_m40, READY rises at 1.61 us on a cold start and at 362 ns on a wake, but the replica's period is still 0.12 to 0.13% off 4 ns there, against 0.1%, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by 5 ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (316 ns) and misses it at ff_1v98_105 (548 ns), where the main ring's start throws the replica out of the window and the same tail brings it back.
 
-The error model puts the full-range INL at 0.23, 0.09 and 0.16 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0, which the pulse pulls 57 ps early at tt_1v80_25. Its 16 crossings lie within 5.1, 6.9 and 5.5 ps of the whole-macro window against 10 ps. Precision is 73.8, 72.4 and 72.9 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.11 to 0.33 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The model's capture margin is 0.94, 0.50 and 0.84 ns, against the 1.04, 0.47 and 0.91 ns that the macro bench's 64 stops sample. It agrees at ss_1v62_m40 only since the bench finds the samplers' effective sampling instant, 79, 124 and 45 ps after their clock edge. Timed at the clock edge, the model had given 0.60 ns there (CI run on commit ddfb20e).
+The error model puts the full-range INL at 0.23, 0.10 and 0.15 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0, which the pulse pulls 57 ps early at tt_1v80_25. Its 16 crossings lie within 5.1, 6.9 and 5.5 ps of the whole-macro window against 10 ps. Precision is 73.8, 72.4 and 72.9 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.11 to 0.33 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The model's capture margin is 0.93, 0.48 and 0.85 ns, against the 1.04, 0.47 and 0.91 ns that the macro bench's 64 stops sample. It agrees at ss_1v62_m40 only since the bench finds the samplers' effective sampling instant, 90, 138 and 50 ps after their clock edge, with ring stages at the core's bias driving the phase nodes. Timed at the clock edge, the model had given 0.60 ns there (CI run on commit ddfb20e).
 
 Active power at tt_1v80_25 is 1.63 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.31 mW in all, against the 2.5 mW limit. The analog share rose by 0.04 mW with the steered pump, whose own power rose by 0.017 mW (loop bench); the rest was not traced. The power-down current at ff_1v98_105 is 4.67 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty; the ten flops of the boost's exit counters are 0.41 uA of it.
 
@@ -40,8 +40,8 @@ Other figures printed by the CI run:
 | startup: FAST falls, READY, replica period error | 0.78 us, 0.87 us, 0.043% | 1.52 us, 1.61 us, 0.122% (does not stand, no figure) | 0.75 us, 0.90 us, -0.055% |
 | loop: crossover of the slow and boosted gear | 3.51 MHz, 6.57 MHz | 1.68 MHz, 5.17 MHz | 3.71 MHz, 6.32 MHz |
 | loop: Kvco, pump mismatch, PFD reset after REF | 885 MHz/V, 0.06%, 514 ps | 363 MHz/V, 0.10%, 826 ps | 1052 MHz/V, 0.15%, 404 ps |
-| model: sampling instant after STOP (after the samplers' clock), stage jitter | 392 ps (79 ps), 0.19 ps | 575 ps (124 ps), 0.11 ps | 320 ps (45 ps), 0.33 ps |
-| model: injection delay t_inj, full-range DNL from 64 stops a code | 146 ps, 0.23 LSB | 250 ps, 0.09 LSB | 125 ps, 0.17 LSB |
+| model: sampling instant after STOP (after the samplers' clock), stage jitter | 403 ps (90 ps), 0.19 ps | 589 ps (138 ps), 0.11 ps | 324 ps (50 ps), 0.33 ps |
+| model: injection delay t_inj, full-range DNL from 64 stops a code | 146 ps, 0.23 LSB | 250 ps, 0.09 LSB | 125 ps, 0.16 LSB |
 | loop: bias-line pole over crossover, slow and boosted gear | 6.78, 3.62 | 16.8, 5.47 | 6.06, 3.55 |
 | lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.5%, 4.0% | 3.5%, 4.0% |
 
@@ -55,9 +55,9 @@ Other figures printed by the CI run:
 | offset | reported (stretch) | 0.5779 | 1.156 | 0.5465 |
 | fine_dnl | at most 0.3 LSB | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
 | fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
-| inl | at most 0.5 LSB | 0.2291 | 0.0937 | 0.1565 |
+| inl | at most 0.5 LSB | 0.2321 | 0.0971 | 0.1547 |
 | model_agreement | at most 10 ps | 5.055 | 6.864 | 5.521 |
-| precision | at most 80 ps (stretch) | 73.78 | 72.42 | 72.91 |
+| precision | at most 80 ps (stretch) | 73.77 | 72.42 | 72.91 |
 | wake | at most 500 ns | 316.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 548.1 |
 | ready | reported (stretch) | 288.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 524.1 |
 | active_power | at most 2.5 mW | 2.314 |  |  |
@@ -72,7 +72,7 @@ Other figures printed by the CI run:
 | lock_range | at least 1 | 1 | 1 | 1 |
 | lock_phase | at least 1 | 1 | 1 | 1 |
 | bad_stop | at most 0 | 0 | 0 | 0 |
-| capture_margin | at least 0.4 ns | 0.9372 | 0.4958 | 0.8411 |
+| capture_margin | at least 0.4 ns | 0.9262 | 0.4813 | 0.8455 |
 
 | Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -80,19 +80,19 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.1 to 1.6 (3 without a figure) | 34 |
-| ilo | 3 | 0.1 to 0.1 | 0 |
-| lockrange | 3 | 1.8 to 2.0 | 6 |
-| loop | 3 | 1.4 to 1.7 | 5 |
-| macro | 3 | 10.8 to 12.3 | 34 |
-| model | 3 | 2.6 to 3.0 | 8 |
-| pd | 1 | 0.9 to 0.9 | 1 |
-| power | 1 | 4.6 to 4.6 | 5 |
-| startup | 3 | 9.5 to 10.4 (1 without a figure) | 20 |
-| wake | 3 | 6.4 to 10.9 | 28 |
+| fine | 30 | 1.2 to 1.7 (3 without a figure) | 38 |
+| ilo | 3 | 0.2 to 0.2 | 0 |
+| lockrange | 3 | 2.0 to 2.2 | 6 |
+| loop | 3 | 1.5 to 1.9 | 5 |
+| macro | 3 | 14.6 to 16.6 | 47 |
+| model | 3 | 3.8 to 4.3 | 12 |
+| pd | 1 | 1.5 to 1.5 | 1 |
+| power | 1 | 5.7 to 5.7 | 6 |
+| startup | 3 | 10.9 to 11.0 (1 without a figure) | 22 |
+| wake | 3 | 8.3 to 13.0 | 34 |
 | fault circuit_injector_on_vss (lockrange) | 3 | 2.0 to 2.1 | 6 |
-| fault circuit_sampler_copy (model) | 3 | 2.9 to 3.4 | 9 |
-| recorded in all | | | 156 |
+| fault circuit_sampler_copy (model) | 3 | 2.8 to 3.7 | 10 |
+| recorded in all | | | 188 |
 
 <!-- end of results -->
 
@@ -159,4 +159,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CPU table in the results above gives the cost of each bench run that printed its CPU time, from the CI run named there, which took 31 minutes (1877 s) on 8 cores with nothing else running. It counts the reruns of the planted faults. The three fine samples and the startup run at ss_1v62_m40 that gave no figure print no CPU time, and the tests, the drawn core's checks and the datasheet are not timed, so they are missing from the 156 CPU-minutes recorded. The model bench took 8 CPU-minutes over its three corners and its planted fault 9 more. The same decks recorded 316 CPU-minutes in 64 minutes in the CI run on commit be623fb earlier the same day, and every figure of the two runs is the same, so the cost of a run moves with the machine by a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; the budget stays listed in `signoff/pending` until the whole of CI is timed within it on the slower of the two machines.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CI run named in the results above took 37 minutes (2233 s) on 8 cores with nothing else running, and 210 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 188 CPU-minutes. The three fine samples and the startup run at ss_1v62_m40 that gave no figure print no CPU time. The model bench took 12 CPU-minutes over its three corners and its planted fault 10 more. The same macro decks took 34 CPU-minutes in the CI run on commit fe3ab40 earlier the same day, against 47 here, and the bench runs of the run on commit be623fb, again the same decks, recorded 316 in all against 156 on fe3ab40, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 210 it is over, which stays listed in `signoff/pending`.
