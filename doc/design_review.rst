@@ -46,12 +46,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Releasing both counters from REF puts B equal to A at ss, so codes under f = 8 are 16 LSB high.
      - serious
      - A released from REF, B from A's flag retimed on CK8.
-     - ``macro`` bench, first codes after the epoch, and the later logic bench sweeping the release phase.
+     - ``macro`` bench, first codes after the epoch, and the ``logic`` bench, which sweeps REF to CK0 over a whole cycle (case release_sweep).
    * - R8
      - A level handshake reloads the same code or deadlocks with ARM low.
      - serious
      - Toggle handshake, ARM = XNOR(toggle, copy).
-     - ``macro`` bench (64 stops at 4-cycle spacing) and the later logic bench.
+     - ``macro`` bench (64 stops at 4-cycle spacing) and the ``logic`` bench (cases dead_time, runt, pd_pending).
    * - R9
      - A long STOP or a STOP in the dead time gives a code that matches no edge.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - REF stopping before PD leaves DN set and drags VCTRL.
      - serious
      - REF-loss detector clocked by the replica drops RUN and TRACK within two REF periods.
-     - Later logic bench (REF stops first). The macro runs do not exercise it.
+     - ``logic`` bench, cases ref_lost_acquire and ref_lost_convert, REF held low and high. The macro runs do not exercise it.
    * - R13
      - Rings stopped at random phases and a PFD released before the bias settles put a large step on the filter.
      - serious

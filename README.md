@@ -21,7 +21,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows are not built yet. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 4a1fdc0, 8 cores, 2026-12-21), which took 2233 s (37 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
+Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows were not built at that commit. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 4a1fdc0, 8 cores, 2026-12-21), which took 2233 s (37 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
 
 The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The charge pump now steers its currents into a buffered copy of VCTRL with make-before-break dummy switches, so an UP and a DN pulse of the same width carry the same charge; before, the switched drain nodes had left the replica loop 0.2 to 0.34 ns off REF, outside the lock window, in both gears (doc/notes/boost-static-phase-at-ff.md). A cold start now reaches READY in 0.87 us at tt_1v80_25 and 0.90 us at ff_1v98_105, where it reached none before. At ss_1v62_m40, READY rises at 1.61 us on a cold start and at 362 ns on a wake, but the replica's period is still 0.12 to 0.13% off 4 ns there, against 0.1%, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by 5 ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (316 ns) and misses it at ff_1v98_105 (548 ns), where the main ring's start throws the replica out of the window and the same tail brings it back.
 
@@ -104,6 +104,36 @@ The error model (`model/ramtof_model.py`) turns block runs of one corner into th
 
 The `model` bench runs at each corner without mismatch. It runs the fine bench's two-core run with the replica searched to 1 ps of 4 ns, the sampler offsets, `.noise` of a ring stage (default solver, with a check that res_high_po gives 4kTR of noise), and a 103 ns window of the whole analog macro with VCTRL held at the searched value. That window gives the 16 crossings that the model's are compared with, and the counter timing. The samplers' effective sampling instant, which lies well after their clock edge at the slow corner, is found by bisection on an input ramp at the stop receiver and the sampler array. What these runs leave out is listed in doc/notes/model-block-runs.md. The model's capture margin is held to 0.4 ns by a row of the project's own (`capture_margin`).
 
+## Logic bench
+
+The `logic` bench (`benches/logic.py` with the testbench `benches/logic_tb.sv`) runs `rtl/ramtof_ctrl.sv` in Icarus, then the same stimulus on the netlist that yosys maps onto the hd cells, simulated with the kit's Verilog models and no cell delays. The Python side makes every stop's SQ pattern and expected code from the error model, with 16 ideal phases 250 ps apart after t_inj, and the testbench applies them and checks CODE at each VALID. REF runs at 250 MHz. CK0 follows REF by the REF-to-CK0 time at the logic's ports and CK8 2 ns later, both delayed into the RTL by the counter clock-to-output as in the whole-macro runs, and the main ring starts on the first REF rising edge after RUNM, as `ramtof_release` starts it. After RUN the replica's CK0 runs at half frequency for 48 cycles on a cold wake and then 60 ps after REF, and LOCK follows it through a 32 ns delay. A model of the stop receiver fires only on an armed STOP edge (the arming latch is transparent while STOP is low, the pulse is self-timed to 1 ns), sets SQ at the sampling instant and pulses SCKL at the capture delay.
+
+| Corner | REF to CK0 (t_inj + pick-off) | Counter clock-to-output | STOP to sampling instant | STOP to SCKL | ARM delay |
+|---|---|---|---|---|---|
+| tt_1v80_25 | 146 + 285 = 431 ps | 328 ps | 313 ps | 426 ps | 563 ps |
+| ss_1v62_m40 | 250 + 446 = 696 ps | 671 ps | 451 ps | 669 ps | 1077 ps |
+| ff_1v98_105 | 125 + 201 = 326 ps | 219 ps | 275 ps | 360 ps | 395 ps |
+
+The delays come from the model bench logs of the CI run on commit 4a1fdc0 (schematic), and the clock-to-output and ARM delays from the hd Liberty of each corner, as the whole-macro runs take them.
+
+| Case | Stimulus | Must hold |
+|---|---|---|
+| corner | each corner's delays, a cold wake, 80 stops at both ends and inside every fine code, 48 random stops past the 2.048 us wrap | every code equals the model's |
+| capture_margin | the corner runs' boundary stops with the counters 0.4 ns late, or SCKL 0.4 ns late | every code equals the model's at the measured delays |
+| release_sweep | REF to CK0 from 0.125 to 3.875 ns in 16 steps at the typical delays, the phases moving with CK0, 48 random stops each | codes equal the model's from 0.125 to 0.875 ns (the measured range with 0.25 ns margin), and at every step follow floor(t / 250 ps + offset) mod 8192 with one offset |
+| stop_in_pd | three stops in power-down | none converted |
+| stop_before_ready | stops in BIAS, ACQUIRE, MAIN and in the two REF cycles after READY | none converted |
+| dead_time | a second stop 2, 4, 8, 12 and 15 ns after a converted one | none converted up to 8 ns, the first code stands |
+| runt | STOP pulses of 0.3, 0.6 and 0.9 ns, and re-rises 1.2 and 2.5 ns after a 0.6 ns pulse | a runt is lost or gives its own code, the re-rises give none |
+| ref_lost_acquire | REF held low, and held high, in acquisition | EN, RUN and TRACK low within two REF periods of REF's last edge, every output low until REF returns, then a new wake |
+| ref_lost_convert | the same in conversion, 0.2 ns after a stop | no VALID for that stop, then a new wake |
+| pd_pending | PD 0.7 ns after a stop | no VALID for that stop, then a new wake |
+| bubble | one sampler wrong in every stop | the bubble correction removes it |
+
+Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed by the clock-to-output, passes READY's retiming on REF falling (between 1.625 and 1.875 ns at the typical delays), well outside the measured range.
+
+The reset test (`benches/logic_reset.sv`) starts with every register and input unknown, raises PD, holds REF low for 40 ns and then runs it for 10 cycles with PD still high, and counts the output bits that are X or Z, on the RTL and on the gate netlist. With REF stopped only the control outputs (EN, RUN, RUNM, TRACK, FAST, ARM, VALID, READY) are counted, because the RTL clears CODE on REF edges and has no asynchronous clear for it. VALID and READY are low then, so CODE is not read. With REF running every output is counted. `logic.unknown_outputs` is the sum of the four counts.
+
 ## Drawn core
 
 The ILO core `ramtof_ilo` (pulse generator, eight stages, pick-offs) is drawn by `layout/ramtof_ilo.py`, a klayout.db script that reads every device size from `cells/` when it runs. The ring is folded into two rows of four, stage k above stage 9-k, with a dummy slice at each end of both rows and the pulse generator beside stage 1. Every stage-to-stage link, the closing crossing included, is 15.53 um long, and every phase is labelled halfway along its own link, so each phase reaches its pin through the same wire. In each stage the switching PMOS and NMOS face each other across a channel that holds only the four phases, and the starve devices sit in rows of their own.
@@ -139,10 +169,9 @@ bash .ci/run
 | `make crossed` | loop, lock-range and power-down benches at five crossed corners (outside CI) |
 | `make test` | unit tests of the measurement code |
 | `make model` | error model at `CORNER`: block runs, then full-range DNL, INL, precision, capture margin and the crossing agreement |
+| `make logic` | the logic bench: the RTL and its gate netlist in Icarus against the error model's codes, and the reset test |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` in `build/signoff/` |
 | `make ci` | unit tests, the core's drawing, `signoff run` on both configurations, then the datasheet from that run |
-
-`make logic` is not built yet and stops with an error.
 
 ## Layout of the repository
 
