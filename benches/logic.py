@@ -129,8 +129,13 @@ def counter_timing(timing):
 
 
 def patterns(stops_ps, timing):
-    """SQ[15:0] held by the samplers for each stop, as integers with SQ[k] in bit k."""
-    samples = model.held_samples((np.asarray(stops_ps, dtype=float) + timing.sample) * 1e-12, fine_stage(timing.t_inj))
+    """SQ[15:0] held by the samplers for each stop, as integers with SQ[k] in bit k.
+
+    The instants are summed as the model's conversion sums them, so that a stop sampled exactly
+    on a crossing gets the same fine code in both.
+    """
+    instants = np.asarray(stops_ps, dtype=float) * 1e-12 + counter_timing(timing).sample_delay_s
+    samples = model.held_samples(instants, fine_stage(timing.t_inj))
     return samples.astype(np.int64) @ (1 << np.arange(model.PHASES))
 
 
@@ -146,6 +151,10 @@ def fill(run):
         return run
     times = [s.time_ps for s in stops]
     for stop, pattern, code in zip(stops, patterns(times, run.timing), expected_codes(times, run.timing)):
+        bits = (int(pattern) >> np.arange(model.PHASES)) & 1
+        if model.fine_code(bits[None, :].astype(bool))[0] != code % model.PHASES:
+            raise SimulationError("%s: the stop at %d ps has SQ %04x but the model's code %d"
+                                  % (run.name, stop.time_ps, pattern, code))
         stop.pattern = int(pattern)
         stop.model_code = int(code)
         stop.expected = int(code) if run.exact and stop.anchor == "epoch" and stop.kind != "ignore" else -1
@@ -268,6 +277,13 @@ def bad_input_runs(rng):
         runs.append(run("ref_lost_convert_%s" % ("low", "high")[level], "ref_lost_convert",
                         [Stop("epoch", 14300, "must"), Stop("epoch", first, "drop", width_ps=1000),
                          Gap("epoch", first + 200, 200000, level, "convert")] + after(FIRST_STOP_PS)))
+
+    # Send stops every 16 ns, the longest dead time, at the slowest ARM too
+    for corner in (NOMINAL, "ss_1v62_m40"):
+        slow = MEASURED[corner]
+        stops = [Stop("epoch", FIRST_STOP_PS + 16000 * k + 37 * k, "must") for k in range(32)]
+        runs.append(Run("stop_rate_%s" % corner, "stop_rate", slow, slow.ref_to_ck0, slow.clock_to_q, True,
+                        events=stops))
 
     # Flip one sampler in every stop
     runs.append(run("bubble", "bubble", random_stops(rng, 24)))

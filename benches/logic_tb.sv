@@ -156,17 +156,17 @@ module logic_tb;
     #(PULSE) SCKL = 1'b0;
     firing = 1'b0;
 
-    // Check that ARM returns within the dead time while READY holds
+    // Check that ARM is back at the receiver within the dead time while READY holds
     fork
       begin
         fork
-          wait (ARM === 1'b1 || READY !== 1'b1 || PD !== 1'b0);
+          wait (arm_late === 1'b1 || READY !== 1'b1 || PD !== 1'b0);
           #(edge_at + DEAD_LIMIT - $time);
         join_any
         disable fork;
       end
     join
-    if (ARM !== 1'b1 && READY === 1'b1 && PD === 1'b0) fail(index, "dead_time_over_16ns");
+    if (arm_late !== 1'b1 && READY === 1'b1 && PD === 1'b0) fail(index, "dead_time_over_16ns");
   endtask
 
   task automatic pulse_stop(input int index, input int width);

@@ -52,7 +52,7 @@ def test_stimulus_covers_the_cases():
     runs = logic.stimulus()
     cases = {run.case for run in runs}
     assert cases == {"corner", "capture_margin", "release_sweep", "stop_in_pd", "stop_before_ready", "dead_time",
-                     "runt", "ref_lost_acquire", "ref_lost_convert", "bubble", "pd_pending"}
+                     "runt", "ref_lost_acquire", "ref_lost_convert", "stop_rate", "bubble", "pd_pending"}
     sweep = [run for run in runs if run.case == "release_sweep"]
     assert [run.ref_to_ck0 for run in sweep] == list(range(125, 4000, 250))
     assert [run.ref_to_ck0 for run in sweep if run.exact] == [125, 375, 625, 875]
@@ -74,7 +74,20 @@ def test_patterns_hold_eight_ones_except_bubbles():
     for run in logic.stimulus():
         for stop in run.stops:
             ones = bin(stop.pattern).count("1")
-            assert ones in ((7, 9) if run.case == "bubble" else (8,))
+            # Two samplers decide on one edge, so both may read 1 exactly on a crossing
+            on_crossing = (stop.time_ps + run.timing.sample - run.timing.t_inj) % 250 == 0
+            if run.case == "bubble":
+                assert ones in (7, 9)
+            else:
+                assert ones == 8 or on_crossing and ones == 9
+
+
+def test_pattern_and_code_agree_on_a_crossing():
+    # Sampled exactly on PH2's crossing, where rounding decides the fine code
+    stop = 156500 + TYPICAL.t_inj - TYPICAL.sample
+    run = logic.fill(Run("crossing", "corner", TYPICAL, 431, 328, True, events=[Stop("epoch", stop, "must")]))
+    bits = (run.stops[0].pattern >> np.arange(16)) & 1
+    assert model.fine_code(bits[None, :].astype(bool))[0] == run.stops[0].expected % 16
 
 
 def test_overlapping_stops_are_refused():

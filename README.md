@@ -128,6 +128,7 @@ The delays come from the model bench logs of the CI run on commit 4a1fdc0 (schem
 | ref_lost_acquire | REF held low, and held high, in acquisition | EN, RUN and TRACK low within two REF periods of REF's last edge, every output low until REF returns, then a new wake |
 | ref_lost_convert | the same in conversion, 0.2 ns after a stop | no VALID for that stop, then a new wake |
 | pd_pending | PD 0.7 ns after a stop | no VALID for that stop, then a new wake |
+| stop_rate | 32 stops 16.037 ns apart, with the typical and the slow corner's delays | every stop converted with the model's code |
 | bubble | one sampler wrong in every stop | the bubble correction removes it |
 
 Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed by the clock-to-output, passes READY's retiming on REF falling (between 1.625 and 1.875 ns at the typical delays), well outside the measured range.
