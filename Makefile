@@ -30,7 +30,7 @@ crossed:
 	signoff sim benches/crossed.toml loop lockrange pd --corner $(CROSSED) --samples 0 --out build/crossed
 
 logic:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+	signoff sim signoff/ramtof.toml flow --corner tt_1v80_25
 
 # draw the core, check it, extract it and rerun the fine bench on the extracted rings
 gds:
