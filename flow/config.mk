@@ -55,4 +55,8 @@ export PRE_GLOBAL_ROUTE_TCL = $(RAMTOF_ROOT)/flow/padding.tcl
 # Let the repair size across footprints; the platform holds it to one
 override export MATCH_CELL_FOOTPRINT = 0
 
+# Repair setup by sizing and pin swaps only. Buffering for the counters' increments put three
+# buffers on count_a's path to its capture flop, 0.75 ns at the slow corner.
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
+
 export NUM_CORES = 1
