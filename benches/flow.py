@@ -194,7 +194,8 @@ def time_corner(env, paths, results, corner, spef, sdc):
     """Routed timing at one corner, alone in its own session."""
     folder = env["dir"]
     environment = dict(os.environ, FLOW_ODB=str(results / "6_final.odb"), FLOW_SDC=str(sdc),
-                       FLOW_LIBERTY=str(paths["liberty"] / CORNERS[corner][0]), FLOW_SPEF=str(spef))
+                       FLOW_LIBERTY=str(paths["liberty"] / CORNERS[corner][0]), FLOW_SPEF=str(spef),
+                       FLOW_CORNER=corner)
     output = run_tool(["openroad", "-threads", "1", "-no_splash", "-no_init", "-exit",
                        str(FLOW_DIR / "sta.tcl")], folder, "sta_%s.log" % corner, environment)
     figures = parse_sta(output)

@@ -29,12 +29,14 @@ GATE_DEFINES = ("-DFUNCTIONAL",)
 @dataclass(frozen=True)
 class Timing:
     """Delays at the logic's ports in ps: REF to PH0 (t_inj), PH0 to CK0 (pick-off), counter
-    clock-to-output, STOP to the sampling instant and to SCKL, and clock to ARM."""
+    clock-to-output, STOP to the sampling instant and to SCKL, the stop pulse's width, and clock
+    to ARM."""
     t_inj: int
     pickoff: int
     clock_to_q: int
     sample: int
     capture: int
+    pulse: int
     arm: int
 
     @property
@@ -42,13 +44,13 @@ class Timing:
         return self.t_inj + self.pickoff
 
 
-# t_inj, pick-off, sampling instant and SCKL come from the model bench logs of the CI run on commit
-# 4a1fdc0 (schematic). The clock-to-output of dfxtp_1 and the ARM delay (dfrtp_1, nor2_1 and 50 ps
+# t_inj, pick-off, sampling instant, SCKL and its width come from the model bench logs and window of
+# the CI run on commit 4a1fdc0 (schematic). The clock-to-output of dfxtp_1 and the ARM delay (dfrtp_1, nor2_1 and 50 ps
 # of wire) come from the hd Liberty of each corner, as the whole-macro runs take them.
 MEASURED = {
-    "tt_1v80_25": Timing(t_inj=146, pickoff=285, clock_to_q=328, sample=313, capture=426, arm=563),
-    "ss_1v62_m40": Timing(t_inj=250, pickoff=446, clock_to_q=671, sample=451, capture=669, arm=1077),
-    "ff_1v98_105": Timing(t_inj=125, pickoff=201, clock_to_q=219, sample=275, capture=360, arm=395),
+    "tt_1v80_25": Timing(t_inj=146, pickoff=285, clock_to_q=328, sample=313, capture=426, pulse=920, arm=563),
+    "ss_1v62_m40": Timing(t_inj=250, pickoff=446, clock_to_q=671, sample=451, capture=669, pulse=1597, arm=1077),
+    "ff_1v98_105": Timing(t_inj=125, pickoff=201, clock_to_q=219, sample=275, capture=360, pulse=681, arm=395),
 }
 NOMINAL = "tt_1v80_25"
 
@@ -123,7 +125,9 @@ def fine_stage(t_inj_ps):
 
 
 def counter_timing(timing):
-    return model.CounterTiming(sample_delay_s=timing.sample * 1e-12, capture_delay_s=timing.capture * 1e-12,
+    """The counters are captured at the end of the stop pulse."""
+    return model.CounterTiming(sample_delay_s=timing.sample * 1e-12,
+                               capture_delay_s=(timing.capture + timing.pulse) * 1e-12,
                                ck0_delay_s=timing.pickoff * 1e-12, ck8_delay_s=timing.pickoff * 1e-12,
                                clock_to_q_s=timing.clock_to_q * 1e-12)
 
@@ -322,8 +326,9 @@ def stimulus_text(runs):
             if event.anchor not in ANCHORS or (isinstance(event, Stop) and event.kind not in KINDS):
                 raise SimulationError("%s: event %r has an unknown anchor or kind" % (run.name, event))
         t = run.timing
-        lines.append("run %s %d %d %d %d %d %d %d" % (run.name, HOLD_PS, run.ref_to_ck0, run.counter_delay,
-                                                     t.sample, run.capture_delay, t.arm, run.slow_cycles))
+        lines.append("run %s %d %d %d %d %d %d %d %d" % (run.name, HOLD_PS, run.ref_to_ck0, run.counter_delay,
+                                                        t.sample, run.capture_delay, t.pulse, t.arm,
+                                                        run.slow_cycles))
         for event in run.events:
             if isinstance(event, Stop):
                 lines.append("stop %s %d %d %04x %s %d" % (event.anchor, event.time_ps, event.width_ps,

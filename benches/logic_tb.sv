@@ -5,7 +5,6 @@ module logic_tb;
 
   localparam int PERIOD = 4000;
   localparam int HALF = PERIOD / 2;
-  localparam int PULSE = 1000;
   localparam int MAX_STOPS = 4096;
   // REF loss must take the logic down within two REF periods of REF's last edge
   localparam int LOSS_LIMIT = 2 * PERIOD;
@@ -48,6 +47,7 @@ module logic_tb;
   int counter_delay = 328;
   int sample_delay = 313;
   int capture_delay = 426;
+  int pulse_width = 920;
   int arm_delay = 563;
   int slow_cycles = 0;
 
@@ -106,16 +106,22 @@ module logic_tb;
   always @(replica_locked) lock_late <= #(LOCK_LAG) replica_locked;
   assign LOCK = (RUN === 1'b1) ? lock_late : 1'b1;
 
-  // Stop receiver: arming latch transparent while STOP is low, one self-timed pulse per armed edge
+  // Stop receiver: arming latch transparent while STOP is low, one self-timed pulse per armed edge,
+  // and disarmed from the pulse until ARM has fallen
   logic STOP = 1'b0;
   logic arm_late = 1'b0;
   logic armed = 1'b0;
   logic firing = 1'b0;
+  logic disarm_held = 1'b0;
 
   always @(ARM) arm_late <= #(arm_delay) ARM;
 
-  always @(STOP or firing or arm_late)
-    if (firing) armed = 1'b0;
+  always @(firing or arm_late)
+    if (firing) disarm_held = 1'b1;
+    else if (arm_late !== 1'b1) disarm_held = 1'b0;
+
+  always @(STOP or firing or arm_late or disarm_held)
+    if (firing || disarm_held) armed = 1'b0;
     else if (!STOP) armed = arm_late === 1'b1;
 
   // Stops of the whole stimulus
@@ -153,7 +159,7 @@ module logic_tb;
     if (stop_kind[index] == IGNORE) fail(index, "stop_converted");
     #(sample_delay) SQ = stop_pattern[index];
     #(capture_delay - sample_delay) SCKL = 1'b1;
-    #(PULSE) SCKL = 1'b0;
+    #(pulse_width) SCKL = 1'b0;
     firing = 1'b0;
 
     // Check that ARM is back at the receiver within the dead time while READY holds
@@ -362,8 +368,8 @@ module logic_tb;
       // Icarus compares strings with == but not in a case statement
       if (word == "run") begin
         if (run_index >= 0) end_run();
-        void'($fscanf(stimulus, "%s %d %d %d %d %d %d %d", name, hold, value, counter_delay,
-                      sample_delay, capture_delay, arm_delay, slow_cycles));
+        void'($fscanf(stimulus, "%s %d %d %d %d %d %d %d %d", name, hold, value, counter_delay,
+                      sample_delay, capture_delay, pulse_width, arm_delay, slow_cycles));
         run_index++;
         run_failures = 0;
         first_stop = stops;

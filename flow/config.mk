@@ -43,7 +43,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 # Repair after the tree is built, with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export HOLD_SLACK_MARGIN = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 export POST_CTS_TCL = $(RAMTOF_ROOT)/flow/post_cts.tcl
 
 # Pad conb_1 before every legalisation
@@ -55,8 +55,5 @@ export PRE_GLOBAL_ROUTE_TCL = $(RAMTOF_ROOT)/flow/padding.tcl
 # Let the repair size across footprints; the platform holds it to one
 override export MATCH_CELL_FOOTPRINT = 0
 
-# Repair setup by sizing and pin swaps only. Buffering for the counters' increments put three
-# buffers on count_a's path to its capture flop, 0.75 ns at the slow corner.
-export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
 
 export NUM_CORES = 1

@@ -69,32 +69,47 @@ set_max_delay -ignore_clock_latency 4.0 -from [get_clocks REF] -to [get_clocks S
 set_false_path -hold -from [get_clocks REF] -to [get_clocks SCKL]
 
 # Counter capture
-# A counter is taken for the fine codes whose sampling instant lies 1.5 to 3.5 ns after its ring
-# edge (A for 6 to 13 after PH0, B for 14 to 5 after PH8). The capture flops are clocked from SCKL,
-# which reaches its port after the sampling instant by STOP-to-SCKL less STOP-to-sampling: 113 ps
-# at tt_1v80_25, 218 ps at ss_1v62_m40 and 85 ps at ff_1v98_105. The counter clock reaches its port
-# after the ring edge by the pick-off delay: 285, 446 and 201 ps. Counted from the counter's clock
-# port, the capture therefore comes 1.5 - 0.446 + 0.218 = 1.272 ns after it at the earliest
-# (ss_1v62_m40 gives the least) and -0.616 ns from the next edge, 3.5 - 0.201 + 0.085 - 4, at the
-# latest (ff_1v98_105 gives the most). The error
-# model's capture margin of 0.4 ns is kept at both ends, so the new count must settle 0.872 ns
-# after its clock port and must not change before -0.216 ns, both against the SCKL tree. The
-# timer counts the counter clock's source latency in these delays, so ck_late and ck_early are
-# added back.
+# The capture flops take the counts on SCKL falling, at the end of the stop pulse. A counter is
+# taken for the fine codes sampled 0.5 to 2.5 ns after its ring edge (A for 2 to 9 after PH0, B for
+# 10 to 1 after PH8). Counted from the counter's clock port, the capture therefore comes
+# 0.5 - pick-off + (STOP to SCKL - STOP to sampling) + pulse width after its edge at the earliest,
+# and 2 ns later at the latest. The error model's capture margin of 0.4 ns is kept at both ends, so
+# a new count must settle 0.4 ns before the earliest capture and must not change until 0.4 ns
+# after the latest one. From the model bench of the CI run on commit 4a1fdc0 (schematic), in ns:
+#
+#   corner        pick-off  SCKL less sampling  pulse  earliest  latest, from the next edge
+#   ss_1v62_m40   0.446     0.218               1.597   1.869    -0.131
+#   ff_1v98_105   0.201     0.085               0.681   1.065    -0.935
+#
+# The pulse width follows the counter's clock-to-output over the corners, so each corner has its
+# own bounds. The sign-off timing loads one corner at a time and takes that corner's. The flow's
+# repair loads both, and takes the slow corner's maximum and the fast corner's minimum, which are
+# the ones that bind. The timer counts the counter clock's source latency in these delays, so the
+# latency is added back.
 set capture_margin 0.4
-set capture_max [expr {1.272 - $capture_margin + $ck_late}]
-set capture_min [expr {-0.616 + $capture_margin + $ck_early}]
+set capture_earliest [dict create slow 1.869 fast 1.065]
+set capture_latest [dict create slow -0.131 fast -0.935]
+if {[info exists ::env(FLOW_CORNER)]} {
+  set max_corner $::env(FLOW_CORNER)
+  set min_corner $::env(FLOW_CORNER)
+} else {
+  set max_corner slow
+  set min_corner fast
+}
+set capture_max [expr {[dict get $capture_earliest $max_corner] - $capture_margin + $ck_late}]
+set capture_min [expr {[dict get $capture_latest $min_corner] + $capture_margin + $ck_early}]
 set_max_delay $capture_max -from [get_clocks CK0] -to [get_pins captured_a*/D]
 set_min_delay $capture_min -from [get_clocks CK0] -to [get_pins captured_a*/D]
 set_max_delay $capture_max -from [get_clocks CK8] -to [get_pins captured_b*/D]
 set_min_delay $capture_min -from [get_clocks CK8] -to [get_pins captured_b*/D]
 
 # ARM
-# ARM must fall within 1 ns of the stop pulse. At ss_1v62_m40 SCKL comes 0.669 ns after STOP, so
-# ARM is low 1.67 ns after STOP, before a second stop that may rise 2 ns after the first. ARM may
-# fall as early as it can, because the firing receiver holds itself disarmed, so its minimum is 0.
-# It rises on the REF edge that loads CODE, and one REF cycle bounds that path.
-set_max_delay 1.0 -from [get_clocks SCKL] -fall_to [get_ports ARM]
+# The stop receiver holds itself disarmed from its pulse until ARM has fallen, so a late fall
+# cannot let a second stop through. ARM must only fall before the REF domain can raise it again,
+# two REF edges after the toggle, and one REF cycle bounds the fall. Its minimum is 0, because an
+# early fall is harmless. It rises on the REF edge that loads CODE, and one REF cycle bounds that
+# path too.
+set_max_delay 4.0 -from [get_clocks SCKL] -fall_to [get_ports ARM]
 set_min_delay 0.0 -from [get_clocks SCKL] -to [get_ports ARM]
 set_max_delay 4.0 -from [get_clocks REF] -to [get_ports ARM]
 set_max_delay -ignore_clock_latency 4.0 -from [get_clocks CKR] -to [get_ports ARM]

@@ -13,9 +13,9 @@ RANGE = CODES * LSB
 PHASE = np.arange(PHASES)
 PARTNER = (PHASE + 8) % PHASES
 
-# Coarse select of the conversion logic, by fine code: A for 6..13, B for 14 and 15, B + 1 for 0..5
-USES_B = (PHASE < 6) | (PHASE > 13)
-CARRY = (PHASE < 6).astype(np.int64)
+# Coarse select of the conversion logic, by fine code: A for 2..9, B for 10..15, B + 1 for 0..1
+USES_B = (PHASE < 2) | (PHASE > 9)
+CARRY = (PHASE < 2).astype(np.int64)
 
 CHUNK = 1 << 16
 GOLDEN = (np.sqrt(5.0) - 1.0) / 2.0

@@ -29,9 +29,19 @@ module ramtof_ctrl #(
   output logic        READY
 );
 
-  typedef enum logic [2:0] {OFF, BIAS, ACQUIRE, MAIN, CONVERT} state_t;
+  // Encode the states as a thermometer, so that EN, RUN and RUNM are register outputs. Behind the
+  // gated REF tree a decode after the state flops left RUNM past its REF cycle at ss_n40C_1v60.
+  typedef enum logic [3:0] {
+    OFF     = 4'b0000,
+    BIAS    = 4'b0001,
+    ACQUIRE = 4'b0011,
+    MAIN    = 4'b0111,
+    CONVERT = 4'b1111
+  } state_t;
 
   state_t      state;
+  logic        fast_q;
+  logic        ready_q;
   logic [4:0]  cycles;
   logic [1:0]  wake_sync;
   logic [1:0]  lock_sync;
@@ -136,7 +146,10 @@ module ramtof_ctrl #(
       replica_prev <= replica_seen;
     end
 
-  assign replica_step = replica_seen ^ replica_prev;
+  // Register the step on REF rising, so that the acquisition counters get a whole cycle
+  always_ff @(posedge ref_wake or posedge down)
+    if (down) replica_step <= 1'b0;
+    else replica_step <= replica_seen ^ replica_prev;
 
   // Boost the loop while fewer than 12 of 16 REF cycles show a replica step, which a replica
   // near REF never gives. End the boost once sixteen cycles in a row have shown one step each and
@@ -162,7 +175,7 @@ module ramtof_ctrl #(
       boost_wait <= '0;
       boost      <= 1'b0;
       acquired   <= 1'b0;
-    end else if (state == ACQUIRE && !acquired) begin
+    end else if (state[1] && !state[2] && !acquired) begin
       window <= window + 4'd1;
       if (window == 4'd15) misses <= '0;
       else if (!replica_step && misses != 3'd5) misses <= misses + 3'd1;
@@ -216,22 +229,36 @@ module ramtof_ctrl #(
     end
 
   // Drive the analog enables, the hold switch first
-  assign EN    = state != OFF;
-  assign RUN   = state == ACQUIRE || state == MAIN || state == CONVERT;
+  assign EN    = state[0];
+  assign RUN   = state[1];
   // RUNM only arms the release cell, which starts the main ring on the next REF rising edge
-  assign RUNM  = state == MAIN || state == CONVERT;
+  assign RUNM  = state[2];
   assign TRACK = RUN && !down;
-  assign FAST  = state == ACQUIRE && boost && !acquired;
-  assign READY = state == CONVERT;
-  assign wake_enable = state != CONVERT;
+  assign FAST  = fast_q;
+  assign READY = ready_q;
+  assign wake_enable = !state[3];
+
+  // Register FAST, whose decode behind the gated tree ran past the next REF edge at ss_n40C_1v60
+  always_ff @(posedge ref_wake or posedge down)
+    if (down) fast_q <= 1'b0;
+    else fast_q <= state[1] && !state[2] && boost && !acquired;
+
+  // Retime READY on the ungated REF. Behind the gated tree, state[3] came too late for the REF
+  // falling edge that releases counter A.
+  always_ff @(posedge REF or posedge down)
+    if (down) ready_q <= 1'b0;
+    else ready_q <= state[3];
 
   // Release counter A from READY retimed on REF falling, which lies about 2 ns from every CK0
   // edge, and counter B from A's flag half a cycle later. Counter A counts from the CK0 edge that
   // samples the retimed READY, so the epoch stays on the REF edge on which READY rises.
   logic       ready_late;
   logic       release_a;
+  logic       release_b;
   logic [8:0] count_a;
   logic [8:0] count_b;
+  logic       odd_a;
+  logic       odd_b;
 
   always_ff @(negedge REF or posedge down)
     if (down) ready_late <= 1'b0;
@@ -241,21 +268,40 @@ module ramtof_ctrl #(
     if (down) release_a <= 1'b0;
     else release_a <= ready_late;
 
-  // Clear the counters synchronously, so they need no asynchronous-clear flops
+  always_ff @(posedge CK8 or posedge down)
+    if (down) release_b <= 1'b0;
+    else release_b <= release_a;
+
+  // Clear the counters synchronously, so they need no asynchronous-clear flops. Each keeps the
+  // parity of its count in a flop of its own, so the next Gray code needs no conversion to binary.
   always_ff @(posedge CK0)
-    if (!ready_late) count_a <= '0;
-    else count_a <= gray_increment(count_a);
+    if (!ready_late) begin
+      count_a <= '0;
+      odd_a   <= 1'b0;
+    end else begin
+      count_a <= gray_next(count_a, odd_a);
+      odd_a   <= ~odd_a;
+    end
 
+  // Load B's first count from A's flag and clear the rest from B's own, so that only bit 0 and the
+  // parity take the half-cycle path from CK0
   always_ff @(posedge CK8)
-    if (!release_a) count_b <= '0;
-    else count_b <= gray_increment(count_b);
+    if (!release_b) begin
+      count_b <= {8'b0, release_a};
+      odd_b   <= release_a;
+    end else begin
+      count_b <= gray_next(count_b, odd_b);
+      odd_b   <= ~odd_b;
+    end
 
-  // Capture both counters on the stop pulse
+  // Capture both counters at the end of the stop pulse. Its self-timed width (0.68 ns at
+  // ff_1v98_105, 1.60 ns at ss_1v62_m40) follows a counter's clock-to-output over the corners, so
+  // the capture keeps its margin on both sides of the counter's change.
   logic [8:0] captured_a;
   logic [8:0] captured_b;
   logic       stop_toggle;
 
-  always_ff @(posedge SCKL) begin
+  always_ff @(negedge SCKL) begin
     captured_a <= count_a;
     captured_b <= count_b;
   end
@@ -274,9 +320,9 @@ module ramtof_ctrl #(
     else toggle_sync <= {toggle_sync[0], stop_toggle};
 
   assign pending = toggle_sync[1] ^ toggle_copy;
-  assign code_enable = state == OFF || (pending && READY);
+  assign code_enable = !state[0] || (pending && READY);
   // Arm two REF cycles after READY. In the first cycle counter B has not started, and a stop
-  // there took B's count plus one for a fine code below 6 (16 LSB high, wake bench at tt_1v80_25).
+  // there took B's count plus one for the lowest fine codes (16 LSB high, wake bench at tt_1v80_25).
   logic [1:0] ready_age;
 
   always_ff @(posedge REF or posedge down)
@@ -299,11 +345,10 @@ module ramtof_ctrl #(
       if (corrected[k] && !corrected[(k + 1) % 16]) fine = 4'(k);
   end
 
-  // Take a count at least 1.5 ns after its clock. At ss_1v62_m40 a count settles about 1 ns after
-  // its ring edge, as late as the capture pulse of a stop 1 ns after that edge.
+  // Take each counter for the stops sampled 0.5 to 2.5 ns after its ring edge
   always_comb begin
-    if (fine >= 4'd6 && fine <= 4'd13) coarse = gray_to_binary(captured_a);
-    else if (fine >= 4'd14) coarse = gray_to_binary(captured_b);
+    if (fine >= 4'd2 && fine <= 4'd9) coarse = gray_to_binary(captured_a);
+    else if (fine >= 4'd10) coarse = gray_to_binary(captured_b);
     else coarse = gray_to_binary(captured_b) + 9'd1;
   end
 
@@ -318,7 +363,7 @@ module ramtof_ctrl #(
 
   // Clear CODE while the macro sleeps, which needs REF but no asynchronous clear
   always_ff @(posedge ref_code)
-    if (state == OFF) CODE <= '0;
+    if (!state[0]) CODE <= '0;
     else if (pending && READY) CODE <= {coarse, fine};
 
   function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
@@ -328,10 +373,21 @@ module ramtof_ctrl #(
     return binary;
   endfunction
 
-  function automatic logic [8:0] gray_increment(input logic [8:0] gray);
-    logic [8:0] binary;
-    binary = gray_to_binary(gray) + 9'd1;
-    return binary ^ (binary >> 1);
+  // Flip bit 0 after an even count, otherwise the bit above the lowest one; the top bit wraps
+  function automatic logic [8:0] gray_next(input logic [8:0] gray, input logic odd);
+    logic [8:0] flip;
+    logic       below_clear;
+    flip = '0;
+    below_clear = 1'b1;
+    if (!odd) flip[0] = 1'b1;
+    else begin
+      for (int k = 0; k < 8; k++) begin
+        flip[k + 1] = below_clear && gray[k];
+        below_clear = below_clear && !gray[k];
+      end
+      if (below_clear) flip[8] = 1'b1;
+    end
+    return gray ^ flip;
   endfunction
 
 endmodule

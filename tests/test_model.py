@@ -15,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 T_INJ = 0.3e-9
 SLOPE = 0.9e9
 # Counters change 1 ns away from every capture window of their codes
-TIMING = dict(sample_delay_s=0.5e-9, capture_delay_s=0.7e-9, ck0_delay_s=0.3e-9, ck8_delay_s=0.3e-9,
+TIMING = dict(sample_delay_s=0.5e-9, capture_delay_s=1.7e-9, ck0_delay_s=0.3e-9, ck8_delay_s=0.3e-9,
               clock_to_q_s=0.4e-9)
 FINE_STOPS = 256
 
@@ -203,8 +203,8 @@ def test_capture_margin_takes_the_worst_counter(changes, expected):
 
 
 @pytest.mark.parametrize("name, changes, wrong", [
-    ("counter A", dict(ck0_delay_s=TIMING["ck0_delay_s"] + 2e-9), {6, 7, 8, 9}),
-    ("both counters", dict(clock_to_q_s=TIMING["clock_to_q_s"] + 2e-9), {0, 1, 6, 7, 8, 9, 14, 15}),
+    ("counter A", dict(ck0_delay_s=TIMING["ck0_delay_s"] + 2e-9), {2, 3, 4, 5}),
+    ("both counters", dict(clock_to_q_s=TIMING["clock_to_q_s"] + 2e-9), {2, 3, 4, 5, 10, 11, 12, 13}),
 ])
 def test_late_counter_gives_negative_margin_and_coarse_errors(name, changes, wrong):
     """A count 2 ns late misses the captures of the first 1 ns of codes that select it."""
