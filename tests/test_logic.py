@@ -101,7 +101,7 @@ def test_stimulus_text_lines():
     run = logic.fill(Run("one", "ref_lost_convert", TYPICAL, 431, 328, True,
                          events=[Stop("epoch", 40683, "drop", width_ps=1000), Gap("epoch", 40883, 200000, 1, "convert")]))
     assert logic.stimulus_text([run]).splitlines() == [
-        "run one 60000 431 328 313 426 563 0",
+        "run one 60000 431 328 313 426 920 563 0",
         "stop epoch 40683 1000 f00f drop 163",
         "gap epoch 40883 200000 1 convert",
     ]
