@@ -38,7 +38,7 @@ def done_shell(env):
 
 def bench(env):
     vctrl = locked_vctrl(env)
-    vvp, tcq = compile_logic(env, top="macro_cosim", sources=("macro_cosim.sv",),
+    vvp, delays = compile_logic(env, top="macro_cosim", sources=("macro_cosim.sv",),
                              parameters=[("macro_cosim.CODES", STOPS + 1)])
     half = env["vdd"] / 2
     longest_ns = READY_BY_NS + (STOPS + 2) * STOP_STEP_NS
@@ -73,7 +73,7 @@ def bench(env):
     figures = run(env, "macro", deck(env, "* ramtof whole macro", body, parents=["ramtof_loop", "ramtof_analog"]))
     events = read_events(env["dir"] / "ctrl_events.txt")
     stops = applied_stops(env["dir"] / "stops.txt", half, ready_ns(events))
-    evaluate(env, events, stops, tcq)
+    evaluate(env, events, stops, delays)
     report("macro_supply_uw", supply_uw(env["dir"] / "supply.txt", stops, env["vdd"]), "%.1f")
     report("lock_phase_ok", lock_phase_ok(env["dir"] / "lockphase.txt", env["vdd"]), "%d")
     report("sim_end_ns", figures.get("sim_end_ns", float("nan")), "%.1f")
@@ -112,12 +112,13 @@ def supply_uw(path, stops, vdd):
     return -np.trapezoid(current, time_s) / (time_s[-1] - time_s[0]) * vdd * 1e6
 
 
-def evaluate(env, events, stops, tcq):
+def evaluate(env, events, stops, delays):
     """Compare codes with the true intervals from the epoch."""
     figures = conversion_figures(events, stops)
-    figures["counter_clock_to_q_ps"] = tcq
+    figures["ck0_logic_delay_ps"] = delays["ck0"]
+    figures["ck8_logic_delay_ps"] = delays["ck8"]
     for name in ("epoch_ns", "lost_stops", "missing_codes", "offset_lsb", "error_lsb",
-                 "capture_margin_ns", "counter_clock_to_q_ps"):
+                 "capture_margin_ns", "ck0_logic_delay_ps", "ck8_logic_delay_ps"):
         report(name, figures[name], "%.4f")
     return figures
 

@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 
 module macro_cosim #(
-  parameter integer CLOCK_TO_Q_PS = 300,
+  parameter integer CK0_DELAY_PS = 300,
+  parameter integer CK8_DELAY_PS = 300,
   parameter bit CK0_ON_FALL = 1'b0,
   parameter integer CODES = 65
 ) (
@@ -14,7 +15,7 @@ module macro_cosim #(
   reg         done = 1'b0;
   integer     valid_count = 0;
 
-  ramtof_ctrl_cosim #(.CLOCK_TO_Q_PS(CLOCK_TO_Q_PS), .CK0_ON_FALL(CK0_ON_FALL)) ctrl (
+  ramtof_ctrl_cosim #(.CK0_DELAY_PS(CK0_DELAY_PS), .CK8_DELAY_PS(CK8_DELAY_PS), .CK0_ON_FALL(CK0_ON_FALL)) ctrl (
     .din(din), .dout(ctrl_out)
   );
 

@@ -3,7 +3,7 @@ import subprocess
 
 import numpy as np
 
-from liberty import arc_delay_ns, liberty_path
+import routed
 from spicerun import ROOT, SimulationError, crossings, read_wrdata
 
 REF_PERIOD_NS = 4.0
@@ -12,31 +12,16 @@ LOGIC_IN = ["REF", "CK0", "CK8", "CKR", "SCKL", "PD", "LOCK"] + ["SQ%d" % k for 
 LOGIC_OUT = ["EN", "RUN", "RUNM", "TRACK", "FAST", "ARM", "VALID", "READY"] + ["CODE%d" % k for k in range(12, -1, -1)]
 ANALOG_DRIVEN = ["EN", "RUN", "RUNM", "TRACK", "FAST", "ARM"]
 PHASE_PORTS = " ".join("SQ%d" % k for k in range(16))
-# Route from the logic's output flops to its pins, about 200 um of met2
-WIRE_PS = 50
-
-
-def clock_to_q_ps(env):
-    """Liberty clock-to-output of a counter flop at this corner (100 ps clock slew, 5 fF load)."""
-    text = liberty_path(env["corner"]).read_text()
-    return int(round(1000 * arc_delay_ns(text, "sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", 0.1, 0.005)))
-
-
-def output_delay_ps(env):
-    """Flop, decode gate and wire from REF to a logic output pin at this corner."""
-    text = liberty_path(env["corner"]).read_text()
-    flop = arc_delay_ns(text, "sky130_fd_sc_hd__dfrtp_1", "Q", "CLK", 0.1, 0.005)
-    gate = arc_delay_ns(text, "sky130_fd_sc_hd__nor2_1", "Y", "A", 0.1, 0.01)
-    return int(round(1000 * (flop + gate) + WIRE_PS))
 
 
 def compile_logic(env, ck0_on_fall=False, top="ramtof_ctrl_cosim", sources=(), parameters=()):
-    """Compile the RTL for d_cosim with this corner's counter delay; a bench may add its own top."""
-    tcq = clock_to_q_ps(env)
+    """Compile the RTL for d_cosim with this corner's routed counter delays; a bench may add its own top."""
+    delays = routed.counter_delays_ps(env["corner"])
     output = env["dir"] / "ctrl.vvp"
     command = [
         "iverilog", "-g2012", "-o", str(output),
-        "-P", "%s.CLOCK_TO_Q_PS=%d" % (top, tcq),
+        "-P", "%s.CK0_DELAY_PS=%d" % (top, delays["ck0"]),
+        "-P", "%s.CK8_DELAY_PS=%d" % (top, delays["ck8"]),
         "-P", "%s.CK0_ON_FALL=%d" % (top, int(ck0_on_fall)),
         "-s", top,
     ]
@@ -47,16 +32,17 @@ def compile_logic(env, ck0_on_fall=False, top="ramtof_ctrl_cosim", sources=(), p
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError("iverilog failed:\n" + result.stderr)
-    print("%s: logic compiled, counter clock-to-output %d ps" % (env["corner"], tcq), flush=True)
-    return output, tcq
+    print("%s: logic compiled, routed CK0 and CK8 delays %d and %d ps against the SCKL pin (SCKL tree %d ps)"
+          % (env["corner"], delays["ck0"], delays["ck8"], delays["sckl"]), flush=True)
+    return output, delays
 
 
 def logic_shell(env, vvp, extra_out=()):
     """Kit buffers on both sides of the logic, bridges and the d_cosim instance; extra_out names
     further digital outputs of a bench's own top, after the logic's."""
     vdd = env["vdd"]
-    output_ps = output_delay_ps(env)
-    print("%s: logic outputs %d ps after their clock" % (env["corner"], output_ps), flush=True)
+    output_ps = routed.output_delay_ps(env["corner"])
+    print("%s: logic outputs %d ps after their clock (routed, longest)" % (env["corner"], output_ps), flush=True)
     lines = ["* logic inputs through kit buffers"]
     for name in LOGIC_IN:
         node = name.lower()
@@ -70,9 +56,9 @@ def logic_shell(env, vvp, extra_out=()):
         ".model logic_in adc_bridge(in_low=%.4f in_high=%.4f rise_delay=1e-12 fall_delay=1e-12)" % (0.45 * vdd, 0.55 * vdd),
         # Drive an unknown output low, which is the macro's power-down state, and not at half supply
         ".model logic_out dac_bridge(out_low=0 out_high=%.4f out_undef=0 input_load=1e-15 t_rise=50e-12 t_fall=50e-12)" % vdd,
-        # Delay every output by a flop, a decode gate and a wire of this corner. The delay is the
-        # event model's own, because a Verilog delay on an output runs the logic ahead of the
-        # analog time and breaks on a rejected timestep.
+        # Delay every output by the longest routed path from REF or SCKL to a logic output at this
+        # corner. The delay is the event model's own, because a Verilog delay on an output runs the
+        # logic ahead of the analog time and breaks on a rejected timestep.
         '.model logic d_cosim simulation="ivlng" sim_args=["%s"] delay=%.4g' % (vvp, output_ps * 1e-12),
         "abridge_in [%s] [%s] logic_in" % (analog_in, digital_in),
         "alogic [%s] [%s] null logic" % (digital_in, " ".join(["d_%s" % n.lower() for n in LOGIC_OUT] + list(extra_out))),

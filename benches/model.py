@@ -7,7 +7,8 @@ import fine
 import finephase
 import modelruns
 import ringsearch
-from macro_netlist import clock_to_q_ps, lock_phase_ok
+import routed
+from macro_netlist import lock_phase_ok
 from spicerun import ROOT, SimulationError, deck, main, report, run
 
 sys.path.insert(0, str(ROOT / "model"))
@@ -93,13 +94,18 @@ def macro_window(env, vctrl):
     after = stop
     sample = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(xana.sck)"], half, after)
     capture = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(sckl_b)"], half, after)
-    tcq = clock_to_q_ps(env) * 1e-12
     for name, value in (("ck0_delay_ps", ck0), ("ck8_delay_ps", ck8), ("ck0_spread_ps", ck0_spread),
                         ("ck8_spread_ps", ck8_spread), ("sample_delay_ps", sample),
-                        ("capture_delay_ps", capture), ("clock_to_q_ps", tcq)):
+                        ("capture_delay_ps", capture)):
         report(name, value * 1e12, "%.2f")
-    timing = model.CounterTiming(sample_delay_s=sample, capture_delay_s=capture, ck0_delay_s=ck0,
-                                 ck8_delay_s=ck8, clock_to_q_s=tcq)
+
+    # Add the routed logic's clock trees and count-to-capture paths behind the logic's input pins
+    paths = {name: value * 1e-9 for name, value in routed.counter_paths_ns(env["corner"]).items()}
+    for name, value in paths.items():
+        report("routed_%s_ps" % name, value * 1e12, "%.2f")
+    timing = model.CounterTiming(sample_delay_s=sample, capture_delay_s=capture + paths["sckl_tree"],
+                                 ck0_delay_s=ck0 + paths["ck0_tree"], ck8_delay_s=ck8 + paths["ck8_tree"],
+                                 clock_to_q_s=paths["count_to_setup"])
     return crossing, timing
 
 
@@ -141,6 +147,9 @@ def sampling_instant(env, vctrl, slope):
 def bench(env):
     if env["seed"]:
         raise SimulationError("the model's block runs take no mismatch sample (seed %d)" % env["seed"])
+
+    # Read the routed delays before the long runs, so a missing corner stops the bench at once
+    routed.counter_paths_ns(env["corner"])
     try:
         evaluate(env)
     except model.ModelInputError as error:

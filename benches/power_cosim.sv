@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 
 module power_cosim #(
-  parameter integer CLOCK_TO_Q_PS = 300,
+  parameter integer CK0_DELAY_PS = 300,
+  parameter integer CK8_DELAY_PS = 300,
   parameter bit CK0_ON_FALL = 1'b0,
   parameter integer STOP_CYCLE = 26,
   parameter integer DONE_CYCLE = 40
@@ -16,7 +17,7 @@ module power_cosim #(
   reg         done = 1'b0;
   integer     cycles = 0;
 
-  ramtof_ctrl_cosim #(.CLOCK_TO_Q_PS(CLOCK_TO_Q_PS), .CK0_ON_FALL(CK0_ON_FALL)) ctrl (
+  ramtof_ctrl_cosim #(.CK0_DELAY_PS(CK0_DELAY_PS), .CK8_DELAY_PS(CK8_DELAY_PS), .CK0_ON_FALL(CK0_ON_FALL)) ctrl (
     .din(din), .dout(ctrl_out)
   );
 

@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 
 module ramtof_ctrl_cosim #(
-  parameter integer CLOCK_TO_Q_PS = 300,
+  parameter integer CK0_DELAY_PS = 300,
+  parameter integer CK8_DELAY_PS = 300,
   parameter bit CK0_ON_FALL = 1'b0
 ) (
   input  [22:0] din,
@@ -26,12 +27,15 @@ module ramtof_ctrl_cosim #(
   wire        lock    = known[16];
   wire [15:0] sq      = known[15:0];
 
-  // Delay both counter clocks by the corner's Liberty clock-to-output, so each count changes when a
-  // routed counter's would; transport delay keeps every edge.
+  // Delay both counter clocks by the routed clock tree, count-to-capture wire and setup, less the
+  // stop pulse's own tree, so that a capture at the SCKL pin takes the count that the routed capture
+  // flops take. SCKL itself is not delayed, because ARM follows it straight to an output, and an
+  // output event later than its input makes the d_cosim shim step back in time; the output delay
+  // covers SCKL to ARM instead. Transport delay keeps every edge.
   reg ck0_late = 1'b0;
   reg ck8_late = 1'b0;
-  always @(ck0) ck0_late <= #(CLOCK_TO_Q_PS) ck0;
-  always @(ck8) ck8_late <= #(CLOCK_TO_Q_PS) ck8;
+  always @(ck0) ck0_late <= #(CK0_DELAY_PS) ck0;
+  always @(ck8) ck8_late <= #(CK8_DELAY_PS) ck8;
 
   wire        en, run, runm, track, fast, arm, valid, ready;
   wire [12:0] code;
