@@ -84,9 +84,9 @@ FURTHER = [
     ("lockrange", "range_fast_pct", "ILO lock range with REF fast", "%"),
     ("power", "analog_locked_mw", "Analog power, locked, no stops", "mW"),
     ("power", "stop_mw", "Power of the stops at 1 MS/s", "mW"),
-    ("power", "logic_mw", "Logic power at 1 MS/s (OpenSTA)", "mW"),
+    ("power", "logic_mw", "Logic power at 1 MS/s (OpenSTA, routed netlist)", "mW"),
     ("pd", "analog_ua", "Power-down current, analog transistors", "uA"),
-    ("pd", "logic_ua", "Power-down current, logic leakage (Liberty)", "uA"),
+    ("pd", "logic_ua", "Power-down current, logic leakage (routed cells)", "uA"),
 ]
 
 
@@ -771,7 +771,8 @@ def write_datasheet(run, out, name, verdict, configured, pending, model_codes=81
         "Every figure below comes from %s. The Source column says whether a row is judged on the error model, "
         "the schematic or the extracted layout. Each cell is the worst value over the corner's runs, values in "
         "bold miss their limit, and a stretch row gates nothing. Active power and power-down current add the "
-        "logic's share from the kit's Liberty (OpenSTA power at tt, leakage from the fast Liberty at ff). %s%s"
+        "logic's share from the routed netlist (OpenSTA power at tt with the clock tree and parasitics, and each "
+        "cell's leakage in its power-down state from the fast Liberty at ff). %s%s"
         % (name, model_state, missing_text),
         table,
         "The drawn core's row is from a separate run of `signoff/ramtof_ilo.toml` on its extracted layout."

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Flops with asynchronous clear and a large cell count push power-down current past 5 uA.
      - serious
      - Logic budget of 3 uA from the fast Liberty, analog off devices hvt or long.
-     - ``pd`` bench at ff_1v98_105.
+     - ``pd`` bench at ff_1v98_105, with the routed cells' leakage in the power-down state of a gate-level run (``flow/routed.json``).
    * - R6
      - Selecting counter A for f = 8 to 15 captures it 20 ps before it changes.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The capture margin of 1 ns is not checked with routed clock trees, and the stop domain is unconstrained.
      - serious
      - Routed CK0, CK8, SCKL and counter-data delays go into the macro run, and the capture and ARM paths get minimum and maximum delay constraints.
-     - Not built yet: needs the OpenROAD flow. The macro bench uses the Liberty clock-to-output alone until then.
+     - ``model`` bench (``capture_margin``) and the d_cosim wrapper of every whole-macro run take the routed clock trees, count-to-capture paths and setup from ``flow/routed.json``. The capture and ARM path constraints belong to the flow's SDC and are not built yet.
    * - R23
      - The injection pulse, not the ring mismatch, sets PH0's skew. With mismatch at ss_1v62_m40 the minimum-size pulse generator spreads the pulse from 173 to 270 ps and skew_0 to -79 ps, so two of ten samples pass 0.3 LSB.
      - serious
@@ -165,7 +165,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R31
      - Active power left out the logic's clock nets, which OpenSTA does not count when a port drives them.
      - serious
-     - Each clock port drives its loads through a kit clock buffer in the power netlist, with an estimated 2 fF of wire per sink, and the REF-domain logic that serves only wake and acquisition is clock-gated after READY.
+     - Logic power is taken from OpenSTA on the routed netlist with its clock tree and extracted parasitics (``flow/routed.json``), and the REF-domain logic that serves only wake and acquisition is clock-gated after READY.
      - ``power`` bench at tt_1v80_25 (``active_power``).
    * - R32
      - One CI run took 65 minutes on 8 cores, with extraction, faults and the model still to come.

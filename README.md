@@ -100,7 +100,7 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 
 ## Error model
 
-The error model (`model/ramtof_model.py`) turns block runs of one corner into the converter's linearity over the whole range. Each fine code is as wide as the time between two sampler decisions, and a decision is the phase's crossing after REF, moved by the sampler's offset over the crossing slope. Jitter is Gaussian, with one stage's sigma from `.noise` of a ring stage at its crossing, growing as the square root of the stages since injection. It is an estimate, because ngspice has no periodic noise analysis, and the injection is taken to reset the phase every REF cycle. The counters change a pick-off delay and a Liberty clock-to-output after PH0 and PH8, are captured a stop-path delay after STOP, and are selected by the fine code as the logic selects them. Stops spread evenly over the 2.048 us range give DNL and INL from code density, and the single-shot precision with quantization included.
+The error model (`model/ramtof_model.py`) turns block runs of one corner into the converter's linearity over the whole range. Each fine code is as wide as the time between two sampler decisions, and a decision is the phase's crossing after REF, moved by the sampler's offset over the crossing slope. Jitter is Gaussian, with one stage's sigma from `.noise` of a ring stage at its crossing, growing as the square root of the stages since injection. It is an estimate, because ngspice has no periodic noise analysis, and the injection is taken to reset the phase every REF cycle. The counters change a pick-off delay, the routed clock tree and the routed count-to-capture path with the capture flop's setup after PH0 and PH8, are captured a stop-path delay and the routed SCKL tree after STOP, and are selected by the fine code as the logic selects them. Stops spread evenly over the 2.048 us range give DNL and INL from code density, and the single-shot precision with quantization included.
 
 The `model` bench runs at each corner without mismatch. It runs the fine bench's two-core run with the replica searched to 1 ps of 4 ns, the sampler offsets, `.noise` of a ring stage (default solver, with a check that res_high_po gives 4kTR of noise), and a 103 ns window of the whole analog macro with VCTRL held at the searched value. That window gives the 16 crossings that the model's are compared with, and the counter timing. The samplers' effective sampling instant, which lies well after their clock edge at the slow corner, is found by bisection on an input ramp at the stop receiver and the sampler array. What these runs leave out is listed in doc/notes/model-block-runs.md. The model's capture margin is held to 0.4 ns by a row of the project's own (`capture_margin`).
 
@@ -151,6 +151,7 @@ bash .ci/run
 | `cells/` | one hand-written SPICE subcircuit per block, with the reason for each size beside the device |
 | `rtl/` | `ramtof_ctrl`, the conversion control in SystemVerilog |
 | `benches/` | command benches (Python around ngspice decks), the d_cosim wrappers and the logic workload |
+| `flow/` | `routed.json`, the routed logic's delays, power-down leakage and logic power, which `python3 benches/routed.py RUN --write` makes from a flow run and `--check` holds to it |
 | `layout/` | the klayout.db script that draws `ramtof_ilo`, its picture, LVS-netlist and phase-wiring scripts |
 | `signoff/` | the sign-off configurations (the whole macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
 | `model/` | the error model: fine bins from the phase crossings, sampler offsets referred to time, jitter, counter alignment, code density |
