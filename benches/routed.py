@@ -21,9 +21,9 @@ CLOCKS = ("REF", "CK0", "CK8", "CKR", "SCKL")
 TREES = ("CK0", "CK8", "SCKL", "REF")
 COUNTERS = {"A": ("count_a", "captured_a"), "B": ("count_b", "captured_b")}
 CLOCK_PERIOD_NS = 4.0
-# Kit buffers drive every logic input and load every output in the whole-macro benches
-INPUT_SLEW_NS = 0.1
-OUTPUT_LOAD_PF = 0.005
+# Input slew and output load of the flow's own constraints
+INPUT_SLEW_NS = 0.15
+OUTPUT_LOAD_PF = 0.01
 
 # Liberty corners of the locked analog corners, and of the crossed corners' power-down runs
 LIBERTIES = tuple(Path(name).stem for name in CORNER_LIBERTY.values()) + (
@@ -108,8 +108,8 @@ def pin_list(instances, pin):
 # Run folder
 
 def run_files(folder):
-    """Routed netlist and parasitics named by the flow's flow_outputs.json. The flow's own
-    constraints are not read, because the timing here sets its own clocks."""
+    """Routed netlist, parasitics and placed design named by the flow's flow_outputs.json. The
+    flow's own constraints are not read, because the timing here sets its own clocks."""
     folder = Path(folder)
     listing = folder / "flow_outputs.json"
     if not listing.exists():
@@ -118,32 +118,40 @@ def run_files(folder):
         outputs = json.loads(listing.read_text())
     except json.JSONDecodeError as error:
         raise SimulationError("%s unreadable: %s" % (listing, error))
+    if not isinstance(outputs, dict) or not isinstance(outputs.get("netlist"), str) or "spef" not in outputs:
+        raise SimulationError("%s names no netlist or no SPEF" % listing)
 
-    def strings(item):
-        if isinstance(item, str):
-            yield item
-        elif isinstance(item, dict):
-            for value in item.values():
-                yield from strings(value)
-        elif isinstance(item, list):
-            for value in item:
-                yield from strings(value)
-
-    names = sorted(set(strings(outputs)))
-    files = {}
-    for key, test in (("netlist", lambda n: Path(n).name == "6_final.v"), ("spef", lambda n: n.endswith(".spef")),
-                      ("def", lambda n: n.endswith(".def"))):
-        chosen = [n for n in names if test(n)]
-        # Take the placed design beside the netlist when the listing does not name it
-        if key == "def" and not chosen and "netlist" in files and (files["netlist"].parent / "6_final.def").exists():
-            chosen = [str(files["netlist"].parent / "6_final.def")]
-        if len(chosen) != 1:
-            raise SimulationError("flow_outputs.json names %d %s files, expected 1" % (len(chosen), key))
-        path = Path(chosen[0]) if Path(chosen[0]).is_absolute() else folder / chosen[0]
+    def existing(name):
+        path = Path(name) if Path(name).is_absolute() else folder / name
         if not path.exists():
             raise SimulationError("%s named by flow_outputs.json is missing" % path)
-        files[key] = path
+        return path
+
+    files = {"netlist": existing(outputs["netlist"])}
+    spef = outputs["spef"]
+    if isinstance(spef, str):
+        files["spef"] = {"nominal": existing(spef)}
+    elif isinstance(spef, dict) and spef and all(isinstance(v, str) for v in spef.values()):
+        files["spef"] = {corner: existing(name) for corner, name in spef.items()}
+    else:
+        raise SimulationError("%s: spef is neither a file nor a table of files" % listing)
+    # Take the placed design beside the netlist when the listing does not name it
+    files["def"] = existing(outputs.get("def") or str(files["netlist"].parent / "6_final.def"))
     return files
+
+
+def spef_for(files, liberty):
+    """The extraction that goes with a Liberty corner: slow RC with ss, fast RC with ff, and
+    nominal with tt, or slow RC when the flow extracted no nominal corner."""
+    process = Path(liberty).stem[len(PREFIX):].split("_")[0]
+    extractions = files["spef"]
+    if len(extractions) == 1:
+        return next(iter(extractions.values()))
+    choices = {"ss": ("slow",), "ff": ("fast",), "tt": ("nominal", "slow")}.get(process, ())
+    for name in choices:
+        if name in extractions:
+            return extractions[name]
+    raise SimulationError("no SPEF for %s among %s" % (Path(liberty).stem, ", ".join(sorted(extractions))))
 
 
 # OpenSTA timing
@@ -273,7 +281,7 @@ def run_sta(script, folder, name):
 def corner_timing(files, netlist, liberty, folder):
     """Clock trees, counter data and output delays at one Liberty corner."""
     ports = [name for _, _, name in netlist.ports]
-    run_sta(timing_script(files["netlist"], files["spef"], liberty, netlist, ports), folder, "timing")
+    run_sta(timing_script(files["netlist"], spef_for(files, liberty), liberty, netlist, ports), folder, "timing")
     trees = read_latency(read_report(folder / "latency.txt"))
     missing = [clock for clock in TREES if clock not in trees]
     if missing:
@@ -286,6 +294,7 @@ def corner_timing(files, netlist, liberty, folder):
     outputs = output_delays(read_checks(read_report(folder / "outputs.json"), "REF to output"), output_bits(netlist))
     arm = read_checks(read_report(folder / "arm.json"), "SCKL to ARM")
     return {
+        "spef": spef_for(files, liberty).name,
         "clock_tree_ns": {clock: trees[clock] for clock in TREES},
         "counters": counters,
         "outputs_ns": outputs,
@@ -508,7 +517,7 @@ def logic_power(files, netlist, folder, library):
         "read_liberty %s" % liberty,
         "read_verilog %s" % files["netlist"],
         "link_design %s" % TOP,
-        "read_spef %s" % files["spef"],
+        "read_spef %s" % spef_for(files, liberty),
     ] + ["create_clock -name %s -period %.1f [get_ports %s]" % (port.lower(), CLOCK_PERIOD_NS, port)
          for port in CLOCKS if port in ports and port != "SCKL"] + [
         "set_propagated_clock [all_clocks]",
@@ -521,7 +530,7 @@ def logic_power(files, netlist, folder, library):
     ]) + "\n"
     report = run_sta(script, folder, "power")
     total, annotated, pins = sta_power(report)
-    return {"liberty": POWER_LIBERTY[len(PREFIX):], "logic_uw": round(total, 2), "annotated_pins": annotated, "pins": pins}
+    return {"liberty": POWER_LIBERTY[len(PREFIX):], "spef": spef_for(files, liberty).name, "logic_uw": round(total, 2), "annotated_pins": annotated, "pins": pins}
 
 
 def sta_power(report, returncode=0):
@@ -561,7 +570,7 @@ def generate(folder, work, library=None):
         "generated": "by benches/routed.py from a routed run of the stock flow; do not edit",
         "command": COMMAND.replace("FOLDER", str(folder)),
         "source": {"netlist": files["netlist"].name, "netlist_sha256": hashlib.sha256(files["netlist"].read_bytes()).hexdigest(),
-                   "spef": files["spef"].name, "def": files["def"].name},
+                   "def": files["def"].name},
         "timing": timing,
         "power_down": pd_leakage(files, netlist, work / "pd", library),
         "power": logic_power(files, netlist, work / "power", library),

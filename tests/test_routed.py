@@ -66,20 +66,35 @@ def test_placed_design_adds_taps_fill_and_decaps(netlist):
 
 def test_run_files_from_the_listing(tmp_path):
     files = routed.run_files(RUN)
-    assert files["netlist"].name == "6_final.v" and files["spef"].name == "6_final.spef"
-    assert files["def"].name == "6_final.def"
+    assert files["netlist"].name == "6_final.v" and files["def"].name == "6_final.def"
+    assert {name: spef.name for name, spef in files["spef"].items()} == {"nominal": "6_final.spef"}
     with pytest.raises(SimulationError):
         routed.run_files(tmp_path)
     shutil.copytree(RUN, tmp_path / "run")
-    (tmp_path / "run" / "flow_outputs.json").write_text('{"netlist": "6_final.v", "spef": ["a.spef", "b.spef"]}')
+    listing = tmp_path / "run" / "flow_outputs.json"
+    for text in ('{"netlist": "6_final.v"}', '{"netlist": "6_final.v", "spef": ["6_final.spef"]}',
+                 '{"netlist": "6_final.v", "spef": "gone.spef"}', '{"netlist": '):
+        listing.write_text(text)
+        with pytest.raises(SimulationError):
+            routed.run_files(tmp_path / "run")
+    # Without a DEF in the listing, the one beside the netlist is taken
+    listing.write_text('{"netlist": "6_final.v", "spef": "6_final.spef"}')
+    assert routed.run_files(tmp_path / "run")["def"] == tmp_path / "run" / "6_final.def"
+    (tmp_path / "run" / "6_final.def").unlink()
     with pytest.raises(SimulationError):
         routed.run_files(tmp_path / "run")
-    (tmp_path / "run" / "flow_outputs.json").write_text('{"netlist": "6_final.v", "spef": "gone.spef"}')
+
+
+def test_each_liberty_corner_takes_its_extraction():
+    files = {"spef": {"slow": Path("slow.spef"), "fast": Path("fast.spef")}}
+    pick = lambda name: routed.spef_for(files, "/lib/sky130_fd_sc_hd__%s.lib" % name).name
+    assert pick("ss_n40C_1v60") == "slow.spef" and pick("ss_100C_1v60") == "slow.spef"
+    assert pick("ff_100C_1v95") == "fast.spef" and pick("tt_025C_1v80") == "slow.spef"
+    files["spef"]["nominal"] = Path("nominal.spef")
+    assert pick("tt_025C_1v80") == "nominal.spef"
+    assert routed.spef_for({"spef": {"nominal": Path("one.spef")}}, "/lib/sky130_fd_sc_hd__ff_100C_1v95.lib").name == "one.spef"
     with pytest.raises(SimulationError):
-        routed.run_files(tmp_path / "run")
-    (tmp_path / "run" / "flow_outputs.json").write_text('{"netlist": ')
-    with pytest.raises(SimulationError):
-        routed.run_files(tmp_path / "run")
+        routed.spef_for({"spef": {"slow": Path("s"), "typical": Path("t")}}, "/lib/sky130_fd_sc_hd__ff_100C_1v95.lib")
 
 
 # OpenSTA reports
