@@ -8,7 +8,9 @@ The whole-macro benches now take the logic's delays, power and leakage from `flo
 | active_power | tt_1v80_25 | 2.31 mW, logic 0.68 mW | 2.91 mW, logic 1.27 mW |
 | capture_margin (model) | ss_1v62_m40 | 0.481 ns | -0.091 ns |
 | precision (model) | ss_1v62_m40 | 72.4 ps | 814.5 ps |
-MACRO_ROWS
+| conversion_error (macro) | tt_1v80_25 | 0.719 LSB | 0.719 LSB |
+| capture margin, 64 stops (macro) | tt_1v80_25 | 1.04 ns | 0.84 ns |
+| epoch (macro) | tt_1v80_25 | 298 ns | 302 ns |
 
 The flow extracted a slow and a fast RC corner. The ss Liberty corners take the slow extraction, the ff ones the fast, and tt takes the slow one, because the flow gives no nominal extraction, so the tt delays and power lean high.
 
