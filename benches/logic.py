@@ -6,6 +6,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+import routed
 from spicerun import ROOT, SimulationError, main, report
 
 sys.path.insert(0, str(ROOT / "model"))
@@ -45,13 +46,27 @@ class Timing:
 
 
 # t_inj, pick-off, sampling instant, SCKL and its width come from the model bench logs and window of
-# the CI run on commit 4a1fdc0 (schematic). The clock-to-output of dfxtp_1 and the ARM delay (dfrtp_1, nor2_1 and 50 ps
-# of wire) come from the hd Liberty of each corner, as the whole-macro runs take them.
-MEASURED = {
-    "tt_1v80_25": Timing(t_inj=146, pickoff=285, clock_to_q=328, sample=313, capture=426, pulse=920, arm=563),
-    "ss_1v62_m40": Timing(t_inj=250, pickoff=446, clock_to_q=671, sample=451, capture=669, pulse=1597, arm=1077),
-    "ff_1v98_105": Timing(t_inj=125, pickoff=201, clock_to_q=219, sample=275, capture=360, pulse=681, arm=395),
+# the CI run on commit 4a1fdc0 (schematic), in ps
+ANALOG = {
+    "tt_1v80_25": dict(t_inj=146, pickoff=285, sample=313, capture=426, pulse=920),
+    "ss_1v62_m40": dict(t_inj=250, pickoff=446, sample=451, capture=669, pulse=1597),
+    "ff_1v98_105": dict(t_inj=125, pickoff=201, sample=275, capture=360, pulse=681),
 }
+
+
+def measured(path=None):
+    """Each corner's analog delays, with the counters and ARM delayed as the routed logic delays
+    them (flow/routed.json), as the whole-macro runs take them. Both counters take the later of
+    their two routed delays."""
+    timings = {}
+    for corner, analog in ANALOG.items():
+        counters = routed.counter_delays_ps(corner, path)
+        arm = int(round(1000 * routed.corner_figures(corner, path)["sckl_to_arm_ns"]))
+        timings[corner] = Timing(clock_to_q=max(counters["ck0"], counters["ck8"]), arm=arm, **analog)
+    return timings
+
+
+MEASURED = measured()
 NOMINAL = "tt_1v80_25"
 
 # Codes must equal the model's where REF to CK0 lies within the measured range and this margin

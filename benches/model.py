@@ -93,7 +93,8 @@ def macro_window(env, vctrl):
     ck8, ck8_spread = modelruns.clock_delay(time_s, phases[8], waves["v(ck8_b)"], half, start, stop)
     after = stop
     sample = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(xana.sck)"], half, after)
-    capture = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(sckl_b)"], half, after)
+    # The counts are captured at the end of the stop pulse
+    capture = modelruns.edge_delay(time_s, waves["v(stop)"], waves["v(sckl_b)"], half, after, end_rising=False)
     for name, value in (("ck0_delay_ps", ck0), ("ck8_delay_ps", ck8), ("ck0_spread_ps", ck0_spread),
                         ("ck8_spread_ps", ck8_spread), ("sample_delay_ps", sample),
                         ("capture_delay_ps", capture)):

@@ -318,13 +318,14 @@ def unwrapped_crossings(delays, period=PERIOD):
     return delays.mean(axis=0), drift
 
 
-def edge_delay(time_s, start, end, level, after_s):
-    """Delay from the first rising crossing of start after after_s to the next rising crossing of end."""
+def edge_delay(time_s, start, end, level, after_s, end_rising=True):
+    """Delay from the first rising crossing of start after after_s to the next crossing of end,
+    rising or falling."""
     starts = crossings(time_s, start, level)
     starts = starts[starts > after_s]
     if len(starts) == 0:
         raise SimulationError("no rising edge after %.2f ns" % (after_s * 1e9))
-    ends = crossings(time_s, end, level)
+    ends = crossings(time_s, end, level, rising=end_rising)
     ends = ends[ends > starts[0]]
     if len(ends) == 0:
         raise SimulationError("no response to the edge at %.3f ns" % (starts[0] * 1e9))

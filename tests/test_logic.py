@@ -98,7 +98,8 @@ def test_overlapping_stops_are_refused():
 
 
 def test_stimulus_text_lines():
-    run = logic.fill(Run("one", "ref_lost_convert", TYPICAL, 431, 328, True,
+    timing = logic.Timing(t_inj=146, pickoff=285, clock_to_q=328, sample=313, capture=426, pulse=920, arm=563)
+    run = logic.fill(Run("one", "ref_lost_convert", timing, 431, 328, True,
                          events=[Stop("epoch", 40683, "drop", width_ps=1000), Gap("epoch", 40883, 200000, 1, "convert")]))
     assert logic.stimulus_text([run]).splitlines() == [
         "run one 60000 431 328 313 426 920 563 0",
