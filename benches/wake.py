@@ -12,7 +12,10 @@ HOLD_MS = 1.0
 PD_RELEASE_NS = 6.0
 TRAIN = [60.0 + 8.0625 * k for k in range(62)]
 LONG_STOP_NS = 580.0
-DEAD_PAIR_NS = (620.0, 626.0)
+# A 1 ns stop and another 2.5 ns after it. ARM falls up to 2.9 ns after STOP at ss_1v62_m40, so
+# the second stop finds ARM still high, and only the receiver's disarm hold keeps it out.
+DEAD_PAIR_NS = (620.0, 622.5)
+DEAD_WIDTH_NS = 1.0
 END_NS = 650.0
 STATE_CONVERT = 4
 STATE_OFF = 0
@@ -56,7 +59,7 @@ def held_vctrl(env, vctrl):
 
 def stop_schedule():
     edges = TRAIN + [LONG_STOP_NS] + list(DEAD_PAIR_NS)
-    widths = [2.0] * len(TRAIN) + [20.0, 2.0, 2.0]
+    widths = [2.0] * len(TRAIN) + [20.0, DEAD_WIDTH_NS, DEAD_WIDTH_NS]
     return edges, widths
 
 

@@ -29,6 +29,11 @@ export SYNTH_ARGS = -noabc
 # through the decode take about 7.7 ns at the slow corner
 export ADDER_MAP_FILE :=
 
+# Keep the weak wide OR and AOI cells out. At ss_n40C_1v60 an or3_1 or or4_1 driving a few loads
+# took 1.0 to 1.5 ns, and the repair after routing did not size them up.
+export DONT_USE_CELLS = sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__or3b_1 sky130_fd_sc_hd__or4_1 \
+  sky130_fd_sc_hd__or4b_1 sky130_fd_sc_hd__or4bb_1 sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__a2111oi_1
+
 # Small floorplan
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
@@ -38,7 +43,12 @@ export PLACE_DENSITY = 0.55
 # Build the trees without latency balancing. Balancing REF's own registers against the gated
 # branches put three delay buffers in front of them, and the clock-gating latches 1.4 ns behind
 # the AND gates that they enable.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+export CTS_ARGS = -sink_clustering_enable \
+  -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+  -root_buf sky130_fd_sc_hd__clkbuf_4 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
+
+# Leave the ports unbuffered; the analog blocks drive and load them beside the logic
+export DONT_BUFFER_PORTS = 1
 
 # Repair after the tree is built, with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1
