@@ -120,10 +120,13 @@ class Run:
     slow_cycles: int = 0
     events: list = field(default_factory=list)
     capture_delay: int = None
+    pulse: int = None
 
     def __post_init__(self):
         if self.capture_delay is None:
             self.capture_delay = self.timing.capture
+        if self.pulse is None:
+            self.pulse = self.timing.pulse
 
     @property
     def stops(self):
@@ -220,11 +223,13 @@ def corner_runs(rng):
         stops = boundary_stops(timing) + random_stops(rng, 48, start_ps=2200000)
         runs.append(Run("corner_%s" % corner, "corner", timing, timing.ref_to_ck0, timing.clock_to_q, True,
                         slow_cycles=COLD_CYCLES, events=stops))
-        # Take SCKL later for counters that change early, since a clock delay cannot be negative
+        # Move the capture instead of the counters. A later CK0 would also move the edge that takes
+        # counter A's release from REF falling, which the routed clock tree does not, and shift the
+        # epoch by a cycle.
         runs.append(Run("margin_%s_early" % corner, "capture_margin", timing, timing.ref_to_ck0, timing.clock_to_q,
                         True, events=boundary_stops(timing), capture_delay=timing.capture + CAPTURE_MARGIN_PS))
-        runs.append(Run("margin_%s_late" % corner, "capture_margin", timing, timing.ref_to_ck0,
-                        timing.clock_to_q + CAPTURE_MARGIN_PS, True, events=boundary_stops(timing)))
+        runs.append(Run("margin_%s_late" % corner, "capture_margin", timing, timing.ref_to_ck0, timing.clock_to_q,
+                        True, events=boundary_stops(timing), pulse=timing.pulse - CAPTURE_MARGIN_PS))
     return runs
 
 
@@ -342,7 +347,7 @@ def stimulus_text(runs):
                 raise SimulationError("%s: event %r has an unknown anchor or kind" % (run.name, event))
         t = run.timing
         lines.append("run %s %d %d %d %d %d %d %d %d" % (run.name, HOLD_PS, run.ref_to_ck0, run.counter_delay,
-                                                        t.sample, run.capture_delay, t.pulse, t.arm,
+                                                        t.sample, run.capture_delay, run.pulse, t.arm,
                                                         run.slow_cycles))
         for event in run.events:
             if isinstance(event, Stop):

@@ -58,8 +58,9 @@ def test_stimulus_covers_the_cases():
     assert [run.ref_to_ck0 for run in sweep if run.exact] == [125, 375, 625, 875]
     margins = [run for run in runs if run.case == "capture_margin"]
     assert len(margins) == 6
-    assert all(run.capture_delay - run.timing.capture + run.counter_delay - run.timing.clock_to_q == 400
-               for run in margins)
+    # Each moves the capture by 400 ps, later through SCKL's rise or earlier through its fall
+    assert sorted(run.capture_delay - run.timing.capture + run.timing.pulse - run.pulse for run in margins) == [400] * 6
+    assert all(run.counter_delay == run.timing.clock_to_q for run in margins)
 
 
 def test_exact_runs_expect_the_model_code():
