@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import routed
 from spicerun import ROOT, SimulationError, main, report
 
 DESIGN = "ramtof_ctrl"
@@ -242,8 +243,18 @@ def bench(env):
         "spef": {corner: str(path) for corner, path in spef.items()},
         "liberty": {corner: str(paths["liberty"] / CORNERS[corner][0]) for corner in CORNERS},
         "sdc": str(sdc),
+        "def": str(results / "6_final.def"),
     }
     (folder / "flow_outputs.json").write_text(json.dumps(outputs, indent=2) + "\n")
+
+    # Compare the committed routed figures with this run's, which the analog runs must match
+    work = folder / "routed"
+    work.mkdir(exist_ok=True)
+    changed = routed.differences(routed.load(), routed.generate(folder, work))
+    if changed:
+        print("flow/routed.json differs from this run in %s; regenerate it with %s"
+              % (", ".join(changed), routed.COMMAND), flush=True)
+    report("routed_changes", len(changed), "%d")
 
 
 if __name__ == "__main__":

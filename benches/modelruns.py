@@ -201,6 +201,7 @@ def aperture_body(env, vctrl, slope_v_per_s, cross_ns):
         lines.append("cin_sq%d sq%d_b 0 2f" % (k, k))
     lines += pulse_loads()
     lines += [
+        receiver_idle_ic(vdd),
         # A 20 ps step moves the found instant against a 5 ps step by 2 ps at tt_1v80_25 and under 0.1 ps at ss_1v62_m40
         ".tran 20p %.4fn" % (APERTURE_STOP_NS + APERTURE_SPAN_NS[1] + 1.5),
         ".control",
@@ -217,6 +218,14 @@ def aperture_body(env, vctrl, slope_v_per_s, cross_ns):
         lines.append('echo "sq%d_v = $&level%d"' % (k, k))
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def receiver_idle_ic(vdd, path="xstop"):
+    """Start the stop receiver idle, neither firing nor held disarmed. Its firing latch resets
+    itself and has no DC state of its own, and an operating point that lands part-way fires it at
+    the start; with ARM held high by a source, which never falls after a pulse as the logic's does,
+    the receiver would then stay disarmed for the whole run."""
+    return ".ic v(%s.firen)=%.4f v(%s.dis)=0" % (path, vdd, path)
 
 
 def node_crossing(figures):
@@ -278,6 +287,7 @@ def window_body(env, vctrl):
     saves = " ".join("v(%s)" % n for n in WINDOW_NODES)
     lines += [
         filter_ic(vctrl),
+        receiver_idle_ic(vdd, "xana.xstop"),
         ".tran %s %.1fn 0 %s" % (WINDOW_STEP, WINDOW_END_NS, WINDOW_STEP),
         ".control",
         "set num_threads=1",

@@ -53,8 +53,12 @@ module ramtof_ctrl_cosim #(
   integer events;
   initial events = $fopen("ctrl_events.txt", "w");
 
-  always @(dut.state) begin
-    $fwrite(events, "state %0t %0d\n", $time, dut.state);
+  // Log the sequence as 0 (off) to 4 (converting). Converting is taken from READY itself, which
+  // rises a REF cycle after the state register enters it.
+  wire [2:0] sequence_step = ready ? 3'd4 : dut.state[2] ? 3'd3 : dut.state[1] ? 3'd2 : dut.state[0] ? 3'd1 : 3'd0;
+
+  always @(sequence_step) begin
+    $fwrite(events, "state %0t %0d\n", $time, sequence_step);
     $fflush(events);
   end
 

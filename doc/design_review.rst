@@ -40,7 +40,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R6
      - Selecting counter A for f = 8 to 15 captures it 20 ps before it changes.
      - serious
-     - Quadrant select (A for 6 to 13, B for 14 and 15, B + 1 for 0 to 5; a split at 4, 12 and 0 left no margin at ss_1v62_m40) and counter outputs delayed by the Liberty clock-to-output in d_cosim.
+     - Quadrant select, with the counts captured at the end of the stop pulse: A for 2 to 9, B for 10 to 15, B + 1 for 0 and 1 (R22). Counter clocks delayed in d_cosim by the routed tree, count-to-capture path and setup.
      - ``macro`` bench prints ``capture_margin_ns``.
    * - R7
      - Releasing both counters from REF puts B equal to A at ss, so codes under f = 8 are 16 LSB high.
@@ -120,8 +120,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R22
      - The capture margin of 1 ns is not checked with routed clock trees, and the stop domain is unconstrained.
      - serious
-     - Routed CK0, CK8, SCKL and counter-data delays go into the macro run, and the capture and ARM paths get minimum and maximum delay constraints.
-     - ``model`` bench (``capture_margin``) and the d_cosim wrapper of every whole-macro run take the routed clock trees, count-to-capture paths and setup from ``flow/routed.json``. The capture and ARM path constraints belong to the flow's SDC and are not built yet.
+     - Routed CK0, CK8, SCKL and counter-data delays go into the macro run, and the capture and ARM paths get minimum and maximum delay constraints. The routed run showed the capture 0.45 ns short at ss_n40C_1v60 and ARM falling 2.2 ns after SCKL, so the counts are now captured at the end of the stop pulse, whose width follows a flop's clock-to-output over the corners, with the select at 2 and 10, and the stop receiver holds itself disarmed until ARM has fallen (doc/notes/logic-timing-closure.md).
+     - ``flow`` bench: the SDC bounds the counter-to-capture paths at each corner with the 0.4 ns margin on both sides and ARM's fall to one REF cycle, and they count in ``logic_setup`` and ``logic_hold``. ``model`` bench (``capture_margin``), ``logic`` bench (case capture_margin) and the d_cosim wrapper of every whole-macro run take the routed clock trees, count-to-capture paths and setup from ``flow/routed.json``, which the ``flow`` bench holds to its own run (``routed_figures``). The ``wake`` bench's dead-time pair, 2.5 ns apart, covers the receiver's hold.
    * - R23
      - The injection pulse, not the ring mismatch, sets PH0's skew. With mismatch at ss_1v62_m40 the minimum-size pulse generator spreads the pulse from 173 to 270 ps and skew_0 to -79 ps, so two of ten samples pass 0.3 LSB.
      - serious

@@ -104,9 +104,11 @@ module ramtof_ctrl #(
   logic main_prev;
   logic main_step;
 
+  // Stop both cycle toggles once READY has risen, because nothing reads them in conversion and each
+  // toggling flop draws about 8 uW more than a held one at 250 MHz
   always_ff @(posedge CK0 or posedge down)
     if (down) main_toggle <= 1'b0;
-    else if (RUNM) main_toggle <= ~main_toggle;
+    else if (RUNM && !state[3]) main_toggle <= ~main_toggle;
 
   generate
     if (CK0_ON_FALL) begin : g_main_fall
@@ -135,7 +137,7 @@ module ramtof_ctrl #(
 
   always_ff @(posedge CKR or posedge down)
     if (down) replica_toggle <= 1'b0;
-    else if (RUN) replica_toggle <= ~replica_toggle;
+    else if (RUN && !state[3]) replica_toggle <= ~replica_toggle;
 
   always_ff @(negedge REF or posedge down)
     if (down) begin

@@ -106,20 +106,20 @@ The `model` bench runs at each corner without mismatch. It runs the fine bench's
 
 ## Logic bench
 
-The `logic` bench (`benches/logic.py` with the testbench `benches/logic_tb.sv`) runs `rtl/ramtof_ctrl.sv` in Icarus, then the same stimulus on the netlist that yosys maps onto the hd cells, simulated with the kit's Verilog models and no cell delays. The Python side makes every stop's SQ pattern and expected code from the error model, with 16 ideal phases 250 ps apart after t_inj, and the testbench applies them and checks CODE at each VALID. REF runs at 250 MHz. CK0 follows REF by the REF-to-CK0 time at the logic's ports and CK8 2 ns later, both delayed into the RTL by the counter clock-to-output as in the whole-macro runs, and the main ring starts on the first REF rising edge after RUNM, as `ramtof_release` starts it. After RUN the replica's CK0 runs at half frequency for 48 cycles on a cold wake and then 60 ps after REF, and LOCK follows it through a 32 ns delay. A model of the stop receiver fires only on an armed STOP edge (the arming latch is transparent while STOP is low, the pulse is self-timed to 1 ns), sets SQ at the sampling instant and pulses SCKL at the capture delay.
+The `logic` bench (`benches/logic.py` with the testbench `benches/logic_tb.sv`) runs `rtl/ramtof_ctrl.sv` in Icarus, then the same stimulus on the netlist that yosys maps onto the hd cells, simulated with the kit's Verilog models and no cell delays. The Python side makes every stop's SQ pattern and expected code from the error model, with 16 ideal phases 250 ps apart after t_inj, and the testbench applies them and checks CODE at each VALID. REF runs at 250 MHz. CK0 follows REF by the REF-to-CK0 time at the logic's ports and CK8 2 ns later, both delayed into the RTL by the routed clock tree, count-to-capture path and capture setup less the routed SCKL tree, as in the whole-macro runs, and the main ring starts on the first REF rising edge after RUNM, as `ramtof_release` starts it. After RUN the replica's CK0 runs at half frequency for 48 cycles on a cold wake and then 60 ps after REF, and LOCK follows it through a 32 ns delay. A model of the stop receiver fires only on an armed STOP edge (the arming latch is transparent while STOP is low), stays disarmed from its pulse until ARM has fallen, sets SQ at the sampling instant and raises SCKL at the capture delay for the corner's pulse width. The counts are captured at the end of the pulse.
 
-| Corner | REF to CK0 (t_inj + pick-off) | Counter clock-to-output | STOP to sampling instant | STOP to SCKL | ARM delay |
-|---|---|---|---|---|---|
-| tt_1v80_25 | 146 + 285 = 431 ps | 328 ps | 313 ps | 426 ps | 563 ps |
-| ss_1v62_m40 | 250 + 446 = 696 ps | 671 ps | 451 ps | 669 ps | 1077 ps |
-| ff_1v98_105 | 125 + 201 = 326 ps | 219 ps | 275 ps | 360 ps | 395 ps |
+The analog delays (REF to CK0 as t_inj plus the pick-off, STOP to the sampling instant and to SCKL, and SCKL's width) come from the model bench logs and window of the CI run on commit 4a1fdc0 (schematic). The counter and ARM delays are read from `flow/routed.json` when the bench runs, so they follow the routed logic (see Logic flow).
 
-The delays come from the model bench logs of the CI run on commit 4a1fdc0 (schematic), and the clock-to-output and ARM delays from the hd Liberty of each corner, as the whole-macro runs take them.
+| Corner | REF to CK0 | STOP to sampling instant | STOP to SCKL | SCKL width |
+|---|---|---|---|---|
+| tt_1v80_25 | 146 + 285 = 431 ps | 313 ps | 426 ps | 920 ps |
+| ss_1v62_m40 | 250 + 446 = 696 ps | 451 ps | 669 ps | 1597 ps |
+| ff_1v98_105 | 125 + 201 = 326 ps | 275 ps | 360 ps | 681 ps |
 
 | Case | Stimulus | Must hold |
 |---|---|---|
 | corner | each corner's delays, a cold wake, 80 stops at both ends and inside every fine code, 48 random stops past the 2.048 us wrap | every code equals the model's |
-| capture_margin | the corner runs' boundary stops with the counters 0.4 ns late, or SCKL 0.4 ns late | every code equals the model's at the measured delays |
+| capture_margin | the corner runs' boundary stops with SCKL rising 0.4 ns late, or falling 0.4 ns early | every code equals the model's at the measured delays |
 | release_sweep | REF to CK0 from 0.125 to 3.875 ns in 16 steps at the typical delays, the phases moving with CK0, 48 random stops each | codes equal the model's from 0.125 to 0.875 ns (the measured range with 0.25 ns margin), and at every step follow floor(t / 250 ps + offset) mod 8192 with one offset |
 | stop_in_pd | three stops in power-down | none converted |
 | stop_before_ready | stops in BIAS, ACQUIRE, MAIN and in the two REF cycles after READY | none converted |
@@ -131,9 +131,24 @@ The delays come from the model bench logs of the CI run on commit 4a1fdc0 (schem
 | stop_rate | 32 stops 16.037 ns apart, with the typical and the slow corner's delays | every stop converted with the model's code |
 | bubble | one sampler wrong in every stop | the bubble correction removes it |
 
-Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed by the clock-to-output, passes READY's retiming on REF falling (between 1.625 and 1.875 ns at the typical delays), well outside the measured range.
+Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed as above, passes READY's retiming on REF falling (between 1.375 and 1.625 ns at the typical delays in the run on the routed figures of this commit), well outside the measured range.
 
 The reset test (`benches/logic_reset.sv`) starts with every register and input unknown, raises PD, holds REF low for 40 ns and then runs it for 10 cycles with PD still high, and counts the output bits that are X or Z, on the RTL and on the gate netlist. With REF stopped only the control outputs (EN, RUN, RUNM, TRACK, FAST, ARM, VALID, READY) are counted, because the RTL clears CODE on REF edges and has no asynchronous clear for it. VALID and READY are low then, so CODE is not read. With REF running every output is counted. `logic.unknown_outputs` is the sum of the four counts.
+
+## Logic flow
+
+The `flow` bench (`benches/flow.py`) takes `rtl/ramtof_ctrl.sv` through the stock OpenROAD flow for sky130hd with the settings in `flow/config.mk` and the constraints in `flow/ramtof_ctrl.sdc`, on one thread. The flow repairs at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners together with a 5% derate. The bench then extracts the routed layout with the kit's maximum and minimum RC rules and times each corner alone in OpenSTA, with that corner's own capture bounds. It prints the worst setup and hold slack, the violations (detailed-routing DRC, antenna nets and pins, and max slew, capacitance, fanout and min pulse width at both corners), the cells, flops and area.
+
+| Clock or path | Constraint | Reason |
+|---|---|---|
+| REF, CK0, CK8, CKR | 4 ns | CK0 and CK8 carry a source latency of 0.326 to 0.696 ns, REF to CK0 at the logic's ports over the three corners; CK8 is half a cycle after CK0 |
+| SCKL | 2 ns, 1 ns high | the stop pulse; the counts are captured on its falling edge |
+| counter to capture flop | maximum and minimum delay, per corner | the selected count must settle 0.4 ns before the earliest capture and hold until 0.4 ns after the latest |
+| SCKL to ARM falling | 4 ns | the receiver holds itself disarmed until ARM falls, so ARM must only fall before the REF domain can raise it again |
+| stop data to REF | 7 ns, no hold check | CODE loads two REF edges after the toggle's synchroniser |
+| CKR, PD and LOCK crossings | 2 to 4 ns, no hold check | synchronised, or cleared by REF levels |
+
+The bench also regenerates the routed figures that the analog runs read and compares them with the committed `flow/routed.json` (`routed_figures`, a row of the project's own). `benches/routed.py` makes that file from a flow run: OpenSTA clock trees, count-to-capture paths with the capture setup, and output delays at the Liberty corner of each analog corner, the power-down leakage of every routed cell in the state that a gate-level Icarus run of the netlist reaches with PD high and REF stopped (its worst state where an input is unknown), and the logic power at tt_025C_1v80 with the parasitics and the clock trees, its activity from a gate-level run of the conversion workload. The flow gives only slow and fast RC, so the tt figures use the slow extraction and lean high. After any change to the RTL or the flow, regenerate it with `python3 benches/routed.py RUN --write` on the flow bench's run folder. The changes that closed the logic's timing, and what each attempt gave, are in doc/notes/logic-timing-closure.md.
 
 ## Drawn core
 
@@ -170,7 +185,7 @@ bash .ci/run
 | `make crossed` | loop, lock-range and power-down benches at five crossed corners (outside CI) |
 | `make test` | unit tests of the measurement code |
 | `make model` | error model at `CORNER`: block runs, then full-range DNL, INL, precision, capture margin and the crossing agreement |
-| `make logic` | the logic bench: the RTL and its gate netlist in Icarus against the error model's codes, and the reset test |
+| `make logic` | the logic bench (the RTL and its gate netlist in Icarus against the error model's codes, and the reset test) and the stock flow with its routed timing |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` in `build/signoff/` |
 | `make ci` | unit tests, the core's drawing, `signoff run` on both configurations, then the datasheet from that run |
 
