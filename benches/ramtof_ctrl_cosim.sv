@@ -57,10 +57,11 @@ module ramtof_ctrl_cosim #(
   // rises a REF cycle after the state register enters it.
   wire [2:0] sequence_step = ready ? 3'd4 : dut.state[2] ? 3'd3 : dut.state[1] ? 3'd2 : dut.state[0] ? 3'd1 : 3'd0;
 
-  always @(sequence_step) begin
-    $fwrite(events, "state %0t %0d\n", $time, sequence_step);
-    $fflush(events);
-  end
+  always @(sequence_step)
+    if (^sequence_step !== 1'bx) begin
+      $fwrite(events, "state %0t %0d\n", $time, sequence_step);
+      $fflush(events);
+    end
 
   always @(fast) begin
     $fwrite(events, "fast %0t %0d\n", $time, fast);

@@ -1,6 +1,6 @@
 # Routed logic in power-down, in power and at the capture
 
-The whole-macro benches now take the logic's delays, power and leakage from `flow/routed.json`, which `benches/routed.py` makes from a routed run of the stock flow. The figures below come from the flow bench's routed run at tt_1v80_25, with the analog parts on the schematic. OpenSTA reads the routed netlist and its SPEF at each Liberty corner, with every clock at 4 ns and propagated, so that the paths from the counters to the stop pulse's capture flops are timed. The power-down state of every cell comes from an Icarus run of the routed netlist with PD high and REF stopped, and each cell's leakage is the Liberty's leakage group for that state. A cell with an unknown input takes its worst value over that input.
+The whole-macro benches now take the logic's delays, power and leakage from `flow/routed.json`, which `benches/routed.py` makes from a routed run of the stock flow. The figures in the first table and the breakdowns below come from the flow bench's first routed run (the RTL and flow settings before doc/notes/logic-timing-closure.md), with the analog parts on the schematic. OpenSTA reads the routed netlist and its SPEF at each Liberty corner, with every clock at 4 ns and propagated, so that the paths from the counters to the stop pulse's capture flops are timed. The power-down state of every cell comes from an Icarus run of the routed netlist with PD high and REF stopped, and each cell's leakage is the Liberty's leakage group for that state. A cell with an unknown input takes its worst value over that input.
 
 | Figure | Corner | Before (Liberty delays, synthesised netlist) | Routed |
 |---|---|---|---|
@@ -59,6 +59,10 @@ The logic must come under 4.45 uA to keep 10% margin, 0.48 uA less than now. Wit
 | No port buffers, and a clock tree of clkbuf_4 and clkbuf_8 | flow | about 0.6 uA |
 
 The first three cuts take the logic to about 4.35 uA and the macro to about 4.40 uA. The savings come from this run's per-register shares and from Icarus runs with forced states, not from a new routed run, and the gates of a new netlist will differ.
+
+## Outcome
+
+The flow's share was taken first: trees of clkbuf_2 and clkbuf_4 without dummy loads and unbuffered ports. With the timing fixes of doc/notes/logic-timing-closure.md the routed logic has 601 cells with 112 flops and leaks 4.30 uA at ff_100C_1v95 in its power-down state (flow bench run of the commit that regenerated `flow/routed.json`), under the 4.45 uA that keeps 10% margin. None of the RTL cuts above was needed, and the switched supply was not built.
 
 ## Switched supply
 
