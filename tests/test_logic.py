@@ -184,3 +184,17 @@ def test_missing_stimulus_fails(tmp_path):
     run = Run("short", "corner", TYPICAL, 431, 328, True, events=[Stop("epoch", 40683, "must")])
     with pytest.raises(SimulationError):
         logic.conversion_bench({"dir": tmp_path, "corner": "tt_1v80_25"}, [logic.fill(run)], "RTL", [logic.RTL])
+
+
+def test_routed_delays_are_read_for_every_corner():
+    timings = logic.measured()
+    print({corner: (t.clock_to_q, t.arm) for corner, t in timings.items()})
+    assert set(timings) == set(logic.ANALOG)
+    assert timings["ss_1v62_m40"].clock_to_q > timings["tt_1v80_25"].clock_to_q > timings["ff_1v98_105"].clock_to_q
+    assert all(t.arm > 0 for t in timings.values())
+
+
+def test_routed_figures_without_a_corner_fail():
+    # The case file holds the typical corner's timing only
+    with pytest.raises(SimulationError):
+        logic.measured(CASES.parent / "routed.json")

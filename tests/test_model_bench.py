@@ -236,3 +236,10 @@ def test_node_crossing_needs_every_pair():
     del figures["cross3_s"]
     with pytest.raises(SimulationError):
         modelruns.node_crossing(figures)
+
+
+def test_receiver_decks_start_idle():
+    aperture = modelruns.aperture_body({"vdd": VDD}, 0.9, 10e9, 2.3)
+    assert ".ic v(xstop.firen)=%.4f v(xstop.dis)=0" % VDD in aperture.splitlines()
+    window = modelruns.window_body({"vdd": VDD, "corner": "tt_1v80_25"}, 0.9)
+    assert ".ic v(xana.xstop.firen)=%.4f v(xana.xstop.dis)=0" % VDD in window.splitlines()
