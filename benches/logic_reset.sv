@@ -8,11 +8,7 @@ module logic_reset;
   wire         EN, RUN, RUNM, TRACK, FAST, ARM, VALID, READY;
   wire  [12:0] CODE;
 
-  ramtof_ctrl dut (
-    .REF(REF), .CK0(CK0), .CK8(CK8), .CKR(CKR), .SCKL(SCKL), .SQ(SQ), .PD(PD), .LOCK(LOCK),
-    .EN(EN), .RUN(RUN), .RUNM(RUNM), .TRACK(TRACK), .FAST(FAST), .ARM(ARM), .CODE(CODE),
-    .VALID(VALID), .READY(READY)
-  );
+  ramtof_ctrl dut (.*);
 
   function automatic int unknown_bits(input logic [12:0] bits, input int width);
     int count = 0;

@@ -1,10 +1,15 @@
 """Whole-macro conversion bench"""
+import sys
+
 import numpy as np
 
 from macro_netlist import (LSB_NS, REF_PERIOD_NS, compile_logic, lock_phase_ok, logic_shell,
                            macro_core, read_events)
 from replica import MAX_STEP, locked_vctrl, filter_ic
-from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
+from spicerun import ROOT, SimulationError, crossings, deck, main, read_wrdata, report, run
+
+sys.path.insert(0, str(ROOT / "model"))
+import ramtof_model as model  # noqa: E402
 
 PD_RELEASE_NS = 6.0
 STOPS = 64
@@ -168,14 +173,19 @@ def conversion_figures(events, stops):
 
 
 def capture_margin(events, matched):
-    """Smallest time between a capture and a change of the counter that its fine code selects."""
+    """Smallest time between a capture, at the end of the stop pulse, and a change of the counter
+    that its fine code selects."""
     changes = {"a": np.array([e[0] for e in events["count_a"]]), "b": np.array([e[0] for e in events["count_b"]])}
+    ends = np.array([e[0] for e in events["capture"]])
     worst = np.inf
-    for _, _, capture, _, _, fine in matched:
-        counter = changes["a"] if 6 <= fine <= 13 else changes["b"]
+    for _, _, start, _, _, fine in matched:
+        later = ends[ends > start]
+        if later.size == 0:
+            raise SimulationError("the stop pulse at %.3f ns has no logged end" % start)
+        counter = changes["b"] if model.USES_B[fine] else changes["a"]
         if counter.size == 0:
             raise SimulationError("no change of the selected counter was logged")
-        worst = min(worst, np.min(np.abs(counter - capture)))
+        worst = min(worst, np.min(np.abs(counter - later[0])))
     return worst
 
 

@@ -139,7 +139,7 @@ def reference_source(vdd, edges_ns=None):
 
 def read_events(path):
     """Parse the logic's event log."""
-    events = {"state": [], "count_a": [], "count_b": [], "stop": [], "code": [], "fast": []}
+    events = {"state": [], "count_a": [], "count_b": [], "stop": [], "capture": [], "code": [], "fast": []}
     if not path.exists():
         raise SimulationError("logic event log %s missing" % path)
     for number, line in enumerate(path.read_text().splitlines(), 1):

@@ -76,6 +76,12 @@ module ramtof_ctrl_cosim #(
     $fflush(events);
   end
 
+  // The counts are captured at the end of the stop pulse
+  always @(negedge sckl) begin
+    $fwrite(events, "capture %0t\n", $time);
+    $fflush(events);
+  end
+
   always @(posedge valid) begin
     #1 $fwrite(events, "code %0t %0d %0d\n", $time, code, code[3:0]);
     $fflush(events);

@@ -87,6 +87,11 @@ FURTHER = [
     ("power", "logic_mw", "Logic power at 1 MS/s (OpenSTA, routed netlist)", "mW"),
     ("pd", "analog_ua", "Power-down current, analog transistors", "uA"),
     ("pd", "logic_ua", "Power-down current, logic leakage (routed cells)", "uA"),
+    ("flow", "cells", "Logic cells after routing, taps and fill left out", ""),
+    ("flow", "flops", "Logic flip-flops", ""),
+    ("flow", "area_um2", "Logic cell area", "um2"),
+    ("flow", "capture_a_setup_slow_ns", "Counter capture slack over its 0.4 ns margin, slow corner, early side", "ns"),
+    ("flow", "capture_a_hold_slow_ns", "Counter capture slack over its 0.4 ns margin, slow corner, late side", "ns"),
 ]
 
 

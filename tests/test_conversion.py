@@ -15,7 +15,7 @@ def ideal_events(offset_lsb=3.4, errors=None, drop=()):
     """Logic events of an ideal converter with a given offset; errors adds LSB to chosen stops."""
     errors = errors or {}
     events = {"state": [[EPOCH_NS + 0.05, macro.STATE_CONVERT]], "count_a": [], "count_b": [],
-              "stop": [], "code": []}
+              "stop": [], "capture": [], "code": []}
     for k in range(200, 400):
         events["count_a"].append([2.0 + 1.0 + 4.0 * k, k])
         events["count_b"].append([2.0 + 3.0 + 4.0 * k, k])
@@ -24,6 +24,7 @@ def ideal_events(offset_lsb=3.4, errors=None, drop=()):
             continue
         code = math.floor((stop - EPOCH_NS) / 0.25 + offset_lsb) + errors.get(index, 0)
         events["stop"].append([stop + 0.6])
+        events["capture"].append([stop + 1.5])
         events["code"].append([stop + 10.0, code % 8192, code % 16])
     return events
 
@@ -56,10 +57,11 @@ def test_capture_margin_is_nearest_change_of_selected_counter():
     events = ideal_events()
     figures = macro.conversion_figures(events, macro.nominal_stops(EPOCH_NS))
     assert 0.0 < figures["capture_margin_ns"] < 2.0
-    # Move counter B's changes onto the captures that select it: the margin must collapse
-    for stop in events["stop"]:
-        events["count_b"].append([stop[0] + 0.01, 0])
-        events["count_a"].append([stop[0] - 0.02, 0])
+    # Move counter B's changes onto the ends of the stop pulses, where the counts are captured: the
+    # margin must collapse
+    for end in events["capture"]:
+        events["count_b"].append([end[0] + 0.01, 0])
+        events["count_a"].append([end[0] - 0.02, 0])
     squeezed = macro.conversion_figures(events, macro.nominal_stops(EPOCH_NS))
     assert squeezed["capture_margin_ns"] == pytest.approx(0.01, abs=1e-6)
 

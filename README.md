@@ -49,30 +49,31 @@ Other figures printed by the CI run:
 
 | Row | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| function_typ | at most 1 LSB | 0.7187 |  |  |
-| conversion_error | at most 1 LSB | 0.7187 | 0.6406 | 0.2501 |
-| missing_codes | at most 0 | 0 | 0 | 0 |
-| offset | reported (stretch) | 0.5779 | 1.156 | 0.5465 |
+| function_typ | at most 1 LSB | 0.6565 |  |  |
+| conversion_error | at most 1 LSB | 0.6565 | 0.75 | 0.2501 |
+| missing_codes | at most 0 | 0 | 4 | 0 |
+| offset | reported (stretch) | 0.6404 | 1.547 | 0.5465 |
 | fine_dnl | at most 0.3 LSB | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
 | fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.4895 | 0.2962, 1 of 10 runs gave none | 0.367, 2 of 10 runs gave none |
-| inl | at most 0.5 LSB | 0.2321 | 0.0971 | 0.1547 |
-| model_agreement | at most 10 ps | 5.055 | 6.864 | 5.521 |
-| precision | at most 80 ps (stretch) | 73.77 | 72.42 | 72.91 |
-| wake | at most 500 ns | 316.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 548.1 |
-| ready | reported (stretch) | 288.1 | no figure (wake does not stand: replica period 4005.19 ps at READY; REF-gap case not run) | 524.1 |
-| active_power | at most 2.5 mW | 2.314 |  |  |
-| pd_current | at most 5 uA |  |  | 4.665 |
+| inl | at most 0.5 LSB | 0.2275 | 0.0919 | 0.1558 |
+| model_agreement | at most 10 ps | 5.054 | 3.051 | 5.751 |
+| precision | at most 80 ps (stretch) | 73.78 | 72.42 | 72.91 |
+| wake | at most 500 ns | 324.1 | no figure (wake does not stand: replica period 4004.95 ps at READY; REF-gap case not run) | no figure (wake does not stand: gap_replica period 3993.99 ps at READY) |
+| ready | reported (stretch) | 300.1 | no figure (wake does not stand: replica period 4004.95 ps at READY; REF-gap case not run) | no figure (wake does not stand: gap_replica period 3993.99 ps at READY) |
+| active_power | at most 2.5 mW | 2.485 |  |  |
+| pd_current | at most 5 uA |  |  | 4.347 |
 | loop_stability | at least 45 deg | 39.52 | 47.28 | 33.91 |
-| startup | at most 3 us | 0.8681 | no figure (READY at 1606.1 ns does not stand: replica period 4004.89 ps at READY) | 0.9041 |
-| logic_bench | at most 0 | not run |  |  |
-| logic_reset | at most 0 | not run |  |  |
-| logic_setup | at least 0 ns | not run |  |  |
-| logic_hold | at least 0 ns | not run |  |  |
-| logic_route | at most 0 | not run |  |  |
+| startup | at most 3 us | 0.8801 | 1.604 | 0.9041 |
+| logic_bench | at most 0 | 0 |  |  |
+| logic_reset | at most 0 | 0 |  |  |
+| logic_setup | at least 0 ns | 0 |  |  |
+| logic_hold | at least 0 ns | 0.1674 |  |  |
+| logic_route | at most 0 | 0 |  |  |
 | lock_range | at least 1 | 1 | 1 | 1 |
 | lock_phase | at least 1 | 1 | 1 | 1 |
 | bad_stop | at most 0 | 0 | 0 | 0 |
-| capture_margin | at least 0.4 ns | 0.9262 | 0.4813 | 0.8455 |
+| capture_margin | at least 0.4 ns | 0.7087 | 0.5944 | 0.708 |
+| routed_figures | at most 0 | 0 |  |  |
 
 | Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -80,19 +81,22 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.2 to 1.7 (3 without a figure) | 38 |
-| ilo | 3 | 0.2 to 0.2 | 0 |
-| lockrange | 3 | 2.0 to 2.2 | 6 |
-| loop | 3 | 1.5 to 1.9 | 5 |
-| macro | 3 | 14.6 to 16.6 | 47 |
-| model | 3 | 3.8 to 4.3 | 12 |
-| pd | 1 | 1.5 to 1.5 | 1 |
-| power | 1 | 5.7 to 5.7 | 6 |
-| startup | 3 | 10.9 to 11.0 (1 without a figure) | 22 |
-| wake | 3 | 8.3 to 13.0 | 34 |
-| fault circuit_injector_on_vss (lockrange) | 3 | 2.0 to 2.1 | 6 |
-| fault circuit_sampler_copy (model) | 3 | 2.8 to 3.7 | 10 |
-| recorded in all | | | 188 |
+| fine | 30 | 1.2 to 1.9 (3 without a figure) | 40 |
+| flow | 1 | 4.2 to 4.2 | 4 |
+| ilo | 3 | 0.1 to 0.1 | 0 |
+| lockrange | 3 | 2.0 to 2.3 | 6 |
+| logic | 1 | 0.1 to 0.1 | 0 |
+| loop | 3 | 1.9 to 2.8 | 7 |
+| macro | 3 | 16.5 to 19.1 | 53 |
+| model | 3 | 3.7 to 4.0 | 12 |
+| pd | 1 | 1.2 to 1.2 | 1 |
+| power | 1 | 6.6 to 6.6 | 7 |
+| startup | 3 | 14.0 to 21.2 | 50 |
+| wake | 3 | 8.9 to 17.1 | 41 |
+| fault circuit_injector_on_vss (lockrange) | 3 | 2.4 to 2.4 | 7 |
+| fault circuit_sampler_copy (model) | 3 | 4.1 to 4.3 | 13 |
+| fault logic_counter_b_start (logic) | 1 | 0.1 to 0.1 | 0 |
+| recorded in all | | | 242 |
 
 <!-- end of results -->
 
