@@ -21,29 +21,32 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Every figure of the macro's rows below is from the schematic, the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, and the drawn core's own row is from its extracted layout. The logic rows were not built at that commit. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 4a1fdc0, 8 cores, 2026-12-21), which took 2233 s (37 minutes) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last four rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, and the error model's capture margin). `doc/datasheet.md` is generated from the same run.
+Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 5f08448, 8 cores, 2026-12-22), which took 42 minutes (2504 s) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
 
-The whole macro converts at all three corners, with at most 0.72 LSB of error after the corner's offset, no missing code and the main ring locked in the wanted polarity. The charge pump now steers its currents into a buffered copy of VCTRL with make-before-break dummy switches, so an UP and a DN pulse of the same width carry the same charge; before, the switched drain nodes had left the replica loop 0.2 to 0.34 ns off REF, outside the lock window, in both gears (doc/notes/boost-static-phase-at-ff.md). A cold start now reaches READY in 0.87 us at tt_1v80_25 and 0.90 us at ff_1v98_105, where it reached none before. At ss_1v62_m40, READY rises at 1.61 us on a cold start and at 362 ns on a wake, but the replica's period is still 0.12 to 0.13% off 4 ns there, against 0.1%, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by 5 ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (316 ns) and misses it at ff_1v98_105 (548 ns), where the main ring's start throws the replica out of the window and the same tail brings it back.
+The whole macro converts at all three corners, with at most 0.75 LSB of error after the corner's offset and the main ring locked in the wanted polarity. At ss_1v62_m40, 4 of the 64 stops are lost: with the routed logic delays, the time from a stop until ARM is high again reaches about 16.3 ns there in the worst REF phase, past the bench's 16.125 ns stop spacing and the plan's 16 ns dead time (doc/notes/dead-time-at-ss.md). Every code that came is right. A cold start reaches READY in 0.88 us at tt_1v80_25, 1.60 us at ss_1v62_m40 and 0.90 us at ff_1v98_105, and the replica's period is within 0.1% of 4 ns at each, 0.087% at ss_1v62_m40, where it had been 0.12% before READY was retimed a REF cycle later on the ungated REF. On a wake the replica is still 0.12% off at ss_1v62_m40 when READY rises, and in the REF-gap case at ff_1v98_105 it is 0.15% off, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by a few ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (324 ns), and at ff_1v98_105 the first stop that converts comes at 544 ns, where the main ring's start throws the replica out of the window and the same tail brings it back.
 
-The error model puts the full-range INL at 0.23, 0.10 and 0.15 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0, which the pulse pulls 57 ps early at tt_1v80_25. Its 16 crossings lie within 5.1, 6.9 and 5.5 ps of the whole-macro window against 10 ps. Precision is 73.8, 72.4 and 72.9 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.11 to 0.33 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The model's capture margin is 0.93, 0.48 and 0.85 ns, against the 1.04, 0.47 and 0.91 ns that the macro bench's 64 stops sample. It agrees at ss_1v62_m40 only since the bench finds the samplers' effective sampling instant, 90, 138 and 50 ps after their clock edge, with ring stages at the core's bias driving the phase nodes. Timed at the clock edge, the model had given 0.60 ns there (CI run on commit ddfb20e).
+The error model puts the full-range INL at 0.23, 0.09 and 0.16 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0. Its 16 crossings lie within 5.1, 3.1 and 5.8 ps of the whole-macro window against 10 ps. Precision is 73.8, 72.4 and 72.9 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.11 to 0.33 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The counts are now captured at the end of the stop pulse, whose width follows a flop's clock-to-output over the corners, with counter A taken for fine codes 2 to 9, B for 10 to 15 and B + 1 for 0 and 1 (doc/notes/logic-timing-closure.md). With the routed clock trees and count-to-capture paths, the model's capture margin is 0.71, 0.59 and 0.71 ns, against the 0.82, 0.58 and 0.79 ns that the macro bench's stops sample. Captured at the start of the pulse with the earlier select, the routed paths had left -0.09 ns at ss_1v62_m40 (model bench on the flow's first routed run).
 
-Active power at tt_1v80_25 is 1.63 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.68 mW logic (OpenSTA, buffered clock nets, every pin annotated from a gate-level run of the workload), 2.31 mW in all, against the 2.5 mW limit. The analog share rose by 0.04 mW with the steered pump, whose own power rose by 0.017 mW (loop bench); the rest was not traced. The power-down current at ff_1v98_105 is 4.67 uA against 5 uA (same CI run), of which 4.61 uA is logic leakage from the fast Liberty; the ten flops of the boost's exit counters are 0.41 uA of it.
+Active power at tt_1v80_25 is 1.64 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.85 mW logic, 2.48 mW in all, against the 2.5 mW limit. The logic's share is OpenSTA on the routed netlist with its clock trees and extracted parasitics, every pin annotated from a gate-level run of the conversion workload; the synthesised netlist with one estimated buffer a clock had given 0.68 mW. The power-down current at ff_1v98_105 is 4.35 uA against 5 uA, of which 4.30 uA is the leakage of the 601 routed cells in the state that a gate-level run reaches with PD high and REF stopped (the worst state of a cell with an unknown input).
+
+The logic bench gives no failure and the reset test no unknown output, on the RTL and on the synthesised gate netlist. The routed logic meets setup (0 ns, a clock-gating latch that borrows part of its transparent phase) and hold (0.17 ns) at the slow and fast corners with a 5% derate, with no routing, antenna or electrical violation. It holds 601 cells with 112 flops in 6165 um2, against the plan's 200 cells and 60 flops.
 
 Other figures printed by the CI run:
 
 | Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|
-| macro: READY (epoch), smallest capture margin of the selected counter | 298 ns, 1.04 ns | 358 ns, 0.47 ns | 510 ns, 0.91 ns |
+| macro: READY (epoch), smallest capture margin of the selected counter | 306 ns, 0.82 ns | 370 ns, 0.58 ns | 514 ns, 0.79 ns |
 | wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.06 mV | 0.01 mV | 0.19 mV |
-| wake: READY, replica period error after it | 288 ns, 0.018% | 362 ns in the events, 0.130% (does not stand, no figure) | 524 ns, 0.010% |
-| wake, REF-gap case: first code, replica period error | 300 ns, 0.090% | not run | 300 ns, -0.011% |
-| startup: FAST falls, READY, replica period error | 0.78 us, 0.87 us, 0.043% | 1.52 us, 1.61 us, 0.122% (does not stand, no figure) | 0.75 us, 0.90 us, -0.055% |
+| wake: READY or first code, replica period error after READY | READY 300 ns, 0.072% | READY 370 ns in the events, 0.124% (does not stand, no figure) | first code 544 ns, 0.007% |
+| wake, REF-gap case: first code, replica period error | 300 ns, 0.096% | not run | -0.150% (does not stand, no figure) |
+| startup: FAST falls, READY, replica period error | 0.80 us, 0.88 us, -0.022% | 1.52 us, 1.60 us, 0.087% | 0.75 us, 0.90 us, -0.026% |
 | loop: crossover of the slow and boosted gear | 3.51 MHz, 6.57 MHz | 1.68 MHz, 5.17 MHz | 3.71 MHz, 6.32 MHz |
 | loop: Kvco, pump mismatch, PFD reset after REF | 885 MHz/V, 0.06%, 514 ps | 363 MHz/V, 0.10%, 826 ps | 1052 MHz/V, 0.15%, 404 ps |
-| model: sampling instant after STOP (after the samplers' clock), stage jitter | 403 ps (90 ps), 0.19 ps | 589 ps (138 ps), 0.11 ps | 324 ps (50 ps), 0.33 ps |
-| model: injection delay t_inj, full-range DNL from 64 stops a code | 146 ps, 0.23 LSB | 250 ps, 0.09 LSB | 125 ps, 0.16 LSB |
+| model: sampling instant after STOP, stage jitter | 404 ps, 0.19 ps | 599 ps, 0.11 ps | 328 ps, 0.33 ps |
+| model: injection delay t_inj, full-range DNL from 64 stops a code | 146 ps, 0.23 LSB | 250 ps, 0.09 LSB | 125 ps, 0.17 LSB |
 | loop: bias-line pole over crossover, slow and boosted gear | 6.78, 3.62 | 16.8, 5.47 | 6.06, 3.55 |
 | lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.5%, 4.0% | 3.5%, 4.0% |
+| flow: counter capture slack beyond its 0.4 ns, early and late side (slow and fast corner) | | 0.28 ns, 0.20 ns | 0.32 ns, 0.68 ns |
 
 <!-- results: generated by doc/results.py -->
 
@@ -81,22 +84,22 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.2 to 1.9 (3 without a figure) | 40 |
-| flow | 1 | 4.2 to 4.2 | 4 |
-| ilo | 3 | 0.1 to 0.1 | 0 |
-| lockrange | 3 | 2.0 to 2.3 | 6 |
+| fine | 30 | 1.4 to 2.1 (3 without a figure) | 45 |
+| flow | 1 | 3.8 to 3.8 | 4 |
+| ilo | 3 | 0.2 to 0.2 | 1 |
+| lockrange | 3 | 1.9 to 2.1 | 6 |
 | logic | 1 | 0.1 to 0.1 | 0 |
-| loop | 3 | 1.9 to 2.8 | 7 |
-| macro | 3 | 16.5 to 19.1 | 53 |
-| model | 3 | 3.7 to 4.0 | 12 |
-| pd | 1 | 1.2 to 1.2 | 1 |
-| power | 1 | 6.6 to 6.6 | 7 |
-| startup | 3 | 14.0 to 21.2 | 50 |
-| wake | 3 | 8.9 to 17.1 | 41 |
-| fault circuit_injector_on_vss (lockrange) | 3 | 2.4 to 2.4 | 7 |
-| fault circuit_sampler_copy (model) | 3 | 4.1 to 4.3 | 13 |
+| loop | 3 | 1.6 to 1.9 | 5 |
+| macro | 3 | 16.7 to 19.7 | 55 |
+| model | 3 | 3.4 to 3.5 | 10 |
+| pd | 1 | 1.5 to 1.5 | 2 |
+| power | 1 | 6.0 to 6.0 | 6 |
+| startup | 3 | 10.1 to 16.7 | 37 |
+| wake | 3 | 7.7 to 13.7 | 34 |
+| fault circuit_injector_on_vss (lockrange) | 3 | 1.9 to 2.1 | 6 |
+| fault circuit_sampler_copy (model) | 3 | 2.9 to 3.1 | 9 |
 | fault logic_counter_b_start (logic) | 1 | 0.1 to 0.1 | 0 |
-| recorded in all | | | 242 |
+| recorded in all | | | 220 |
 
 <!-- end of results -->
 
@@ -209,4 +212,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CI run named in the results above took 37 minutes (2233 s) on 8 cores with nothing else running, and 210 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 188 CPU-minutes. The three fine samples and the startup run at ss_1v62_m40 that gave no figure print no CPU time. The model bench took 12 CPU-minutes over its three corners and its planted fault 10 more. The same macro decks took 34 CPU-minutes in the CI run on commit fe3ab40 earlier the same day, against 47 here, and the bench runs of the run on commit be623fb, again the same decks, recorded 316 in all against 156 on fe3ab40, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 210 it is over, which stays listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CI run named in the results above took 42 minutes (2504 s) on 8 cores with nothing else running, and 226 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 220 CPU-minutes. The three fine samples that gave no figure print no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take 4 CPU-minutes together, and the planted logic fault a few seconds more. The run before it, on commit 7f1f663 with the same decks, took 48 minutes and 247 CPU-minutes (242 recorded), and earlier runs of the same decks recorded 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 226 it is over, which stays listed in `signoff/pending`.
