@@ -138,7 +138,7 @@ The analog delays (REF to CK0 as t_inj plus the pick-off, STOP to the sampling i
 | stop_rate | 32 stops 16.037 ns apart, with the typical and the slow corner's delays | every stop converted with the model's code |
 | bubble | one sampler wrong in every stop | the bubble correction removes it |
 
-Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed as above, passes READY's retiming on REF falling (between 1.375 and 1.625 ns at the typical delays in the run on the routed figures of this commit), well outside the measured range.
+Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed as above, passes READY's retiming on REF falling (between 1.375 and 1.625 ns at the typical delays in the CI run on commit 5f08448), well outside the measured range.
 
 The reset test (`benches/logic_reset.sv`) starts with every register and input unknown, raises PD, holds REF low for 40 ns and then runs it for 10 cycles with PD still high, and counts the output bits that are X or Z, on the RTL and on the gate netlist. With REF stopped only the control outputs (EN, RUN, RUNM, TRACK, FAST, ARM, VALID, READY) are counted, because the RTL clears CODE on REF edges and has no asynchronous clear for it. VALID and READY are low then, so CODE is not read. With REF running every output is counted. `logic.unknown_outputs` is the sum of the four counts.
 
