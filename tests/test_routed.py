@@ -13,6 +13,37 @@ RUN = CASES / "routed_run"
 FIGURES = CASES / "routed.json"
 
 
+# Hand-written parasitics of the case run: net, total capacitance in pF, driver, loads with ohms
+PARASITICS = [
+    ("SCKL", 0.012, ("*P", "SCKL", "I"), [("_09_:CLK", 40), ("_10_:CLK", 40), ("_11_:CLK", 60), ("_12_:CLK", 60),
+                                          ("stop_toggle\\$_DFF_PP0_:CLK", 80)]),
+    ("count_a[1]", 0.006, ("*I", "_06_:Q", "O"), [("_04_:B", 30), ("_10_:D", 120)]),
+]
+
+
+def spef_text():
+    """A SPEF of the case run, written when the tests run rather than kept as a file."""
+    lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "ramtof_ctrl"', '*DATE "none"', '*VENDOR "none"',
+             '*PROGRAM "hand-written case"', '*VERSION "1"', '*DESIGN_FLOW "NONE"', "*DIVIDER /", "*DELIMITER :",
+             "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
+    for net, cap, (kind, driver, direction), loads in PARASITICS:
+        lines += ["*D_NET %s %g" % (net, cap), "*CONN", "%s %s %s" % (kind, driver, direction)]
+        lines += ["*I %s I" % pin for pin, _ in loads]
+        lines += ["*CAP", "1 %s %g" % (driver, cap), "*RES"]
+        lines += ["%d %s %s %d" % (k, driver, pin, ohms) for k, (pin, ohms) in enumerate(loads, 1)]
+        lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture
+def run(tmp_path):
+    """The case run, with its parasitics beside the netlist."""
+    folder = tmp_path / "case_run"
+    shutil.copytree(RUN, folder)
+    (folder / "6_final.spef").write_text(spef_text())
+    return folder
+
+
 @pytest.fixture
 def netlist():
     return routed.Netlist((RUN / "6_final.v").read_text())
@@ -64,13 +95,13 @@ def test_placed_design_adds_taps_fill_and_decaps(netlist):
         routed.Netlist((RUN / "6_final.v").read_text()).add_placed(short.replace("COMPONENTS 32", "COMPONENTS 33"))
 
 
-def test_run_files_from_the_listing(tmp_path):
-    files = routed.run_files(RUN)
+def test_run_files_from_the_listing(tmp_path, run):
+    files = routed.run_files(run)
     assert files["netlist"].name == "6_final.v" and files["def"].name == "6_final.def"
     assert {name: spef.name for name, spef in files["spef"].items()} == {"nominal": "6_final.spef"}
     with pytest.raises(SimulationError):
         routed.run_files(tmp_path)
-    shutil.copytree(RUN, tmp_path / "run")
+    shutil.copytree(run, tmp_path / "run")
     listing = tmp_path / "run" / "flow_outputs.json"
     for text in ('{"netlist": "6_final.v"}', '{"netlist": "6_final.v", "spef": ["6_final.spef"]}',
                  '{"netlist": "6_final.v", "spef": "gone.spef"}', '{"netlist": '):
@@ -257,21 +288,21 @@ def test_check_ignores_the_command_only():
     assert routed.differences(old, new) == ["power.pins", "timing.tt_025C_1v80.sckl_to_arm_ns"]
 
 
-def test_check_mode_fails_on_a_missing_or_other_file(tmp_path, monkeypatch, capsys):
+def test_check_mode_fails_on_a_missing_or_other_file(tmp_path, run, monkeypatch, capsys):
     monkeypatch.setattr(routed, "generate", lambda folder, work: json.loads(FIGURES.read_text()))
-    assert routed.main([str(RUN), "--check", "--out", str(FIGURES)]) == 0
+    assert routed.main([str(run), "--check", "--out", str(FIGURES)]) == 0
     changed = json.loads(FIGURES.read_text())
     changed["power"]["logic_uw"] = 451.0
     (tmp_path / "routed.json").write_text(json.dumps(changed))
-    assert routed.main([str(RUN), "--check", "--out", str(tmp_path / "routed.json")]) == 1
+    assert routed.main([str(run), "--check", "--out", str(tmp_path / "routed.json")]) == 1
     assert "power.logic_uw" in capsys.readouterr().err
-    assert routed.main([str(RUN), "--check", "--out", str(tmp_path / "none.json")]) == 1
+    assert routed.main([str(run), "--check", "--out", str(tmp_path / "none.json")]) == 1
 
 
-def test_routed_case_runs_through_sta_and_icarus(netlist, tmp_path):
+def test_routed_case_runs_through_sta_and_icarus(netlist, tmp_path, run):
     """The hand-written run at the tt Liberty: clock trees, counter paths, outputs and the
     power-down state from a gate-level run."""
-    files = routed.run_files(RUN)
+    files = routed.run_files(run)
     liberty = routed.liberty_path("tt_1v80_25")
     (tmp_path / "timing").mkdir()
     timing = routed.corner_timing(files, netlist, liberty, tmp_path / "timing")
