@@ -23,12 +23,13 @@ set_load 0.01 [all_outputs]
 # tt_1v80_25 and 696 ps at ss_1v62_m40 (model bench, CI run on commit 4a1fdc0, schematic). CK8 is
 # the same pick-off on PH8, half a cycle later, and gets the same range. The timer cannot tie the
 # two ranges together, so the half-cycle path from CK0 to CK8 loses 0.37 ns to pessimism.
-# With one corner loaded, as the sign-off timing runs, CK0 takes that corner's own time with 50 ps
-# either way, which also removes most of that pessimism.
+# With one corner loaded, as the sign-off timing runs, CK0 takes that corner's own time with 100 ps
+# either way, which removes most of that pessimism. 100 ps covers the spread of PH0's pull by the
+# injection pulse over mismatch, which reached 71 ps at ss_1v62_m40.
 if {[info exists ::env(FLOW_CORNER)]} {
   set ck_at [dict get {slow 0.696 fast 0.326} $::env(FLOW_CORNER)]
-  set ck_early [expr {$ck_at - 0.05}]
-  set ck_late [expr {$ck_at + 0.05}]
+  set ck_early [expr {$ck_at - 0.1}]
+  set ck_late [expr {$ck_at + 0.1}]
 } else {
   set ck_early 0.326
   set ck_late 0.696
