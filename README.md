@@ -21,7 +21,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 5f08448, 8 cores, 2026-12-22), which took 42 minutes (2504 s) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
+Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own row is from its extracted layout. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit c590aeb, 8 cores, 2026-12-22), which took 46 minutes (2781 s) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
 
 The whole macro converts at all three corners, with at most 0.75 LSB of error after the corner's offset and the main ring locked in the wanted polarity. At ss_1v62_m40, 4 of the 64 stops are lost: with the routed logic delays, the time from a stop until ARM is high again reaches about 16.3 ns there in the worst REF phase, past the bench's 16.125 ns stop spacing and the plan's 16 ns dead time (doc/notes/dead-time-at-ss.md). Every code that came is right. A cold start reaches READY in 0.88 us at tt_1v80_25, 1.60 us at ss_1v62_m40 and 0.90 us at ff_1v98_105, and the replica's period is within 0.1% of 4 ns at each, 0.087% at ss_1v62_m40, where it had been 0.12% before READY was retimed a REF cycle later on the ungated REF. On a wake the replica is still 0.12% off at ss_1v62_m40 when READY rises, and in the REF-gap case at ff_1v98_105 it is 0.15% off, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by a few ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (324 ns), and at ff_1v98_105 the first stop that converts comes at 544 ns, where the main ring's start throws the replica out of the window and the same tail brings it back.
 
@@ -84,22 +84,22 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.4 to 2.1 (3 without a figure) | 45 |
-| flow | 1 | 3.8 to 3.8 | 4 |
+| fine | 30 | 1.3 to 2.1 (3 without a figure) | 43 |
+| flow | 1 | 4.1 to 4.1 | 4 |
 | ilo | 3 | 0.2 to 0.2 | 1 |
-| lockrange | 3 | 1.9 to 2.1 | 6 |
+| lockrange | 3 | 2.1 to 2.2 | 7 |
 | logic | 1 | 0.1 to 0.1 | 0 |
-| loop | 3 | 1.6 to 1.9 | 5 |
-| macro | 3 | 16.7 to 19.7 | 55 |
-| model | 3 | 3.4 to 3.5 | 10 |
-| pd | 1 | 1.5 to 1.5 | 2 |
+| loop | 3 | 1.7 to 2.4 | 6 |
+| macro | 3 | 16.8 to 18.9 | 54 |
+| model | 3 | 3.7 to 3.9 | 11 |
+| pd | 1 | 1.4 to 1.4 | 1 |
 | power | 1 | 6.0 to 6.0 | 6 |
-| startup | 3 | 10.1 to 16.7 | 37 |
-| wake | 3 | 7.7 to 13.7 | 34 |
+| startup | 3 | 13.8 to 20.1 | 48 |
+| wake | 3 | 9.2 to 17.3 | 41 |
 | fault circuit_injector_on_vss (lockrange) | 3 | 1.9 to 2.1 | 6 |
-| fault circuit_sampler_copy (model) | 3 | 2.9 to 3.1 | 9 |
+| fault circuit_sampler_copy (model) | 3 | 3.3 to 3.5 | 10 |
 | fault logic_counter_b_start (logic) | 1 | 0.1 to 0.1 | 0 |
-| recorded in all | | | 220 |
+| recorded in all | | | 238 |
 
 <!-- end of results -->
 
@@ -138,7 +138,7 @@ The analog delays (REF to CK0 as t_inj plus the pick-off, STOP to the sampling i
 | stop_rate | 32 stops 16.037 ns apart, with the typical and the slow corner's delays | every stop converted with the model's code |
 | bubble | one sampler wrong in every stop | the bubble correction removes it |
 
-Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed as above, passes READY's retiming on REF falling (between 1.375 and 1.625 ns at the typical delays in the CI run on commit 5f08448), well outside the measured range.
+Every wrong code counts as one failure in `logic.failures`, and so does a code for a stop that must be ignored, a missing code, VALID without a stop, ARM low for more than 16 ns after a converted stop, an output high in power-down or after a REF loss, RUNM under FAST, a cold wake without FAST, and a code off its step's offset. The bench prints the offset of each release step. It moves by exactly one whole cycle where counter A's first clock, delayed as above, passes READY's retiming on REF falling (between 1.375 and 1.625 ns at the typical delays in the CI run on commit c590aeb), well outside the measured range.
 
 The reset test (`benches/logic_reset.sv`) starts with every register and input unknown, raises PD, holds REF low for 40 ns and then runs it for 10 cycles with PD still high, and counts the output bits that are X or Z, on the RTL and on the gate netlist. With REF stopped only the control outputs (EN, RUN, RUNM, TRACK, FAST, ARM, VALID, READY) are counted, because the RTL clears CODE on REF edges and has no asynchronous clear for it. VALID and READY are low then, so CODE is not read. With REF running every output is counted. `logic.unknown_outputs` is the sum of the four counts.
 
@@ -148,7 +148,7 @@ The `flow` bench (`benches/flow.py`) takes `rtl/ramtof_ctrl.sv` through the stoc
 
 | Clock or path | Constraint | Reason |
 |---|---|---|
-| REF, CK0, CK8, CKR | 4 ns | CK0 and CK8 carry a source latency of 0.326 to 0.696 ns, REF to CK0 at the logic's ports over the three corners; CK8 is half a cycle after CK0 |
+| REF, CK0, CK8, CKR | 4 ns | CK0 and CK8 carry a source latency of 0.326 to 0.696 ns, REF to CK0 at the logic's ports over the three corners, or the corner's own value with 0.1 ns either way when one corner is timed alone; CK8 is half a cycle after CK0 |
 | SCKL | 2 ns, 1 ns high | the stop pulse; the counts are captured on its falling edge |
 | counter to capture flop | maximum and minimum delay, per corner | the selected count must settle 0.4 ns before the earliest capture and hold until 0.4 ns after the latest |
 | SCKL to ARM falling | 4 ns | the receiver holds itself disarmed until ARM falls, so ARM must only fall before the REF domain can raise it again |
@@ -212,4 +212,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CI run named in the results above took 42 minutes (2504 s) on 8 cores with nothing else running, and 226 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 220 CPU-minutes. The three fine samples that gave no figure print no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take 4 CPU-minutes together, and the planted logic fault a few seconds more. The run before it, on commit 7f1f663 with the same decks, took 48 minutes and 247 CPU-minutes (242 recorded), and earlier runs of the same decks recorded 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 226 it is over, which stays listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's short run alongside on two more. The CI run named in the results above took 46 minutes (2781 s) on 8 cores with nothing else running, and 244 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 238 CPU-minutes. The three fine samples that gave no figure print no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take about 4 CPU-minutes together, and the planted logic fault a few seconds more. Runs of the same decks on commits 7f1f663 and 5f08448 the same day took 247 and 226 CPU-minutes, and earlier runs recorded 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 244 it is over, which stays listed in `signoff/pending`.

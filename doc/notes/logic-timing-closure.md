@@ -34,7 +34,7 @@ The first routed run of `ramtof_ctrl` (flow bench, sky130hd, slow corner ss_n40C
 | 4 | -0.244 ns | Registered acquisition enable (withdrawn) |
 | 5 | 0 ns, met | Trees of clkbuf_2 and clkbuf_4, unbuffered ports, no weak OR cells |
 | 6 | -0.024 ns | The cycle toggles held after READY, which moved the placement; the half-cycle path from A's flag to B's parity lost 0.37 ns to CK0 and CK8 latency ranges that the timer cannot tie together |
-| 7 | 0 ns, met | With one corner loaded, CK0 and CK8 take that corner's own REF-to-CK0 time with 50 ps either way (widened to 100 ps afterwards, which covers the spread of PH0's pull over mismatch; the flow bench then gave FLOW7_RESULT) |
+| 7 | 0 ns, met | With one corner loaded, CK0 and CK8 take that corner's own REF-to-CK0 time with 50 ps either way (widened to 100 ps afterwards, which covers the 71 ps spread of PH0's pull by the injection pulse over mismatch at ss_1v62_m40; the flow bench then gave the same slacks, 0 ns setup and 0.167 ns hold) |
 
 The worst setup path of the last run is the CODE clock gate's latch, which borrows part of its transparent phase, so its slack is 0 by definition and the gate's own check passes. Hold is met with 0.17 ns. The counter capture keeps its 0.4 ns with 0.28 and 0.20 ns to spare at the slow corner and 0.32 and 0.68 ns at the fast one, and ARM falls with 1.5 ns to spare against one REF cycle. The routed logic has 601 cells with 112 flops, against the plan's 200 cells and 60 flops, and leaks 4.30 uA at ff_100C_1v95 in its power-down state, so pd_current keeps its 10% margin. Its power at tt_025C_1v80 with the clock trees is 0.85 mW.
 
