@@ -16,8 +16,14 @@ def filter_ic(vctrl, top="xana"):
     return ".ic v(vctrl)=%.5f v(%s%s.filter_r)=%.5f" % (vctrl, prefix, FILTER, vctrl)
 
 
-def replica_period_ns(env, vctrl, name, max_step=MAX_STEP):
-    """Free-running period of the replica ring with the filter held at vctrl."""
+# What ngspice prints when the replica gives fewer than 11 rises in the window
+TOO_SLOW = (r"measure\s+last\s+when.*out of interval", r'RHS "\(last - first\) / 8 \* 1e9" invalid',
+            r"&period_ns: no such variable")
+
+
+def replica_period_ns(env, vctrl, name, max_step=MAX_STEP, slow_ok=False):
+    """Free-running period of the replica ring with the filter held at vctrl. With slow_ok, a ring
+    too slow for 11 rises in the window gives None instead of an error."""
     body = "\n".join([
         "vdd vdd vss {vdd}",
         "vss vss 0 0",
@@ -41,7 +47,10 @@ def replica_period_ns(env, vctrl, name, max_step=MAX_STEP):
         'echo "replica_period_ns = $&period_ns"',
         ".endc",
     ])
-    figures = run(env, name, deck(env, "* replica period at %.4f V" % vctrl, body, parents=["ramtof_loop"]), log=False)
+    figures = run(env, name, deck(env, "* replica period at %.4f V" % vctrl, body, parents=["ramtof_loop"]), log=False,
+                  tolerate=TOO_SLOW if slow_ok else ())
+    if "replica_period_ns" not in figures and slow_ok:
+        return None
     if "replica_period_ns" not in figures:
         raise SimulationError("replica did not oscillate at VCTRL = %.4f V" % vctrl)
     return figures["replica_period_ns"]
@@ -49,8 +58,17 @@ def replica_period_ns(env, vctrl, name, max_step=MAX_STEP):
 
 def locked_vctrl(env, iterations=8, max_step=MAX_STEP):
     """Secant search of VCTRL for a 4 ns replica period, a fixed number of steps."""
-    # Step on frequency, which is closer to linear in VCTRL than the period
-    points = [(v, 1 / replica_period_ns(env, v, "replica_%d" % i, max_step)) for i, v in enumerate((0.80, 0.85))]
+    # Step on frequency, which is closer to linear in VCTRL than the period. A ring too slow to
+    # measure at the first pair moves the pair up by 0.1 V, at most four times.
+    start = 0.80
+    for attempt in range(5):
+        first = replica_period_ns(env, start, "replica_start_%d" % attempt, max_step, slow_ok=True)
+        if first is not None or start + 0.15 > env["vdd"] - 0.2:
+            break
+        start += 0.1
+    if first is None:
+        raise SimulationError("replica too slow to measure up to VCTRL = %.2f V" % start)
+    points = [(start, 1 / first), (start + 0.05, 1 / replica_period_ns(env, start + 0.05, "replica_1", max_step))]
     for step in range(iterations):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if abs(1 / f1 - TARGET_PERIOD_NS) < 1e-3:

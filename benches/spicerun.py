@@ -44,8 +44,9 @@ def deck(env, title, body, parents=()):
     return "\n".join(lines)
 
 
-def run(env, name, text, log=True):
-    """Run one deck in the bench's folder and return its printed figures."""
+def run(env, name, text, log=True, tolerate=()):
+    """Run one deck in the bench's folder and return its printed figures. An error line that matches
+    one of the tolerate patterns does not void the run; the caller then finds its figure missing."""
     folder = env["dir"]
     # Keep trtol at 7 in decks with XSPICE devices too, where ngspice would drop it to 1. At 1
     # the replica runs 0.15% slower than in the pure-analog search deck at the same 50 ps cap
@@ -64,7 +65,8 @@ def run(env, name, text, log=True):
     if log:
         print("%s: ngspice %s done in %.1f s" % (env["corner"], name, time.time() - wall), flush=True)
     errors = [l for l in output.splitlines()
-              if re.match(r"\s*(error|fatal)\b", l, re.I) or re.search(r"timestep too small|singular matrix", l, re.I)]
+              if (re.match(r"\s*(error|fatal)\b", l, re.I) or re.search(r"timestep too small|singular matrix", l, re.I))
+              and not any(re.search(pattern, l) for pattern in tolerate)]
     if result.returncode != 0 or errors:
         tail = "\n".join((errors or output.splitlines())[-8:])
         raise SimulationError("ngspice %s failed (exit %d):\n%s" % (name, result.returncode, tail))

@@ -1,0 +1,87 @@
+# Active power with the drawn core in both rings
+
+## The fault
+
+With both `ramtof_ilo` instances (main ring and replica) on the extracted drawn core and every other block on its schematic, the power bench at tt_1v80_25 gives 3.306 mW against the 2.5 mW limit (`signoff sim signoff/ramtof_ilo.toml power_drawn --corner tt_1v80_25`): 2.455 mW analog, 0.003 mW for the stop and 0.848 mW of routed logic. The replica locks at VCTRL = 1.034 V, against about 0.83 V with the schematic core. This is the `active_power_drawn` row of `signoff/ramtof_ilo.toml`.
+
+The replica search of `benches/replica.py` starts at 0.80 and 0.85 V. The drawn replica runs too slowly there to give eleven rises in its 60 ns window, so the search now moves its starting pair up by 0.1 V while the first point gives no period, at most four times.
+
+## Where the current goes
+
+The power deck of that run was rerun outside the project with a 0 V source in the supply of each block (scratch copies of `ramtof_analog` and `ramtof_loop`), averaged over the same window, 40 to 100 ns after READY:
+
+| Block | Supply current |
+|---|---|
+| Bias cell (`ramtof_bias`) | 438 uA |
+| Replica ring (`ramtof_ilo` with its pick-off) | 360 uA |
+| Main ring (`ramtof_ilo` with its pulse generator and pick-off) and `ramtof_release` | 398 uA |
+| PFD, pump, filter and the replica's release | 103 uA |
+| Lock detector | 53 uA |
+| Stop receiver, samplers | 0 uA |
+
+With 0.848 mW of logic and the stop's share, the analog part may take 1.649 mW, 916 uA. The pump side and the lock detector take 155 uA of it, so the two rings and the bias cell must come within about 760 uA, against 1196 uA now and about 740 uA with the schematic core.
+
+The bias cell carries 1.2 starve currents in the PB diode and 2 in the NB branch, 3.2 in all, all the time; those ratios set the bias-line poles (`loop-bias-line-pole.md`). Each ring draws about 3.5 starve currents on average, half of it the crowbar current of its slow starved edges. Everything scales with the starve current that the ring needs for 4 ns, and that scales with the load on each phase.
+
+## What loads a phase
+
+Schematic core, replica-like deck (one ring with its bias cell and sampler loads, VCTRL fixed at 0.83 V, tt_1v80_25): with 0, 5 and 9 fF of wire estimate on each phase the ring runs at 2.45, 3.94 and 5.14 ns, about 0.3 ns per fF, so the devices on a phase are worth about 8 fF. The extracted core with every capacitor removed runs at 2.84 ns, so its device geometry adds about 1.3 fF more. With 6.3 fF to VSS and 2.76 fF to the complementary phase in the schematic (the extracted split) the ring runs at 6.03 ns, against 6.42 ns for the extraction.
+
+Shortening the straight links of the drawing from 15.53 to 2.90 um (a trial that leaves the turns longer, so not a usable layout) took PH1 from 8.68 to 7.72 fF. The links carry about 1 fF; the rest is the stage's own tracks and risers, so no redrawing of the links can give back the 4 fF over the estimate.
+
+## Sensitivity by device group
+
+Each row redraws the core with `layout/ramtof_ilo.py`, extracts it with `signoff extract`, and simulates the replica-like deck (extracted core, schematic bias cell and sampler loads) outside the project: a secant search of VCTRL for 4.000 ns at tt_1v80_25, the bias and ring currents there (rings and bias = bias + 2 x ring), and the period with VCTRL 0.5 V below VDD at ss_1v62_m40 (the tuning row, at most 4 ns) and at tt_1v80_25. The same deck gives 5.450 ns at ss_1v62_m40 for the drawn core as it is, against 5.457 ns from the tuning row.
+
+| Change to the ring stage or its loads | VCTRL at 4 ns | Bias | One ring | Rings and bias | Top, ss | Top, tt |
+|---|---|---|---|---|---|---|
+| none (drawn core as it is) | 1.032 V | 438 uA | 356 uA | 1149 uA | 5.450 ns | 3.407 ns |
+| every switching device halved | no lock | | | | 6.844 ns | 4.447 ns |
+| inverter halved (P 1, N 0.5) | no lock | | | | 7.638 ns | 5.156 ns |
+| NMOS switching devices halved | 1.595 V | 615 uA | 337 uA | 1290 uA | 6.145 ns | 4.076 ns |
+| latch halved (P 0.5, N 0.42) | 0.916 V | 337 uA | 322 uA | 982 uA | 4.875 ns | 3.002 ns |
+| latch at minimum (0.42) | 0.900 V | 323 uA | 318 uA | 959 uA | 4.814 ns | 2.954 ns |
+| latch halved, inverter N 2 | 0.936 V | 354 uA | 344 uA | 1041 uA | 4.939 ns | 2.887 ns |
+| latch halved, inverter N 1.5 | 0.919 V | 339 uA | 333 uA | 1005 uA | 4.828 ns | 2.869 ns |
+| latch halved, inverter P 3 | 0.917 V | 338 uA | 342 uA | 1022 uA | 4.692 ns | 2.862 ns |
+| latch at minimum, injector W 1 | 0.873 V | 301 uA | 310 uA | 920 uA | 4.571 ns | 2.816 ns |
+| latch at minimum, sampler inputs W 0.5 | 0.881 V | 307 uA | 312 uA | 932 uA | 4.655 ns | 2.858 ns |
+| latch at minimum, pick-off inputs W 0.5 | 0.882 V | 308 uA | 315 uA | 938 uA | 4.679 ns | 2.865 ns |
+| the last three together | 0.839 V | 271 uA | 302 uA | 875 uA | 4.279 ns | 2.632 ns |
+| the same, inverter P 1.5 | 0.847 V | 279 uA | 292 uA | 862 uA | 4.562 ns | 2.818 ns |
+| the same, inverter N 0.75 | 0.843 V | 275 uA | 297 uA | 870 uA | 4.403 ns | 2.791 ns |
+| the same, inverter P 3 | 0.849 V | 280 uA | 321 uA | 923 uA | 4.136 ns | 2.522 ns |
+| the same, inverter PMOS hvt | 0.905 V | 327 uA | 291 uA | 910 uA | 5.246 ns | 3.062 ns |
+| the same, every switching PMOS hvt | 0.887 V | 312 uA | 286 uA | 885 uA | 5.237 ns | 3.038 ns |
+| the same, without the starve-node wiring (VPA, VPB, VNA, VNB) | 0.840 V | 273 uA | 297 uA | 866 uA | 4.169 ns | 2.568 ns |
+
+The latch is the one strong lever in the stage: at minimum size it takes 17% off and speeds the ring, because the inverters no longer fight it. The inverters set the speed, and shrinking them makes the ring too slow to lock. Lighter loads on the phases (injector, samplers, pick-off) give 2 to 4% each, and each has its own cost: the injector sets the lock range, and the sampler and pick-off inputs belong to other blocks' matching and timing. None of the stage's own changes comes near 760 uA, because the bias cell's 3.2 starve currents stay.
+
+## Smaller starve devices with a leaner bias
+
+The bias-line poles are gm over the starve gates that each line drives, so the bias current can drop where the starve area drops with it. Same deck, latch at minimum, bias cell and converter scaled with the starve devices:
+
+| Starve P, starve N | Bias ratios (PB, NB) | Converter | VCTRL at 4 ns | Bias | One ring | Rings and bias | Top, ss | Top, tt |
+|---|---|---|---|---|---|---|---|---|
+| 40/0.6, 8/1.25 (as drawn) | 1.2, 2 | W 50, 1.4 kohm | 0.900 V | 323 uA | 318 uA | 959 uA | 4.814 ns | 2.954 ns |
+| 28/0.42, 5.6/0.875 | 0.6, 1 | W 25, 2.8 kohm | 0.938 V | 193 uA | 317 uA | 828 uA | 4.861 ns | 3.063 ns |
+| 20/0.6, 4/1.25 | 0.6, 1 | W 25, 2.8 kohm | 0.973 V | 208 uA | 317 uA | 841 uA | 5.675 ns | 3.573 ns |
+| 10/0.6, 2/1.25 | 0.6, 1 | W 25, 2.8 kohm | no lock | | | | 7.811 ns | 4.972 ns |
+| 20/0.3, 4/0.625 | 0.3, 0.5 | W 12.5, 5.6 kohm | 1.042 V | 108 uA | 318 uA | 744 uA | 5.208 ns | 3.290 ns |
+| 20/0.3, 4/0.625 | 0.2, 0.4 | W 12.5, 5.6 kohm | 0.882 V | 81 uA | 319 uA | 719 uA | 4.513 ns | 2.897 ns |
+| 20/0.3, 4/0.625 | 0.13, 0.27 | W 8.3, 5.6 kohm | 0.792 V | 54 uA | 319 uA | 693 uA | 4.115 ns | 2.673 ns |
+| 20/0.3, 4/0.625 | 0.13, 0.27 | W 10, 5.6 kohm | 0.779 V | 54 uA | 320 uA | 694 uA | 4.098 ns | 2.662 ns |
+| 20/0.3, 4/0.625 | 0.13, 0.27 | W 5, 2.8 kohm | 0.766 V | 54 uA | 320 uA | 693 uA | 3.894 ns | 2.561 ns |
+
+A smaller starve device needs more mirror current for the same ring speed (about 130 to 135 uA per starve device against 85 uA), because its drain node holds less charge for the edge, so halving its area takes only a quarter off the bias. The last row meets the budget with about 70 uA to spare, and the tuning row at ss_1v62_m40 with 3%.
+
+## Attempt 1: latch at minimum, starve devices at a quarter of their area, lean bias (not adopted)
+
+The last row above, with the pulse generator's and the lock detector's starve copies scaled to keep their currents (pulse generator XM1 4.6/0.3 and XM2 1.4/0.625, lock detector XM9 2.6/0.625 and XM21 2.6/0.3) and the schematic's wire estimates replaced by the extracted ones (each phase's wiring to VSS, its coupling to the complementary phase, 15 fF on INJ). Runs on a working copy:
+
+- Active power with both rings on the extracted core (`signoff sim signoff/ramtof_ilo.toml` power bench, tt_1v80_25): 2.489 mW, 1.639 mW of it analog. The limit is met, by 0.4%.
+- Tuning row, extracted (`signoff sim signoff/ramtof_ilo.toml ilo`): 2.556 / 3.901 / 2.052 ns at tt / ss / ff, met.
+- Loop bench, schematic with the extracted estimates (`signoff sim signoff/ramtof.toml loop`): the bias-line pole fell to 14.2 / 21.2 / 12.6 MHz (22.5 / 28.3 / 22.5 MHz before) and Kvco at tt is 896 MHz/V. The slow gear keeps 44.6 / 53.2 / 43.4 deg (50.7 / 58.1 / 51.4 before) and the boosted gear 29.5 / 50.3 / 21.8 deg (39.5 / 47.3 / 33.9 before). The NB line is too slow: its diode carries 0.27 of a starve current.
+- Lock-range bench, schematic with the extracted estimates (`signoff sim signoff/ramtof.toml lockrange`): 4% both ways at tt and ff, but 0% at ss_1v62_m40. There the main ring at REF's own frequency holds PH0 884 ps before REF with no drift, and it drifts from 0.5% on, so the injection does not pull it. The injection pulse itself is wider and higher than before (a scratch deck of the bias cell and pulse generator with 18 fF on INJ: 204 ps reaching 1.16 V at ss_1v62_m40 against a pulse that peaked at 0.64 V; 269 against 174 ps at tt_1v80_25), so the cause is elsewhere and is not found yet.
+
+It stays out of the cells until the bias-line pole is back above five times the slow crossover and the lock range holds at ss_1v62_m40.
