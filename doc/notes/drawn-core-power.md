@@ -2,7 +2,7 @@
 
 ## The fault
 
-With both `ramtof_ilo` instances (main ring and replica) on the extracted drawn core and every other block on its schematic, the power bench at tt_1v80_25 gives 3.306 mW against the 2.5 mW limit (`signoff sim signoff/ramtof_ilo.toml power_drawn --corner tt_1v80_25`): 2.455 mW analog, 0.003 mW for the stop and 0.848 mW of routed logic. The replica locks at VCTRL = 1.034 V, against about 0.83 V with the schematic core. This is the `active_power_drawn` row of `signoff/ramtof_ilo.toml`.
+With both `ramtof_ilo` instances (main ring and replica) on the extracted drawn core and every other block on its schematic, the power bench at tt_1v80_25 gives 3.306 mW against the 2.5 mW limit (`signoff sim signoff/ramtof_ilo.toml power_drawn --corner tt_1v80_25`, and the same in the CI run on commit a583f33): 2.455 mW analog, 0.003 mW for the stop and 0.848 mW of routed logic. The replica locks at VCTRL = 1.034 V, against about 0.83 V with the schematic core. This is the `active_power_drawn` row of `signoff/ramtof_ilo.toml`.
 
 The replica search of `benches/replica.py` starts at 0.80 and 0.85 V. The drawn replica runs too slowly there to give eleven rises in its 60 ns window, so the search now moves its starting pair up by 0.1 V while the first point gives no period, at most four times.
 
@@ -82,6 +82,10 @@ The last row above, with the pulse generator's and the lock detector's starve co
 - Active power with both rings on the extracted core (`signoff sim signoff/ramtof_ilo.toml` power bench, tt_1v80_25): 2.489 mW, 1.639 mW of it analog. The limit is met, by 0.4%.
 - Tuning row, extracted (`signoff sim signoff/ramtof_ilo.toml ilo`): 2.556 / 3.901 / 2.052 ns at tt / ss / ff, met.
 - Loop bench, schematic with the extracted estimates (`signoff sim signoff/ramtof.toml loop`): the bias-line pole fell to 14.2 / 21.2 / 12.6 MHz (22.5 / 28.3 / 22.5 MHz before) and Kvco at tt is 896 MHz/V. The slow gear keeps 44.6 / 53.2 / 43.4 deg (50.7 / 58.1 / 51.4 before) and the boosted gear 29.5 / 50.3 / 21.8 deg (39.5 / 47.3 / 33.9 before). The NB line is too slow: its diode carries 0.27 of a starve current.
-- Lock-range bench, schematic with the extracted estimates (`signoff sim signoff/ramtof.toml lockrange`): 4% both ways at tt and ff, but 0% at ss_1v62_m40. There the main ring at REF's own frequency holds PH0 884 ps before REF with no drift, and it drifts from 0.5% on, so the injection does not pull it. The injection pulse itself is wider and higher than before (a scratch deck of the bias cell and pulse generator with 18 fF on INJ: 204 ps reaching 1.16 V at ss_1v62_m40 against a pulse that peaked at 0.64 V; 269 against 174 ps at tt_1v80_25), so the cause is elsewhere and is not found yet.
+- Lock-range bench, schematic with the extracted estimates (`signoff sim signoff/ramtof.toml lockrange`): 4% both ways at tt and ff, but 0% at ss_1v62_m40. There the main ring is not held by the injection at all: at REF's own frequency PH0 sits 884 ps before REF, and at 0.5% it drifts by 19 ps a cycle, the whole frequency offset. With the present cells the same bench holds 3.5% slow and 4% fast there, with PH0 250 ps after REF at REF's own frequency. A rerun of that deck to 60 ns with INJ and the pulse generator saved shows why: the pulse is there every cycle (INJ above 0.4 V from 142 to 440 ps after REF, peaking at 1.28 V), but from the first cycle after the release PH0 falls about 1.11 ns after REF and rises 0.88 ns before it, so no crossing of stage 1 ever falls inside the pulse and the injection never takes hold. The ring starts too far from the wanted phase for the pulse to pull it in. The injection pulse itself is wider and higher than before (a scratch deck of the bias cell and pulse generator with 18 fF on INJ: 204 ps reaching 1.16 V at ss_1v62_m40 against a pulse that peaked at 0.64 V; 269 against 174 ps at tt_1v80_25), so the start of the ring against REF, not the pulse, has to be mended: the release timing or the stage's start from reset.
 
 It stays out of the cells until the bias-line pole is back above five times the slow crossover and the lock range holds at ss_1v62_m40.
+
+## What is left for the next attempt
+
+With the latch at minimum the two rings alone take about 640 uA for the drawn load, so the bias cell has about 120 uA at most. Restoring the bias-line pole of the quarter-area starve devices needs bias ratios of about 0.6 in all (about 85 uA) and puts active power near 2.55 mW, unless the phases carry less: the injector, sampler and pick-off inputs took 39, 27 and 21 uA off in the table above. The sampler and pick-off inputs belong to the samplers' offset and kickback and to the counter clocks' timing, so each needs its own check before it shrinks. The ring's start at ss_1v62_m40 has to be brought back near the wanted phase first, since no sizing can be judged while the ring does not lock there.
