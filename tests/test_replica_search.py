@@ -2,13 +2,7 @@ import pytest
 
 import replica
 from spicerun import SimulationError, deck, run
-
-
-def environment(tmp_path):
-    (tmp_path / "header.spice").write_text("* empty corner header\n")
-    (tmp_path / "cells.spice").write_text("* no cells\n")
-    return {"corner": "tt_1v80_25", "dir": tmp_path, "header": str(tmp_path / "header.spice"),
-            "netlist": str(tmp_path / "cells.spice"), "vdd": 1.8}
+from test_ringsearch import environment
 
 
 def slow_ring(too_slow_below, lock_at):
