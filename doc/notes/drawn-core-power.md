@@ -89,3 +89,5 @@ It stays out of the cells until the bias-line pole is back above five times the 
 ## What is left for the next attempt
 
 With the latch at minimum the two rings alone take about 640 uA for the drawn load, so the bias cell has about 120 uA at most. Restoring the bias-line pole of the quarter-area starve devices needs bias ratios of about 0.6 in all (about 85 uA) and puts active power near 2.55 mW, unless the phases carry less: the injector, sampler and pick-off inputs took 39, 27 and 21 uA off in the table above. The sampler and pick-off inputs belong to the samplers' offset and kickback and to the counter clocks' timing, so each needs its own check before it shrinks. The ring's start at ss_1v62_m40 has to be brought back near the wanted phase first, since no sizing can be judged while the ring does not lock there. The same 60 ns rerun of the lock-range deck with the present cells shows what moved it. There RUN rises 0.72 ns after REF, PH0 first rises 470 ps after the next REF edge, about 3.7 ns after RUN, and the pulse pulls it to 250 ps within three cycles. With the minimum latch, stage 1 leaves its reset state 0.4 ns after RUN instead of about 1.9 ns, so the whole ring starts about 1.5 ns earlier against REF. The latch at minimum alone does not explain it: the present cells with only the latch changed (same deck, same VCTRL) leave the reset state 1.6 ns after RUN. With the starve devices, bias cell and pulse-generator copies changed and the latch as it is (same deck, VCTRL 0.957 V), PH0 and PH8 cross 0.09 ns after RUN and again 1.61 ns after it: stage 1 is no longer in its reset state when RUN rises. This is the weakness that `signoff/pending` lists as ring_reset_at_ss (the reset device of stage 1 loses to its pull-down at ss_1v62_m40 while RUN is low), and it decides where the ring starts. The reset device has to hold stage 1 against the new starve devices before the release timing can be judged. Either the release of the main ring moves by that much, or the stage keeps its old start from reset.
+
+One trial of that: attempt 1 with the reset device of every stage doubled (W=2) gave no lock-range figure at ss_1v62_m40, because the bench's own search for the main ring's VCTRL did not come within 1 ps of 4 ns in its six steps (`signoff sim signoff/ramtof.toml lockrange --corner ss_1v62_m40` on a working copy); it was not looked into further.
