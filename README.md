@@ -214,4 +214,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's run alongside on two more. The CI run named in the results above took 41 minutes (2483 s) on 8 cores, with two single-thread simulations of about 5 CPU-minutes beside it for part of the time, and 230 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 224 CPU-minutes. The three fine samples that gave no figure print no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take about 4 CPU-minutes together, and the planted logic fault a few seconds more. The whole-macro power run with both rings on the extracted core (power_drawn) adds 9 CPU-minutes, about 6 when it runs alone. Runs of the same decks without it on commits 7f1f663, 5f08448 and c590aeb the same day took 247, 226 and 244 CPU-minutes, and earlier runs recorded 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 230 it is over, which stays listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's run alongside on two more. The CI run named in the results above took 41 minutes (2483 s) on 8 cores, with two single-thread simulations beside it for part of the time (a lock-range bench run of about 3 CPU-minutes and a 60 ns deck of about 1), and 230 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 224 CPU-minutes. The three fine samples that gave no figure print no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take about 4 CPU-minutes together, and the planted logic fault a few seconds more. The whole-macro power run with both rings on the extracted core (power_drawn) adds 9 CPU-minutes, about 6 when it runs alone. Runs of the same decks without it on commits 7f1f663, 5f08448 and c590aeb the same day took 247, 226 and 244 CPU-minutes, and earlier runs recorded 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 230 it is over, which stays listed in `signoff/pending`.

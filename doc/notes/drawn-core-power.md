@@ -21,7 +21,7 @@ The power deck of that run was rerun outside the project with a 0 V source in th
 
 With 0.848 mW of logic and the stop's share, the analog part may take 1.649 mW, 916 uA. The pump side and the lock detector take 155 uA of it, so the two rings and the bias cell must come within about 760 uA, against 1196 uA now and about 740 uA with the schematic core.
 
-The bias cell carries 1.2 starve currents in the PB diode and 2 in the NB branch, 3.2 in all, all the time; those ratios set the bias-line poles (`loop-bias-line-pole.md`). Each ring draws about 3.5 starve currents on average, half of it the crowbar current of its slow starved edges. Everything scales with the starve current that the ring needs for 4 ns, and that scales with the load on each phase.
+The bias cell carries 1.2 starve currents in the PB diode and 2 in the NB branch, 3.2 in all, all the time; those ratios set the bias-line poles (`loop-bias-line-pole.md`). Each ring draws about 3.5 starve currents on average. Charging 16 phases of about 25 fF to VDD at 250 MHz accounts for only about half of that; the rest is taken to be the crossover current of the slow starved edges, which was not measured apart. Everything scales with the starve current that the ring needs for 4 ns, and that scales with the load on each phase.
 
 ## What loads a phase
 
@@ -31,7 +31,7 @@ Shortening the straight links of the drawing from 15.53 to 2.90 um (a trial that
 
 ## Sensitivity by device group
 
-Each row redraws the core with `layout/ramtof_ilo.py`, extracts it with `signoff extract`, and simulates the replica-like deck (extracted core, schematic bias cell and sampler loads) outside the project: a secant search of VCTRL for 4.000 ns at tt_1v80_25, the bias and ring currents there (rings and bias = bias + 2 x ring), and the period with VCTRL 0.5 V below VDD at ss_1v62_m40 (the tuning row, at most 4 ns) and at tt_1v80_25. The same deck gives 5.450 ns at ss_1v62_m40 for the drawn core as it is, against 5.457 ns from the tuning row.
+The scratch decks behind this table, the block split above and the scaling table below are not in the repository, so `signoff/pending` lists them (drawn_power_decks) until a committed bench makes these figures. Each row redraws the core with `layout/ramtof_ilo.py`, extracts it with `signoff extract`, and simulates the replica-like deck (extracted core, schematic bias cell and sampler loads) outside the project: a secant search of VCTRL for 4.000 ns at tt_1v80_25, the bias and ring currents there (rings and bias = bias + 2 x ring), and the period with VCTRL 0.5 V below VDD at ss_1v62_m40 (the tuning row, at most 4 ns) and at tt_1v80_25. The same deck gives 5.450 ns at ss_1v62_m40 for the drawn core as it is, against 5.457 ns from the tuning row.
 
 | Change to the ring stage or its loads | VCTRL at 4 ns | Bias | One ring | Rings and bias | Top, ss | Top, tt |
 |---|---|---|---|---|---|---|
