@@ -21,7 +21,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own rows are from its extracted layout: tuning on the core alone, and active_power_drawn on the whole macro with both rings on the extracted core and every other block on its schematic. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit a583f33, 8 cores, 2026-12-22), which took 41 minutes (2483 s) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
+Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own rows are from its extracted layout: tuning on the core alone, and active_power_drawn on the whole macro with both rings on the extracted core and every other block on its schematic. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 4bca2e5, 8 cores, 2026-12-22), which took 43 minutes (2556 s) and ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
 
 The whole macro converts at all three corners, with at most 0.75 LSB of error after the corner's offset and the main ring locked in the wanted polarity. At ss_1v62_m40, 4 of the 64 stops are lost: with the routed logic delays, the time from a stop until ARM is high again reaches about 16.3 ns there in the worst REF phase, past the bench's 16.125 ns stop spacing and the plan's 16 ns dead time (doc/notes/dead-time-at-ss.md). Every code that came is right. A cold start reaches READY in 0.88 us at tt_1v80_25, 1.60 us at ss_1v62_m40 and 0.90 us at ff_1v98_105, and the replica's period is within 0.1% of 4 ns at each, 0.087% at ss_1v62_m40, where it had been 0.12% before READY was retimed a REF cycle later on the ungated REF. On a wake the replica is still 0.12% off at ss_1v62_m40 when READY rises, and in the REF-gap case at ff_1v98_105 it is 0.15% off, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by a few ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (324 ns), and at ff_1v98_105 the first stop that converts comes at 544 ns, where the main ring's start throws the replica out of the window and the same tail brings it back.
 
@@ -85,23 +85,23 @@ Other figures printed by the CI run:
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.4 to 2.3 (3 without a figure) | 46 |
-| flow | 1 | 3.8 to 3.8 | 4 |
-| ilo | 3 | 0.2 to 0.2 | 1 |
-| lockrange | 3 | 2.0 to 2.2 | 6 |
+| fine | 30 | 1.4 to 2.6 (3 without a figure) | 46 |
+| flow | 1 | 4.0 to 4.0 | 4 |
+| ilo | 3 | 0.1 to 0.2 | 0 |
+| lockrange | 3 | 2.1 to 2.2 | 6 |
 | logic | 1 | 0.1 to 0.1 | 0 |
-| loop | 3 | 1.5 to 1.8 | 5 |
-| macro | 3 | 17.0 to 18.3 | 53 |
-| model | 3 | 3.8 to 4.1 | 12 |
-| pd | 1 | 1.1 to 1.1 | 1 |
-| power | 1 | 4.7 to 4.7 | 5 |
-| power_drawn | 1 | 9.2 to 9.2 | 9 |
-| startup | 3 | 9.9 to 15.2 | 35 |
-| wake | 3 | 7.6 to 12.1 | 32 |
-| fault circuit_injector_on_vss (lockrange) | 3 | 1.9 to 2.1 | 6 |
-| fault circuit_sampler_copy (model) | 3 | 2.9 to 3.0 | 9 |
+| loop | 3 | 1.5 to 2.1 | 5 |
+| macro | 3 | 16.6 to 18.8 | 54 |
+| model | 3 | 4.4 to 4.9 | 14 |
+| pd | 1 | 1.3 to 1.3 | 1 |
+| power | 1 | 5.5 to 5.5 | 6 |
+| power_drawn | 1 | 9.0 to 9.0 | 9 |
+| startup | 3 | 10.9 to 16.3 | 38 |
+| wake | 3 | 8.3 to 14.0 | 36 |
+| fault circuit_injector_on_vss (lockrange) | 3 | 1.8 to 2.0 | 6 |
+| fault circuit_sampler_copy (model) | 3 | 2.7 to 3.1 | 9 |
 | fault logic_counter_b_start (logic) | 1 | 0.0 to 0.0 | 0 |
-| recorded in all | | | 224 |
+| recorded in all | | | 235 |
 
 <!-- end of results -->
 
@@ -214,4 +214,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's run alongside on two more. The CI run named in the results above took 41 minutes (2483 s) on 8 cores, with two single-thread simulations beside it for part of the time (a lock-range bench run of about 3 CPU-minutes and a 60 ns deck of about 1), and 230 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 224 CPU-minutes. The three fine samples that gave no figure print no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take about 4 CPU-minutes together, and the planted logic fault a few seconds more. The whole-macro power run with both rings on the extracted core (power_drawn) adds 9 CPU-minutes, about 6 when it runs alone. Runs of the same decks without it on commits 7f1f663, 5f08448 and c590aeb the same day took 247, 226 and 244 CPU-minutes, and earlier runs recorded 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 230 it is over, which stays listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's run alongside on two more. The CI run named in the results above took 43 minutes (2556 s) on 8 cores with nothing else running, and 241 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 235 CPU-minutes. The three fine samples that gave no figure print no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take about 4 CPU-minutes together, and the planted logic fault a few seconds more. The whole-macro power run with both rings on the extracted core (power_drawn) adds 9 CPU-minutes, about 6 when it runs alone. Runs of the same decks without it on commits 7f1f663, 5f08448 and c590aeb the same day took 247, 226 and 244 CPU-minutes, and with it on commit a583f33 230 (with two short simulations beside it), and earlier runs recorded 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 241 it is over, which stays listed in `signoff/pending`.
