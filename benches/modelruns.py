@@ -59,8 +59,10 @@ def stage_noise_body(env, vctrl):
         "xs2 ph2 ph10 0 q2 vdd 0 ramtof_sampler",
         "xs10 ph10 ph2 0 q10 vdd 0 ramtof_sampler",
     ]
+    # wiring as the core's extraction gives it (cells/ramtof_ilo.spice)
     for node in ("ph2", "ph10", "ph3", "ph11"):
-        lines.append("c%s %s 0 5f" % (node, node))
+        lines.append("c%s %s 0 6f" % (node, node))
+    lines += ["cc2 ph2 ph10 2.75f", "cc3 ph3 ph11 2.75f"]
     for node in ("ph2", "ph10"):
         lines.append("xpick_%s 0 %s 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" % (node, node))
     lines += [
@@ -80,9 +82,11 @@ def stage_noise_body(env, vctrl):
         ".control",
         "set num_threads=1",
 
-        "* find the input level at which the output crosses it",
+        "* find the input level at which the output crosses it; at low input levels the sweep",
+        "* can rest in one of the latch's stable states and cross there too, so the last crossing,",
+        "* on the branch where both outputs are equal, is taken",
         "dc vcm %.4f %.4f 10m" % (0.15 * vdd, 0.85 * vdd),
-        "meas dc vtrip when v(ph2)=v(cm)",
+        "meas dc vtrip when v(ph2)=v(cm) cross=last",
         'set trip = "$&vtrip"',
         "alter vcm dc = $trip",
         "op",

@@ -15,11 +15,11 @@ XSTAGE7 PH5 PH13 PH6 PH14 PB NB VSS RUN VDD VSS ramtof_ring_stage
 XSTAGE8 PH6 PH14 PH7 PH15 PB NB VSS RUN VDD VSS ramtof_ring_stage
 
 * counter clock pick-off on PH0 and PH8
-XM1 X PH0 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gate as the dummies
-XM2 Y PH8 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gate as the dummies
+XM1 X PH0 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gate as the dummies; W=1 turns the latch within a period at ss
+XM2 Y PH8 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM1
 XM3 TAIL RUN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while stopped, no current in power-down
-XM4 X Y VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, off in power-down; weak against XM1
-XM5 Y X VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM4
+XM4 X Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ long, off in power-down; narrow, so the slow phase edge fights it less, and still lifts X within a period at ss
+XM5 Y X VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ same as XM4
 XM6 X RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds X high while stopped
 XM7 Y RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds Y high while stopped
 XM8 CK0 X VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, off in power-down; drives a buffer and 10 fF
@@ -43,24 +43,40 @@ XM23 VSS PH14 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XM24 VSS PH7 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XM1
 XM25 VSS PH15 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XM1
 
-* wire
-CPH0 PH0 VSS 5f
-CPH1 PH1 VSS 5f
-CPH2 PH2 VSS 5f
-CPH3 PH3 VSS 5f
-CPH4 PH4 VSS 5f
-CPH5 PH5 VSS 5f
-CPH6 PH6 VSS 5f
-CPH7 PH7 VSS 5f
-CPH8 PH8 VSS 5f
-CPH9 PH9 VSS 5f
-CPH10 PH10 VSS 5f
-CPH11 PH11 VSS 5f
-CPH12 PH12 VSS 5f
-CPH13 PH13 VSS 5f
-CPH14 PH14 VSS 5f
-CPH15 PH15 VSS 5f
-CINJ INJ VSS 2f
-CCK0 CK0 VSS 2f
-CCK8 CK8 VSS 2f
+* wire, from the extraction of the drawn core (layout/phase_wiring.py): each phase's wiring to the
+* complementary phase, and the rest of it to VSS
+CCP0 PH0 PH8 2.75f
+CCP1 PH1 PH9 2.75f
+CCP2 PH2 PH10 2.75f
+CCP3 PH3 PH11 3.16f
+CCP4 PH4 PH12 2.75f
+CCP5 PH5 PH13 2.75f
+CCP6 PH6 PH14 2.75f
+CCP7 PH7 PH15 3.79f
+CPH0 PH0 VSS 5.96f
+CPH1 PH1 VSS 5.85f
+CPH2 PH2 VSS 5.85f
+CPH3 PH3 VSS 6.09f
+CPH4 PH4 VSS 5.85f
+CPH5 PH5 VSS 5.85f
+CPH6 PH6 VSS 5.90f
+CPH7 PH7 VSS 6.48f
+CPH8 PH8 VSS 6.31f
+CPH9 PH9 VSS 6.18f
+CPH10 PH10 VSS 6.18f
+CPH11 PH11 VSS 6.62f
+CPH12 PH12 VSS 6.19f
+CPH13 PH13 VSS 6.18f
+CPH14 PH14 VSS 6.23f
+CPH15 PH15 VSS 6.15f
+CINJ INJ VSS 15.1f
+CCK0 CK0 VSS 4.6f
+CCK8 CK8 VSS 5.8f
+CX X VSS 20.3f
+CY Y VSS 22.9f
+CTAIL TAIL VSS 15.5f
+CPB PB VSS 84.6f
+CNB NB VSS 54.6f
+CRUN RUN VSS 86.6f
+CREF REF VSS 12.5f
 .ends

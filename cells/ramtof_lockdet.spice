@@ -12,7 +12,7 @@ XM5 CHARGE UP X1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XM6 X1 DNB SINK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM5
 XM7 CHARGE DN X2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM5
 XM8 X2 UPB SINK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM5
-XM9 SINK NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one ring NMOS starve
+XM9 SINK NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=0.625 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a ring NMOS starve, the integrator current that puts the threshold near 0.2 ns
 XC1 CHARGE VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ sets the threshold near 0.2 ns with the comparator gate
 XM10 CHARGE CLEARN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges to VDD well inside the clear pulse
 
@@ -30,7 +30,7 @@ XM20 CN1 REFLATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0
 * current comparator
 * An NMOS input against a copy of the PMOS starve current trips near the NB level at every corner, with the ring's own overdrive.
 * An inverter trip point near mid-supply put an hvt PMOS almost at threshold at ss_1v62_m40, which moved the detection threshold past 0.3 ns.
-XM21 ERROR PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a fifth of a ring starve, lifts ERROR in time at ss
+XM21 ERROR PB VDD VDD sky130_fd_pr__pfet_01v8 W=2.6 L=0.3 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.13 of a ring starve, lifts ERROR in time at ss
 XM22 ERROR CHARGE TAIL VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.5 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ trip near NB, small gate on the integrator
 XM23 TAIL RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ cuts the comparator current while RUN is low, small drop
 XM24 ERROR RUN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds ERROR high while stopped

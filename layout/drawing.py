@@ -10,7 +10,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "hvtp": (78, 44),
+    "npc": (95, 20), "hvtp": (78, 44), "lvtn": (125, 44),
     "m2pin": (69, 16), "m3pin": (70, 16), "m4pin": (71, 16),
 }
 
@@ -185,6 +185,8 @@ def draw_mos(canvas, x0, device, nets, limit=FINGER, drain_left=False):
     canvas.box("psdm" if p_type else "nsdm", x0 - 125, -125, right + 125, finger + 125)
     if device["model"].endswith("hvt"):
         canvas.box("hvtp", x0 - 180, -180, right + 180, finger + 180)
+    if device["model"].endswith("lvt"):
+        canvas.box("lvtn", x0 - 180, -180, right + 180, finger + 180)
 
     pins = {"s": (sources[0], bus_y - 145), "d": (drains[-1], middle - 115), "g": (contact, -495)}
     element = Element("mos", nets, (x0, right), contact + 185, bus_high + 40, pins, p_type)

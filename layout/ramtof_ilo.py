@@ -530,7 +530,7 @@ def main():
     for index, (near, far) in enumerate(pairs):
         xl, yl = placed_latch.point(latch_block.stack_x[far], latch_block.track_y[far])
         xs, ys = first_at.point(*stacks[near])
-        level = floor - 800 * (index + 1)
+        level = floor - 800 - 2400 * index
         wire(top, "m4", (xl, yl), (xl, level), 200)
         wire(top, "m4", (xl, level), (xs, level), 200)
         wire(top, "m4", (xs, level), (xs, ys), 200)

@@ -25,3 +25,10 @@ def test_only_ideal_capacitors_go():
 def test_source_without_the_core_fails():
     with pytest.raises(ValueError):
         strip_wire_estimates(TEXT.replace("ramtof_ilo", "nokit_core"))
+
+
+def test_a_leaf_cell_is_named_by_its_caller():
+    text, dropped = strip_wire_estimates(TEXT.replace("ramtof_ilo", "ramtof_ring_stage"), "ramtof_ring_stage")
+    assert dropped == ["CPH0", "cinj"]
+    with pytest.raises(ValueError):
+        strip_wire_estimates(TEXT, "ramtof_ring_stage")

@@ -86,8 +86,21 @@ The last row above, with the pulse generator's and the lock detector's starve co
 
 It stays out of the cells until the bias-line pole is back above five times the slow crossover and the lock range holds at ss_1v62_m40.
 
-## What is left for the next attempt
+## The ring's start at ss_1v62_m40 after attempt 1
 
 With the latch at minimum the two rings alone take about 640 uA for the drawn load, so the bias cell has about 120 uA at most. Restoring the bias-line pole of the quarter-area starve devices needs bias ratios of about 0.6 in all (about 85 uA) and puts active power near 2.55 mW, unless the phases carry less: the injector, sampler and pick-off inputs took 39, 27 and 21 uA off in the table above. The sampler and pick-off inputs belong to the samplers' offset and kickback and to the counter clocks' timing, so each needs its own check before it shrinks. The ring's start at ss_1v62_m40 has to be brought back near the wanted phase first, since no sizing can be judged while the ring does not lock there. The same 60 ns rerun of the lock-range deck with the present cells shows what moved it. There RUN rises 0.72 ns after REF, PH0 first rises 470 ps after the next REF edge, about 3.7 ns after RUN, and the pulse pulls it to 250 ps within three cycles. With the minimum latch, stage 1 leaves its reset state 0.4 ns after RUN instead of about 1.9 ns, so the whole ring starts about 1.5 ns earlier against REF. The latch at minimum alone does not explain it: the present cells with only the latch changed (same deck, same VCTRL) leave the reset state 1.6 ns after RUN. With the starve devices, bias cell and pulse-generator copies changed and the latch as it is (same deck, VCTRL 0.957 V), PH0 and PH8 cross 0.09 ns after RUN and again 1.61 ns after it: stage 1 is no longer in its reset state when RUN rises. This is the weakness that `signoff/pending` lists as ring_reset_at_ss (the reset device of stage 1 loses to its pull-down at ss_1v62_m40 while RUN is low), and it decides where the ring starts. The reset device has to hold stage 1 against the new starve devices before the release timing can be judged. Either the release of the main ring moves by that much, or the stage keeps its old start from reset.
 
 One trial of that: attempt 1 with the reset device of every stage doubled (W=2) gave no lock-range figure at ss_1v62_m40, because the bench's own search for the main ring's VCTRL did not come within 1 ps of 4 ns in its six steps (`signoff sim signoff/ramtof.toml lockrange --corner ss_1v62_m40` on a working copy); it was not looked into further.
+
+
+## Attempt 2 (adopted)
+
+Attempt 1's starve devices, latch and lean bias, with these changes, each made after a run on a working copy showed its need:
+
+- Wire estimates in the schematic from the extraction of the drawn core (`layout/phase_wiring.py`): each phase's coupling to its complementary phase and the rest to VSS, INJ, the pick-off nodes, PB, NB, RUN and REF in `ramtof_ilo`, the starve nodes in `ramtof_ring_stage`, every internal node of `ramtof_pulse_gen`. The LVS netlists of the core and of these two leaves (`layout/lvs_netlist.py`) drop them again, and the core's configuration takes the two leaves from there.
+- The pick-off's met4 runs to stage 1 turn 2.4 um apart instead of 0.8 um: the coupling between X and Y, which switch in opposite directions, fell from 10.3 to 7.4 fF, and active power with the drawn core by 0.039 mW (2.508 to 2.470 mW, power bench on the drawn core).
+- Bias with PB at 0.25 and NB at 0.3 of a ring starve (converter W=9.4, two res_high_po of l=0.8 in series). Both lines set the pole, since lowering either ratio lowered it. Three other splits were run (loop bench at tt_1v80_25 and ff_1v98_105, tuning row at ss_1v62_m40): 0.2 and 0.4 (bias pole 17.8 / 16.8 MHz, 4.79 times the slow crossover at ff_1v98_105), 0.3 and 0.25 with the converter scaled (20.0 / 18.9 MHz, but the extracted ring at ss_1v62_m40 only reached 3.97 ns, because the stronger PB diode holds PB higher at the top of the range), and 0.25 and 0.2 (16.8 MHz at tt_1v80_25).
+- The inverter and latch NMOS of the ring stage are nfet_01v8_lvt. With attempt 1's stage, the ring at ss_1v62_m40 locked near the top of its range, where Kvco fell to 134 to 160 MHz/V: the slow gear crossed over at 0.7 to 0.8 MHz, and a cold start at ss_1v62_m40 reached READY only at 2.75 us with the replica 0.13% off. The lvt NMOS raise Kvco at ss_1v62_m40 to 392 MHz/V (inverter only, where the boosted gear kept 43.3 deg at ss_1v62_m40 against 47.3) or 349 MHz/V (inverter and latch, 46.9 deg), and lower the thresholds' mismatch. The layout draws the lvtn implant (`layout/drawing.py`).
+- The schematic with the drawn wiring showed that the injection pulse is set by the pulse generator's wiring: with 10 fF on the delay node and 14 fF on PULSEB the pulse was 600 to 740 ps wide at ss_1v62_m40 (fine bench), PH0 was pulled 90 to 140 ps early and the whole-macro offset at ss_1v62_m40 moved by 16 LSB. A stronger delay starve alone made the pulse collapse at ss_1v62_m40 (no INJ crossing at 2.8 um), because the pulse then ended before PULSEB had fallen. A scratch deck of the generator and the bias cell at each corner's locked VCTRL (it reproduces the fine bench's pulse within 1 ps at tt_1v80_25) set the chain: a wide lvt NAND stack (W=4), a wide pull-up on the delay input (W=4), a wider INJ driver (W=4) and the delay starve at 4.5/0.625 give 236 / 253 / 240 ps at ss / tt / ff with the pulse at 1.54 V or more.
+- The injector is back at W=2: at W=1 or 1.5 with a pulse of about 300 ps the main ring did not lock at ss_1v62_m40 (fine bench without mismatch, PH0 drifting by 5 to 9 ps a cycle).
+- The reset device of every stage is W=2. It was not checked apart from the rest whether W=1 would do.
