@@ -739,7 +739,8 @@ def write_datasheet(run, out, name, verdict, configured, pending, model_codes=81
         "Once READY is high, every STOP rising edge is converted. A stop t after the epoch, the REF rising "
         "edge on which READY rose, gives CODE = floor(t / 250 ps + offset) mod 8192. The offset is the delay "
         "from the STOP pin to the sampler decision, less the delay from REF to the ring's phase 0. It is not "
-        "trimmed, and its value at each corner is the offset row below. Because your system fires its laser "
+        "trimmed, and its value at each corner is the offset row below, from the schematic core with the drawn "
+        "core's extracted wire estimates. Because your system fires its laser "
         "on REF edges whose count since the epoch it knows, a time of flight is the difference of two codes "
         "modulo 8192.",
         "A conversion ends with CODE loaded and VALID high for one REF cycle, on the REF edge after the "
@@ -812,7 +813,10 @@ def write_datasheet(run, out, name, verdict, configured, pending, model_codes=81
         "## Layout",
         "The ILO core is drawn folded into two rows of four stages, with dummies at both ends and every "
         "stage-to-stage link of the same length. The replica is a second instance of the same cell. The "
-        "macro's top level is not drawn yet.",
+        "macro's top level is not drawn yet. The schematic that the macro's rows simulate carries the wire "
+        "estimates of the core's extraction on the phases, the pick-off, the pulse generator, the starve nodes "
+        "and the bias lines. The core's own rows, tuning and active power with both rings on the extracted "
+        "core (active_power_drawn), are judged on the extracted layout.",
         "![ramtof_ilo layout](%s)" % os.path.relpath(layout, out),
         "## Rows not met or not built yet",
         "The first column judges the run named above. The last column is the record kept with the design, "

@@ -177,3 +177,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - serious
      - Current steering into a node held at VCTRL by a unity-gain amplifier, with make-before-break dummy switches; the boost follows the same timing under FAST.
      - ``startup`` bench at each corner; the replica-loop runs in the notes.
+   * - R34
+     - Ring stage sized for 5 fF of wiring per phase; the drawn phases carry 9 fF, so active power reached 3.3 mW and the ring missed 4 ns at ss_1v62_m40.
+     - serious
+     - Stage, bias, pulse generator and pick-off resized; extracted wire estimates in the schematic.
+     - ``power_drawn`` and ``tuning`` rows of the drawn core.

@@ -167,7 +167,7 @@ The replica is a second instance of the same cell, with REF tied low and its own
 
 ![ramtof_ilo layout](doc/ramtof_ilo_layout.png)
 
-The core is DRC clean in the kit's KLayout deck and in Magic, and its LVS matches the schematic without the schematic's wire estimates (`signoff/ramtof_ilo.toml`). Its extracted phases carry 8.7 to 10.4 fF of wiring (`make layout`), against the 5 fF that the schematic estimates, and the extracted ring is too slow to reach 4 ns at ss_1v62_m40 with VCTRL 0.5 V below VDD. With both rings on the extracted core and every other block on its schematic, the whole macro draws 3.31 mW at tt_1v80_25 against 2.5 mW (row active_power_drawn of `signoff/ramtof_ilo.toml`, from `signoff sim signoff/ramtof_ilo.toml power_drawn --corner tt_1v80_25`), because both rings and the bias cell need about 60% more starve current for the drawn load; the supply current by block, a sensitivity table by device group and a first resizing, not adopted, are in doc/notes/drawn-core-power.md. Until the ring stage is resized for the drawn load, the models configuration simulates the schematic of the core, and `fine_dnl` is not judged on the extraction. All three stand in `signoff/pending`, and the figures of the core's own rows are in the results above.
+The core is DRC clean in the kit's KLayout deck and in Magic, and its LVS matches the schematic without the schematic's wire estimates (`signoff/ramtof_ilo.toml`, whose LVS netlists of the core and of its two drawn leaves, the ring stage and the pulse generator, are written by `layout/lvs_netlist.py`). Its extracted phases carry about 9 fF of wiring each (`make layout`), and the schematic carries the same: each phase's coupling to its complementary phase and the rest to VSS, with the extraction's wiring on the pick-off, the pulse generator, the starve nodes, INJ and the bias and RUN lines. The ring stage, the bias cell, the pulse generator and the pick-off are sized for that load, with lvt NMOS in the stage's inverters and latch and in the pulse generator's NAND stack; the sizing runs, and the first build's 3.31 mW with the drawn core, are in doc/notes/drawn-core-power.md. The core's own rows (tuning on the core alone, and active_power_drawn on the whole macro with both rings on the extracted core and every other block on its schematic) are in the results above. The models configuration simulates the schematic of the core, because the whole-macro runs on the extraction would add CPU time, and `fine_dnl` is not judged on the extraction; both stand in `signoff/pending`.
 
 ## Set-up and commands
 

@@ -102,5 +102,30 @@ Attempt 1's starve devices, latch and lean bias, with these changes, each made a
 - Bias with PB at 0.25 and NB at 0.3 of a ring starve (converter W=9.4, two res_high_po of l=0.8 in series). Both lines set the pole, since lowering either ratio lowered it. Three other splits were run (loop bench at tt_1v80_25 and ff_1v98_105, tuning row at ss_1v62_m40): 0.2 and 0.4 (bias pole 17.8 / 16.8 MHz, 4.79 times the slow crossover at ff_1v98_105), 0.3 and 0.25 with the converter scaled (20.0 / 18.9 MHz, but the extracted ring at ss_1v62_m40 only reached 3.97 ns, because the stronger PB diode holds PB higher at the top of the range), and 0.25 and 0.2 (16.8 MHz at tt_1v80_25).
 - The inverter and latch NMOS of the ring stage are nfet_01v8_lvt. With attempt 1's stage, the ring at ss_1v62_m40 locked near the top of its range, where Kvco fell to 134 to 160 MHz/V: the slow gear crossed over at 0.7 to 0.8 MHz, and a cold start at ss_1v62_m40 reached READY only at 2.75 us with the replica 0.13% off. The lvt NMOS raise Kvco at ss_1v62_m40 to 392 MHz/V (inverter only, where the boosted gear kept 43.3 deg at ss_1v62_m40 against 47.3) or 349 MHz/V (inverter and latch, 46.9 deg), and lower the thresholds' mismatch. The layout draws the lvtn implant (`layout/drawing.py`).
 - The schematic with the drawn wiring showed that the injection pulse is set by the pulse generator's wiring: with 10 fF on the delay node and 14 fF on PULSEB the pulse was 600 to 740 ps wide at ss_1v62_m40 (fine bench), PH0 was pulled 90 to 140 ps early and the whole-macro offset at ss_1v62_m40 moved by 16 LSB. A stronger delay starve alone made the pulse collapse at ss_1v62_m40 (no INJ crossing at 2.8 um), because the pulse then ended before PULSEB had fallen. A scratch deck of the generator and the bias cell at each corner's locked VCTRL (it reproduces the fine bench's pulse within 1 ps at tt_1v80_25) set the chain: a wide lvt NAND stack (W=4), a wide pull-up on the delay input (W=4), a wider INJ driver (W=4) and the delay starve at 4.5/0.625 give 236 / 253 / 240 ps at ss / tt / ff with the pulse at 1.54 V or more.
+- The model bench's stage-noise run failed at ss_1v62_m40 with the lvt latch ("the stage is not at its crossing"): its DC sweep of the input level rested in one of the latch's stable states at low levels and crossed the input there, at 0.30 V, and the operating point at that level was latched. The true crossing, on the branch where both outputs are equal, lies at 0.71 V. The run now takes the last crossing of the sweep (`cross=last`), and the bench still checks that the operating point has both outputs equal. Its wire loads are the extraction's (6 fF to VSS and 2.75 fF between complementary phases).
 - The injector is back at W=2: at W=1 or 1.5 with a pulse of about 300 ps the main ring did not lock at ss_1v62_m40 (fine bench without mismatch, PH0 drifting by 5 to 9 ps a cycle).
 - The reset device of every stage is W=2. It was not checked apart from the rest whether W=1 would do.
+- The pick-off latch's PMOS loads are W=0.7 (L=0.35). With everything above, active power with the drawn core was 2.511 mW (power bench on the drawn core, tt_1v80_25), and a leaner NB branch (0.25) gave 2.500 mW but put the bias pole at 4.73 times the slow crossover at ff_1v98_105. The pick-off turned out to be the larger lever, because its inputs fight the cross-coupled PMOS for as long as the slow phase edge takes. Variants, each redrawn and extracted (power bench on the drawn core at tt_1v80_25, model bench on the schematic at ss_1v62_m40 and ff_1v98_105):
+
+| Pick-off inputs (and dummies), PMOS loads | Active power, drawn core | ss_1v62_m40 | ff_1v98_105: REF to CK0, capture margin |
+|---|---|---|---|
+| W=1, 1/0.35 (as before) | 2.511 mW | REF to CK0 636 ps | not run |
+| W=0.5, 0.42/0.35 | 2.412 mW (with NB at 0.25) | no CK0 edge within a period of the crossing | 518 ps, 0.397 ns |
+| W=1, 0.42/0.35 | 2.437 mW | no CK0 edge | 395 ps, 0.515 ns |
+| W=0.75, 0.42/0.35 | 2.424 mW | no CK0 edge | 439 ps, 0.475 ns |
+| W=1, 0.7/0.35 (adopted) | 2.478 mW | 593 ps, capture margin 0.423 ns | 421 ps, 0.493 ns |
+| W=0.75, 0.7/0.35 | 2.467 mW | 650 ps, capture margin 0.369 ns | 469 ps, 0.444 ns |
+
+With the 0.42 um loads X and Y do not rise within a period at ss_1v62_m40, so the counters lose their clock there. The adopted pick-off moves CK0 against REF to 593 ps at ss_1v62_m40 and 421 ps at ff_1v98_105, against the 696 and 326 ps, each with 100 ps either way, that the flow's SDC assumes; `signoff/pending` lists that (sdc_ck0_latency).
+
+Runs on the adopted cells or on the step before the pick-off change (working copies, before the CI run):
+
+- Tuning row, extracted: 2.48 / 3.81 / 1.98 ns (before the pick-off change).
+- Loop bench: slow gear 49.2 / 58.3 / 48.8 deg, boosted gear 36.3 / 52.4 / 29.6 deg, bias pole 18.9 / 26.7 / 17.8 MHz, 5.5 / 24.1 / 4.84 times the slow crossover, Kvco 867 / 229 / 1054 MHz/V (tt and ff with the pick-off inputs at W=0.5, ss before the pick-off change).
+- Lock range 4 / 4% at tt_1v80_25 and ff_1v98_105 and 3.5 / 3% at ss_1v62_m40 (REF slow / fast, before the pick-off change); 4 / 3.5% at ss_1v62_m40 with the pick-off inputs at W=0.5.
+- Fine bench at ss_1v62_m40 with mismatch, 10 samples: 0.05 to 0.115 LSB (before the pick-off change), against 0.296 LSB on the earlier cells.
+- Whole macro at ss_1v62_m40: 0.667 LSB of error after the offset, the same 4 stops lost as before, locked in the wanted polarity (before the pick-off change). Cold start at ss_1v62_m40: READY at 2.34 us with the replica 0.099% off (before the pick-off change; 1.60 us and 0.087% on the earlier cells), because Kvco there is 229 against 363 MHz/V.
+- Delay from REF to the PH0 crossing at tt_1v80_25 (fine bench without mismatch, pick-off inputs at W=0.5): 211 ps on the extracted core (`signoff sim layout/extracted.toml fine`) against 205 ps on the schematic with the new wire estimates, so the offset that the schematic gives now holds for the drawn core within a few ps.
+- Power-down current at ff_1v98_105: 0.046 uA analog with the lvt ring (before the pulse-generator change).
+
+The CI run of the adopted cells gives every row at every corner; its figures are in the README.
