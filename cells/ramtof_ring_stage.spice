@@ -24,7 +24,7 @@ XM13 OUTP INJ OUTN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 p
 
 * reset
 * Only OUTN is forced while RUN is low. The latch and the next stage settle the rest, so stage 1 holds the one inconsistent state and the ring starts from it.
-XM14 OUTN RUN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the starved pull-down in stage 1 at ss
+XM14 OUTN RUN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider, to override the starved pull-down in stage 1 at ss (not run again apart, see signoff/pending)
 
 * wire, from the extraction of the drawn core (layout/phase_wiring.py)
 CVPA VPA VSS 7.7f
