@@ -12,7 +12,7 @@ XM5 CHARGE UP X1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XM6 X1 DNB SINK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM5
 XM7 CHARGE DN X2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM5
 XM8 X2 UPB SINK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM5
-XM9 SINK NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=0.625 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a ring NMOS starve, the integrator current that puts the threshold near 0.2 ns
+XM9 SINK NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=0.625 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a ring NMOS starve, scaled by the starve current so the integrator current stays as set for the 0.2 ns window (not measured apart)
 XC1 CHARGE VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ sets the threshold near 0.2 ns with the comparator gate
 XM10 CHARGE CLEARN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges to VDD well inside the clear pulse
 
