@@ -43,10 +43,11 @@ def reset_state(vdd):
 
 def control(env):
     return "\n".join([
-        ".save v(p0) v(p8)",
+        ".save v(p0) v(p8) v(ck0) v(ck8) v(xcore.x) v(xcore.y)",
         ".control",
         "tran 20p %gn" % (STOP * 1e9),
         "wrdata free.txt v(p0)-v(p8)",
+        "wrdata pickoff.txt v(ck0) v(ck8) v(xcore.x) v(xcore.y)",
         ".endc",
     ])
 
@@ -65,9 +66,33 @@ def period(path):
     return periods.mean()
 
 
+def pickoff_swing(path, vdd):
+    """Worst shortfall of CK0 and CK8 from either rail over the ring's cycles in the window, in
+    percent of VDD, and the highest levels that the latch nodes X and Y reach there."""
+    waves = read_wrdata(path, ["ck0", "ck8", "x", "y"])
+    time_s = waves["time"]
+    edges = crossings(time_s, waves["ck0"], vdd / 2)
+    edges = edges[edges > WINDOW]
+    if len(edges) < 2:
+        # A clock that never crosses half supply falls short for the whole window
+        edges = np.array([WINDOW, time_s[-1]])
+    shortfall = 0.0
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = (time_s >= start) & (time_s <= end)
+        for name in ("ck0", "ck8"):
+            low, high = waves[name][inside].min(), waves[name][inside].max()
+            shortfall = max(shortfall, low / vdd, 1 - high / vdd)
+    window = time_s > WINDOW
+    return 100 * shortfall, waves["x"][window].max(), waves["y"][window].max()
+
+
 def bench(env):
     run(env, "ilo_core", deck(env, "* ILO core free-running period", body(env) + "\n" + control(env)))
     print("VCTRL %.3f V" % (env["vdd"] - BELOW_VDD))
+    shortfall, x_high, y_high = pickoff_swing(env["dir"] / "pickoff.txt", env["vdd"])
+    report("x_high_v", x_high, "%.3f")
+    report("y_high_v", y_high, "%.3f")
+    report("pickoff_shortfall_pct", shortfall, "%.2f")
     report("period_ns", period(env["dir"] / "free.txt") * 1e9, "%.4f")
 
 

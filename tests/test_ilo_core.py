@@ -51,3 +51,30 @@ def test_reset_state_pins_every_phase():
     assert len(values) == 16
     assert all(float(values["v(p%d)" % k]) == 0 for k in range(8))
     assert all(float(values["v(p%d)" % k]) == 1.62 for k in range(8, 16))
+
+
+def write_pickoff(path, low_v, vdd=1.62, period_s=4e-9):
+    """CK0 and CK8 in antiphase between low_v and VDD, with X and Y as their complements."""
+    time_s = np.arange(0, ilo_core.STOP, 5e-12)
+    high = (time_s % period_s) < period_s / 2
+    ck0 = np.where(high, vdd, low_v)
+    ck8 = np.where(high, low_v, vdd)
+    columns = [time_s, ck0, time_s, ck8, time_s, vdd - ck0, time_s, vdd - ck8]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_full_pickoff_swing_falls_short_by_nothing(tmp_path):
+    shortfall, x_high, y_high = ilo_core.pickoff_swing(write_pickoff(tmp_path / "pickoff.txt", 0.0), 1.62)
+    assert shortfall == pytest.approx(0.0)
+    assert x_high == pytest.approx(1.62)
+
+
+def test_clock_that_stays_off_the_rail_falls_short(tmp_path):
+    shortfall, _, _ = ilo_core.pickoff_swing(write_pickoff(tmp_path / "pickoff.txt", 0.27), 1.62)
+    assert shortfall == pytest.approx(100 * 0.27 / 1.62, rel=1e-3)
+
+
+def test_clock_that_never_crosses_falls_short_over_the_window(tmp_path):
+    shortfall, _, _ = ilo_core.pickoff_swing(write_pickoff(tmp_path / "pickoff.txt", 0.9), 1.62)
+    assert shortfall == pytest.approx(100 * 0.9 / 1.62, rel=1e-3)
