@@ -18,8 +18,8 @@ XSTAGE8 PH6 PH14 PH7 PH15 PB NB VSS RUN VDD VSS ramtof_ring_stage
 XM1 X PH0 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gate as the dummies; W=1 turns the latch within a period at ss
 XM2 Y PH8 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM1
 XM3 TAIL RUN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while stopped, no current in power-down
-XM4 X Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ long, off in power-down; narrow, so the slow phase edge fights it less, and still lifts X within a period at ss
-XM5 Y X VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.35 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ same as XM4
+XM4 X Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ narrow, so the slow phase edge fights it less; L=0.25 lifts X to 1.55 V in a half period at ss_1v62_m40 with the drawn wiring, L=0.35 only to 1.40 V
+XM5 Y X VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ same as XM4
 XM6 X RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds X high while stopped
 XM7 Y RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds Y high while stopped
 XM8 CK0 X VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, off in power-down; drives a buffer and 10 fF
@@ -44,7 +44,7 @@ XM24 VSS PH7 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XM25 VSS PH15 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XM1
 
 * wire, from the extraction of the drawn core (layout/phase_wiring.py): each phase's wiring to the
-* complementary phase, and the rest of it to VSS
+* complementary phase, the pick-off's among X, Y and TAIL, and the rest of it to VSS
 CCP0 PH0 PH8 2.75f
 CCP1 PH1 PH9 2.75f
 CCP2 PH2 PH10 2.75f
@@ -72,9 +72,12 @@ CPH15 PH15 VSS 6.15f
 CINJ INJ VSS 15.1f
 CCK0 CK0 VSS 4.6f
 CCK8 CK8 VSS 5.8f
-CX X VSS 20.3f
-CY Y VSS 22.9f
-CTAIL TAIL VSS 15.5f
+CXY X Y 1.75f
+CXT X TAIL 4.16f
+CYT Y TAIL 4.76f
+CX X VSS 12.1f
+CY Y VSS 13.9f
+CTAIL TAIL VSS 5.2f
 CPB PB VSS 84.6f
 CNB NB VSS 54.6f
 CRUN RUN VSS 86.6f

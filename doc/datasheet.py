@@ -781,7 +781,7 @@ def write_datasheet(run, out, name, verdict, configured, pending, model_codes=81
         "cell's leakage in its power-down state from the fast Liberty at ff). %s%s"
         % (name, model_state, missing_text),
         table,
-        "The drawn core's row is from a separate run of `signoff/ramtof_ilo.toml` on its extracted layout."
+        "The drawn core's rows are from a separate run of `signoff/ramtof_ilo.toml` on its extracted layout."
         if run.core_runs else "The drawn core's run was not given, so its row is not read.",
         "Further figures of the same run:",
         further,
@@ -815,8 +815,10 @@ def write_datasheet(run, out, name, verdict, configured, pending, model_codes=81
         "stage-to-stage link of the same length. The replica is a second instance of the same cell. The "
         "macro's top level is not drawn yet. The schematic that the macro's rows simulate carries the wire "
         "estimates of the core's extraction on the phases, the pick-off, the pulse generator, the starve nodes "
-        "and the bias lines. The core's own rows, tuning and active power with both rings on the extracted "
-        "core (active_power_drawn), are judged on the extracted layout.",
+        "and the bias lines, the pick-off's couplings among X, Y and TAIL included. The pick-off's X and Y run "
+        "from stage 1 to the latch with TAIL between them. The core's own rows are judged on the extracted "
+        "layout: tuning and the pick-off's swing on the core alone, and active power (active_power_drawn) and "
+        "lock from the held filter voltage at ss_1v62_m40 (lock_drawn) with both rings on it.",
         "![ramtof_ilo layout](%s)" % os.path.relpath(layout, out),
         "## Rows not met or not built yet",
         "The first column judges the run named above. The last column is the record kept with the design, "

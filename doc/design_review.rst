@@ -182,3 +182,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - serious
      - Stage, bias, pulse generator and pick-off resized; extracted wire estimates in the schematic.
      - ``power_drawn`` and ``tuning`` rows of the drawn core.
+   * - R35
+     - At ss_1v62_m40 the drawn pick-off's X and Y, coupled by 7.4 fF, did not swing, so the macro did not lock.
+     - serious
+     - TAIL drawn between X and Y, latch loads L=0.25, coupling in the schematic.
+     - ``lock_drawn`` and ``pickoff_swing`` rows.

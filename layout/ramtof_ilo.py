@@ -51,7 +51,11 @@ PULSE_P = ["XM1", "XM3", "XM5", "XM6", "XM7", "XM8", "XM12", "XM14", "XM15"]
 PULSE_N = ["XM2", "XM4", "XM9", "XM10", "XM11", "XM13", "XM16"]
 PULSE_TRACKS = ["VP", "VN", "DLY", "S1", "S2", "PULSEB", "SUPPLY", "RUNB", "INJ",
                 "REF", "VSS", "VDD", "RUN", "NB", "PB"]
-LATCH_TRACKS = ["CK0", "CK8", "X", "Y", "TAIL", "VSS", "VDD", "RUN"]
+# X and Y switch in opposite directions, so their coupling counts twice: TAIL runs between them
+# and the met4 runs between the latch and stage 1 keep this pitch
+PICKOFF = ["X", "TAIL", "Y"]
+PICKOFF_PITCH = 1600
+LATCH_TRACKS = ["CK0", "CK8", "X", "TAIL", "Y", "VSS", "VDD", "RUN"]
 
 
 def by_name(devices, names, what):
@@ -191,8 +195,10 @@ class Slice:
     def tie_x(self, width):
         """x of the met3 ties and stacks: starve ties at the left, the rest at the right."""
         right = width - MARGIN
-        return {"VPA": 300, "VPB": 1100, "VDD": 300,
-                "INJ": right - 3100, "POA": right - 2300, "POB": right - 1500, "POT": right - 700}
+        stacks = {"VPA": 300, "VPB": 1100, "VDD": 300, "INJ": right - 700 - 3 * PICKOFF_PITCH}
+        for index, net in enumerate(["POB", "POT", "POA"]):
+            stacks[net] = right - 700 - index * PICKOFF_PITCH
+        return stacks
 
 
 def clash(a, b):
@@ -286,8 +292,8 @@ def draw_latch(layout, devices):
     group(block, p_devices, n_devices)
     block.finish(LATCH_TRACKS, left=["CK0", "CK8"], right=["VSS", "VDD", "RUN", "X", "Y", "TAIL"])
     block.stack_x = {}
-    for index, net in enumerate(["X", "Y", "TAIL"]):
-        x = block.right - 300 - index * 800
+    for index, net in enumerate(PICKOFF):
+        x = block.right - 300 - index * PICKOFF_PITCH
         block.canvas.via2(x, block.track_y[net])
         block.canvas.via3(x, block.track_y[net])
         block.stack_x[net] = x
@@ -525,7 +531,7 @@ def main():
     wire(top, "m4", (x1, y0), (x1, y1), 200)
     # Each pick-off net turns at its own level below the latch, the leftmost stack highest,
     # so that no two met4 wires cross.
-    pairs = [("POA", "X"), ("POB", "Y"), ("POT", "TAIL")]
+    pairs = [("POA", "X"), ("POT", "TAIL"), ("POB", "Y")]
     floor = placed_latch.point(0, latch_block.top)[1]
     for index, (near, far) in enumerate(pairs):
         xl, yl = placed_latch.point(latch_block.stack_x[far], latch_block.track_y[far])

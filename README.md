@@ -162,13 +162,13 @@ The bench also regenerates the routed figures that the analog runs read and comp
 
 ## Drawn core
 
-The ILO core `ramtof_ilo` (pulse generator, eight stages, pick-offs) is drawn by `layout/ramtof_ilo.py`, a klayout.db script that reads every device size from `cells/` when it runs. The ring is folded into two rows of four, stage k above stage 9-k, with a dummy slice at each end of both rows and the pulse generator beside stage 1. Every stage-to-stage link, the closing crossing included, is 15.53 um long, and every phase is labelled halfway along its own link, so each phase reaches its pin through the same wire. In each stage the switching PMOS and NMOS face each other across a channel that holds only the four phases, and the starve devices sit in rows of their own.
+The ILO core `ramtof_ilo` (pulse generator, eight stages, pick-offs) is drawn by `layout/ramtof_ilo.py`, a klayout.db script that reads every device size from `cells/` when it runs. The ring is folded into two rows of four, stage k above stage 9-k, with a dummy slice at each end of both rows and the pulse generator beside stage 1. Every stage-to-stage link, the closing crossing included, is 15.53 um long, and every phase is labelled halfway along its own link, so each phase reaches its pin through the same wire. In each stage the switching PMOS and NMOS face each other across a channel that holds only the four phases, and the starve devices sit in rows of their own. The pick-off's inputs sit in stage 1's slice and its latch beside stage 8. Its X and Y, which switch in opposite directions, run between them in met4 with TAIL in the middle at a 1.6 um pitch, which keeps their coupling to 1.75 fF (doc/notes/drawn-pickoff-coupling.md).
 
 The replica is a second instance of the same cell, with REF tied low and its own RUN. It is meant to sit directly below the main core, mirrored, so that both cores share the VDD, VSS, PB and NB straps at their left ends and see the same neighbours and loads. The macro's top level, and so this placement, is not drawn yet.
 
 ![ramtof_ilo layout](doc/ramtof_ilo_layout.png)
 
-The core is DRC clean in the kit's KLayout deck and in Magic, and its LVS matches the schematic without the schematic's wire estimates (`signoff/ramtof_ilo.toml`, whose LVS netlists of the core and of its two drawn leaves, the ring stage and the pulse generator, are written by `layout/lvs_netlist.py`). Its extracted phases carry about 9 fF of wiring each (`make layout`), and the schematic carries the same: each phase's coupling to its complementary phase and the rest to VSS, with the extraction's wiring on the pick-off, the pulse generator, the starve nodes, INJ and the bias and RUN lines. The ring stage, the bias cell, the pulse generator and the pick-off are sized for that load, with lvt NMOS in the stage's inverters and latch and in the pulse generator's NAND stack; the sizing runs, and the first build's 3.31 mW with the drawn core, are in doc/notes/drawn-core-power.md. The core's own rows (tuning on the core alone, and active_power_drawn on the whole macro with both rings on the extracted core and every other block on its schematic) are in the results above. The models configuration simulates the schematic of the core, because the whole-macro runs on the extraction would add CPU time, and `fine_dnl` is not judged on the extraction; both stand in `signoff/pending`.
+The core is DRC clean in the kit's KLayout deck and in Magic, and its LVS matches the schematic without the schematic's wire estimates (`signoff/ramtof_ilo.toml`, whose LVS netlists of the core and of its two drawn leaves, the ring stage and the pulse generator, are written by `layout/lvs_netlist.py`). Its extracted phases carry about 9 fF of wiring each (`make layout`), and the schematic carries the same: each phase's coupling to its complementary phase and the rest to VSS, with the extraction's wiring on the pick-off (the couplings among X, Y and TAIL included), the pulse generator, the starve nodes, INJ and the bias and RUN lines. The ring stage, the bias cell, the pulse generator and the pick-off are sized for that load, with lvt NMOS in the stage's inverters and latch and in the pulse generator's NAND stack; the sizing runs, and the first build's 3.31 mW with the drawn core, are in doc/notes/drawn-core-power.md. The core's own rows are in the results above: tuning and pickoff_swing on the core alone, active_power_drawn on the whole macro with both rings on the extracted core and every other block on its schematic, and lock_drawn, the same macro started from the locked filter voltage at ss_1v62_m40, where READY must rise and the codes after it be right. The models configuration simulates the schematic of the core, because the whole-macro runs on the extraction would add CPU time, and `fine_dnl` is not judged on the extraction; both stand in `signoff/pending`.
 
 ## Set-up and commands
 
