@@ -1,7 +1,7 @@
 """Lock from the held filter voltage"""
-from macro_netlist import check_codes, compile_logic, epoch_ns, lock_phase_ok, logic_shell, macro_core, read_events, run_past_ready
-from replica import MAX_STEP, PERIOD_CYCLES, TARGET_PERIOD_NS, filter_ic, locked_vctrl
-from spicerun import SimulationError, crossings, deck, main, read_wrdata, report, run
+from macro_netlist import check_codes, epoch_ns, lock_phase_ok, ready_run
+from replica import PERIOD_CYCLES, TARGET_PERIOD_NS, locked_vctrl
+from spicerun import SimulationError, crossings, main, read_wrdata, report
 
 PD_RELEASE_NS = 6.0
 # READY comes 0.3 to 0.6 us after PD from a locked filter; a loop that has not locked by this
@@ -35,28 +35,11 @@ def replica_tail(path, vdd):
 def bench(env):
     vdd = env["vdd"]
     vlock = locked_vctrl(env)
-    vvp, _ = compile_logic(env)
     stops = stop_times()
-    body = "\n".join([
-        macro_core(env, PD_RELEASE_NS, stops),
-        logic_shell(env, vvp),
-        filter_ic(vlock),
-        ".tran 20p %.1fn 0 %s" % (LIMIT_NS, MAX_STEP),
-        ".control",
-        "set num_threads=1",
-        "save v(ref) v(vctrl) v(ckr) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) v(ready_mon)",
-        *run_past_ready(vdd, LIMIT_NS, AFTER_READY_NS),
-        "let vctrl_end_v = v(vctrl)[length(v(vctrl)) - 1]",
-        'echo "vctrl_end_v = $&vctrl_end_v"',
-        "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",
-        "wrdata replica.txt v(ckr)",
-        ".endc",
-    ])
-    figures = run(env, "lock", deck(env, "* ramtof lock from the held filter", body, parents=["ramtof_loop", "ramtof_analog"]))
-    if "vctrl_end_v" not in figures:
-        raise SimulationError("lock run printed no vctrl_end_v")
+    vctrl_end, events = ready_run(env, "lock", "* ramtof lock from the held filter", vlock, stops, PD_RELEASE_NS,
+                                  LIMIT_NS, AFTER_READY_NS)
     report("vctrl_start_v", vlock, "%.4f")
-    report("vctrl_end_v", figures["vctrl_end_v"], "%.4f")
+    report("vctrl_end_v", vctrl_end, "%.4f")
 
     # Replica swing and period at the end of the run
     period_ns, low_v = replica_tail(env["dir"] / "replica.txt", vdd)
@@ -64,7 +47,6 @@ def bench(env):
     if period_ns is not None:
         report("replica_tail_error_pct", 100.0 * (period_ns / TARGET_PERIOD_NS - 1.0), "%.4f")
 
-    events = read_events(env["dir"] / "ctrl_events.txt")
     convert = [e[0] for e in events["state"] if e[1] == STATE_CONVERT]
     if not convert:
         raise SimulationError("READY did not rise within the %.0f ns simulated; CKR falls only to %.3f V"

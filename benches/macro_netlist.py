@@ -4,7 +4,8 @@ import subprocess
 import numpy as np
 
 import routed
-from spicerun import ROOT, SimulationError, crossings, read_wrdata
+from replica import MAX_STEP, filter_ic
+from spicerun import ROOT, SimulationError, crossings, deck, read_wrdata, run
 
 REF_PERIOD_NS = 4.0
 LSB_NS = 0.25
@@ -127,6 +128,31 @@ def run_past_ready(vdd, limit_ns, after_ns):
         "resume",
         "end",
     ]
+
+
+def ready_run(env, name, title, start_v, stops_ns, pd_release_ns, limit_ns, after_ns):
+    """Whole macro from PD release with the filter at start_v, run to READY and after_ns past it;
+    returns VCTRL at the end and the logic's events."""
+    vvp, _ = compile_logic(env)
+    body = "\n".join([
+        macro_core(env, pd_release_ns, stops_ns),
+        logic_shell(env, vvp),
+        filter_ic(start_v),
+        ".tran 20p %.1fn 0 %s" % (limit_ns, MAX_STEP),
+        ".control",
+        "set num_threads=1",
+        "save v(ref) v(vctrl) v(ckr) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) v(ready_mon)",
+        *run_past_ready(env["vdd"], limit_ns, after_ns),
+        "let vctrl_end_v = v(vctrl)[length(v(vctrl)) - 1]",
+        'echo "vctrl_end_v = $&vctrl_end_v"',
+        "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",
+        "wrdata replica.txt v(ckr)",
+        ".endc",
+    ])
+    figures = run(env, name, deck(env, title, body, parents=["ramtof_loop", "ramtof_analog"]))
+    if "vctrl_end_v" not in figures:
+        raise SimulationError("%s run printed no vctrl_end_v" % name)
+    return figures["vctrl_end_v"], read_events(env["dir"] / "ctrl_events.txt")
 
 
 def reference_source(vdd, edges_ns=None):

@@ -1,8 +1,7 @@
 """Cold start from a discharged filter"""
 import os
 
-from macro_netlist import (PHASE_PORTS, REF_PERIOD_NS, check_codes, compile_logic, epoch_ns, lock_phase_ok,
-                           logic_shell, macro_core, read_events, reference_source, run_past_ready)
+from macro_netlist import REF_PERIOD_NS, check_codes, epoch_ns, lock_phase_ok, ready_run, reference_source
 from replica import MAX_STEP, PERIOD_TOLERANCE, TARGET_PERIOD_NS, filter_ic, period_after
 from spicerun import SimulationError, deck, main, read_wrdata, report, run
 
@@ -33,29 +32,11 @@ def stop_times():
 
 
 def cold_start(env, start_v):
-    """Whole macro from PD release with the filter at start_v; returns READY's time and the logic's events."""
-    vvp, _ = compile_logic(env)
-    vdd = env["vdd"]
+    """Whole macro from PD release with the filter at start_v; returns VCTRL at the end, the logic's events and the stops."""
     stops = stop_times()
-    body = "\n".join([
-        macro_core(env, PD_RELEASE_NS, stops),
-        logic_shell(env, vvp),
-        filter_ic(start_v),
-        ".tran 20p %.1fn 0 %s" % (LIMIT_NS, MAX_STEP),
-        ".control",
-        "set num_threads=1",
-        "save v(ref) v(vctrl) v(ckr) v(xana.ph0) v(xana.ph8) v(xana.xmain.inj) v(ready_mon)",
-        *run_past_ready(vdd, LIMIT_NS, AFTER_READY_NS),
-        "let vctrl_end_v = v(vctrl)[length(v(vctrl)) - 1]",
-        'echo "vctrl_end_v = $&vctrl_end_v"',
-        "wrdata lockphase.txt v(xana.ph0)-v(xana.ph8) v(xana.xmain.inj)",
-        "wrdata replica.txt v(ckr)",
-        ".endc",
-    ])
-    figures = run(env, "startup", deck(env, "* ramtof cold start", body, parents=["ramtof_loop", "ramtof_analog"]))
-    if "vctrl_end_v" not in figures:
-        raise SimulationError("startup run printed no vctrl_end_v")
-    return figures["vctrl_end_v"], read_events(env["dir"] / "ctrl_events.txt"), stops
+    vctrl_end, events = ready_run(env, "startup", "* ramtof cold start", start_v, stops, PD_RELEASE_NS, LIMIT_NS,
+                                  AFTER_READY_NS)
+    return vctrl_end, events, stops
 
 
 def late_arm(env, vlock, offset_ns):
