@@ -18,7 +18,7 @@ XSTAGE8 PH6 PH14 PH7 PH15 PB NB VSS RUN VDD VSS ramtof_ring_stage
 XM1 X PH0 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gate as the dummies; W=1 turns the latch within a period at ss
 XM2 Y PH8 TAIL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XM1
 XM3 TAIL RUN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while stopped, no current in power-down
-XM4 X Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ narrow, so the slow phase edge fights it less; L=0.25 lifts X to 1.55 V in a half period at ss_1v62_m40 with the drawn wiring, L=0.35 only to 1.40 V
+XM4 X Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ narrow, so the slow phase edge fights it less; L=0.25 lifts X to 1.53 V in a half period at ss_1v62_m40 with the drawn wiring (core bench), L=0.35 only to 1.33 V
 XM5 Y X VDD VDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ same as XM4
 XM6 X RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds X high while stopped
 XM7 Y RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds Y high while stopped

@@ -21,13 +21,13 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 ## Results
 
-Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own rows are from its extracted layout: tuning on the core alone, and active_power_drawn on the whole macro with both rings on the extracted core and every other block on its schematic. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 81f94ab, 8 cores, 2026-12-23), which took 48 minutes (2864 s). It ended SIGNOFF OPEN for the drawn core's configuration and SIGNOFF FAIL for the macro's, on two items that `signoff/pending` did not list yet and now lists (the startup run at ss_1v62_m40, which gives no figure, and the planted sampler-copy fault, which no longer moves model_agreement past its limit). Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
+Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own rows are from its extracted layout: tuning and pickoff_swing on the core alone, and active_power_drawn and lock_drawn on the whole macro with both rings on the extracted core and every other block on its schematic. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 0667673, 8 cores, 2026-12-23), which took 44 minutes (2618 s). It ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
 
-The whole macro converts at all three corners, with the schematic carrying the drawn core's extracted wire estimates, at most 0.67 LSB of error after the corner's offset and the main ring locked in the wanted polarity. At ss_1v62_m40, 4 of the 64 stops are lost: with the routed logic delays, the time from a stop until ARM is high again reaches about 16.3 ns there in the worst REF phase, past the bench's 16.125 ns stop spacing and the plan's 16 ns dead time (doc/notes/dead-time-at-ss.md). Every code that came is right. A cold start reaches READY in 0.79 us at tt_1v80_25 and 0.61 us at ff_1v98_105, with the replica's period within 0.1% of 4 ns. At ss_1v62_m40 READY rises at 2.36 us with the replica still 0.106% off, so that run gives no figure: the ring stage sized for the drawn load locks higher in its range there, where Kvco is 229 MHz/V, and the slow gear's tail is slower. On a wake the replica is 0.12% off at ss_1v62_m40 and ff_1v98_105 when READY rises, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by a few ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (300 ns, REF-gap case 324 ns).
+The whole macro converts at all three corners, with the schematic carrying the drawn core's extracted wire estimates, at most 0.67 LSB of error after the corner's offset and the main ring locked in the wanted polarity. At ss_1v62_m40, 4 of the 64 stops are lost: with the routed logic delays, the time from a stop until ARM is high again reaches about 16.3 ns there in the worst REF phase, past the bench's 16.125 ns stop spacing and the plan's 16 ns dead time (doc/notes/dead-time-at-ss.md). Every code that came is right. With both rings on the extracted core and the filter at the replica's locked voltage, READY rises 0.364 us after PD at ss_1v62_m40 and the codes after it are right (lock_drawn); at tt_1v80_25 and ff_1v98_105 that run gives 0.284 and 0.256 us outside CI. A cold start reaches READY in 0.79 us at tt_1v80_25 and 0.61 us at ff_1v98_105, with the replica's period within 0.1% of 4 ns. At ss_1v62_m40 READY rises at 2.35 us with the replica still 0.106% off, so that run gives no figure: the ring stage sized for the drawn load locks higher in its range there, where Kvco is 229 MHz/V, and the slow gear's tail is slower. On a wake the replica is 0.12% off at ss_1v62_m40 and ff_1v98_105 when READY rises, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by a few ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (300 ns, REF-gap case 324 ns).
 
-The error model puts the full-range INL at 0.15, 0.04 and 0.21 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0. Its 16 crossings lie within 1.6, 0.7 and 2.4 ps of the whole-macro window against 10 ps. Precision is 73.0, 72.3 and 73.7 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.13 to 0.29 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The counts are now captured at the end of the stop pulse, whose width follows a flop's clock-to-output over the corners, with counter A taken for fine codes 2 to 9, B for 10 to 15 and B + 1 for 0 and 1 (doc/notes/logic-timing-closure.md). With the routed clock trees and count-to-capture paths, the model's capture margin is 0.48, 0.42 and 0.49 ns, against the 0.57, 0.55 and 0.54 ns that the macro bench's stops sample. Captured at the start of the pulse with the earlier select, the routed paths had left -0.09 ns at ss_1v62_m40 (model bench on the flow's first routed run).
+The error model puts the full-range INL at 0.15, 0.04 and 0.21 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0. Its 16 crossings lie within 1.6, 0.8 and 2.4 ps of the whole-macro window against 10 ps. Precision is 73.0, 72.3 and 73.7 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.13 to 0.29 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The counts are now captured at the end of the stop pulse, whose width follows a flop's clock-to-output over the corners, with counter A taken for fine codes 2 to 9, B for 10 to 15 and B + 1 for 0 and 1 (doc/notes/logic-timing-closure.md). With the routed clock trees and count-to-capture paths, the model's capture margin is 0.48, 0.41 and 0.49 ns, against the 0.57, 0.53 and 0.53 ns that the macro bench's stops sample. Captured at the start of the pulse with the earlier select, the routed paths had left -0.09 ns at ss_1v62_m40 (model bench on the flow's first routed run).
 
-Active power at tt_1v80_25 is 1.52 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.85 mW logic, 2.37 mW in all, against the 2.5 mW limit, on the schematic with the extracted wire estimates. With both rings on the extracted core it is 2.48 mW (active_power_drawn). The logic's share is OpenSTA on the routed netlist with its clock trees and extracted parasitics, every pin annotated from a gate-level run of the conversion workload; the synthesised netlist with one estimated buffer a clock had given 0.68 mW. The power-down current at ff_1v98_105 is 4.35 uA against 5 uA, of which 4.30 uA is the leakage of the 601 routed cells in the state that a gate-level run reaches with PD high and REF stopped (the worst state of a cell with an unknown input).
+Active power at tt_1v80_25 is 1.53 mW analog in a locked window, 0.002 mW for one stop's charge at 1 MS/s and 0.85 mW logic, 2.38 mW in all, against the 2.5 mW limit, on the schematic with the extracted wire estimates. With both rings on the extracted core it is 2.43 mW (active_power_drawn). The logic's share is OpenSTA on the routed netlist with its clock trees and extracted parasitics, every pin annotated from a gate-level run of the conversion workload; the synthesised netlist with one estimated buffer a clock had given 0.68 mW. The power-down current at ff_1v98_105 is 4.34 uA against 5 uA, of which 4.30 uA is the leakage of the 601 routed cells in the state that a gate-level run reaches with PD high and REF stopped (the worst state of a cell with an unknown input).
 
 The logic bench gives no failure and the reset test no unknown output, on the RTL and on the synthesised gate netlist. The routed logic meets setup (0 ns, a clock-gating latch that borrows part of its transparent phase) and hold (0.17 ns) at the slow and fast corners with a 5% derate, with no routing, antenna or electrical violation. It holds 601 cells with 112 flops in 6165 um2, against the plan's 200 cells and 60 flops.
 
@@ -35,16 +35,16 @@ Other figures printed by the CI run:
 
 | Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|
-| macro: READY (epoch), smallest capture margin of the selected counter | 282 ns, 0.57 ns | 290 ns, 0.55 ns | 258 ns, 0.54 ns |
+| macro: READY (epoch), smallest capture margin of the selected counter | 282 ns, 0.57 ns | 294 ns, 0.53 ns | 258 ns, 0.53 ns |
 | wake: VCTRL droop over the 1 ms hold (negative is a rise) | -0.08 mV | 0.01 mV | 0.13 mV |
-| wake: READY or first code, replica period error after READY | READY 276 ns, first code 300 ns, 0.021% | -0.119% (does not stand, no figure) | 0.118% (does not stand, no figure) |
+| wake: READY or first code, replica period error after READY | READY 276 ns, first code 300 ns, 0.026% | -0.119% (does not stand, no figure) | 0.114% (does not stand, no figure) |
 | wake, REF-gap case: first code, replica period error | 324 ns, 0.070% | not run | not run |
-| startup: FAST falls, READY, replica period error | 0.71 us, 0.79 us, 0.007% | 1.56 us, 2.36 us, 0.106% (does not stand, no figure) | 0.53 us, 0.61 us, 0.073% |
+| startup: FAST falls, READY, replica period error | 0.71 us, 0.79 us, 0.010% | 1.55 us, 2.35 us, 0.106% (does not stand, no figure) | 0.53 us, 0.61 us, 0.084% |
 | loop: crossover of the slow and boosted gear | 3.29 MHz, 6.11 MHz | 1.11 MHz, 3.42 MHz | 3.54 MHz, 6.00 MHz |
 | loop: Kvco, pump mismatch, PFD reset after REF | 824 MHz/V, 0.07%, 514 ps | 229 MHz/V, 0.10%, 826 ps | 1006 MHz/V, 0.13%, 404 ps |
 | loop: slow and boosted gear's phase margin | 50.4 deg, 37.3 deg | 58.3 deg, 52.4 deg | 49.9 deg, 30.1 deg |
-| model: sampling instant after STOP, stage jitter | 427 ps, 0.29 ps | 599 ps, 0.13 ps | 351 ps, 0.19 ps |
-| model: injection delay t_inj, full-range DNL from 64 stops a code, REF to CK0 | 205 ps, 0.19 LSB, 494 ps | 282 ps, 0.06 LSB, 593 ps | 167 ps, 0.27 LSB, 421 ps |
+| model: sampling instant after STOP, stage jitter | 427 ps, 0.19 ps | 599 ps, 0.13 ps | 351 ps, 0.29 ps |
+| model: injection delay t_inj, full-range DNL from 64 stops a code, REF to CK0 | 205 ps, 0.19 LSB, 494 ps | 282 ps, 0.06 LSB, 605 ps | 167 ps, 0.27 LSB, 425 ps |
 | loop: bias-line pole, and its ratio to the slow and boosted gear's crossover | 18.9 MHz, 5.75, 3.09 | 26.7 MHz, 24.1, 7.80 | 17.8 MHz, 5.04, 2.97 |
 | lockrange: range held with REF slow, fast | 4.0%, 4.0% | 3.5%, 3.0% | 4.0%, 4.0% |
 | flow: counter capture slack beyond its 0.4 ns, early and late side (slow and fast corner) | | 0.28 ns, 0.20 ns | 0.32 ns, 0.68 ns |
@@ -57,17 +57,17 @@ Other figures printed by the CI run:
 | conversion_error | at most 1 LSB | 0.2502 | 0.6666 | 0.2502 |
 | missing_codes | at most 0 | 0 | 4 | 0 |
 | offset | reported (stretch) | 0.5467 | 1.13 | 0.5465 |
-| fine_dnl | at most 0.3 LSB | 0.3954 | 0.1151 | 0.4832 |
-| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.3954 | 0.1151 | 0.4832 |
-| inl | at most 0.5 LSB | 0.1502 | 0.0351 | 0.2092 |
-| model_agreement | at most 10 ps | 1.626 | 0.746 | 2.36 |
-| precision | at most 80 ps (stretch) | 72.97 | 72.31 | 73.67 |
-| wake | at most 500 ns | 300.1 | no figure (wake does not stand: replica period 3995.22 ps at READY; REF-gap case not run) | no figure (wake does not stand: replica period 4004.70 ps at READY; REF-gap case not run) |
-| ready | reported (stretch) | 276.1 | no figure (wake does not stand: replica period 3995.22 ps at READY; REF-gap case not run) | no figure (wake does not stand: replica period 4004.70 ps at READY; REF-gap case not run) |
-| active_power | at most 2.5 mW | 2.37 |  |  |
-| pd_current | at most 5 uA |  |  | 4.346 |
-| loop_stability | at least 45 deg | 37.26 | 52.4 | 30.1 |
-| startup | at most 3 us | 0.7921 | no figure (READY at 2358.1 ns does not stand: replica period 4004.24 ps at READY) | 0.6121 |
+| fine_dnl | at most 0.3 LSB | 0.3955 | 0.1155 | 0.4833 |
+| fine_dnl_stretch | at most 0.15 LSB (stretch) | 0.3955 | 0.1155 | 0.4833 |
+| inl | at most 0.5 LSB | 0.1504 | 0.0352 | 0.2092 |
+| model_agreement | at most 10 ps | 1.646 | 0.762 | 2.37 |
+| precision | at most 80 ps (stretch) | 72.98 | 72.31 | 73.67 |
+| wake | at most 500 ns | 300.1 | no figure (wake does not stand: replica period 3995.23 ps at READY; REF-gap case not run) | no figure (wake does not stand: replica period 4004.55 ps at READY; REF-gap case not run) |
+| ready | reported (stretch) | 276.1 | no figure (wake does not stand: replica period 3995.23 ps at READY; REF-gap case not run) | no figure (wake does not stand: replica period 4004.55 ps at READY; REF-gap case not run) |
+| active_power | at most 2.5 mW | 2.38 |  |  |
+| pd_current | at most 5 uA |  |  | 4.343 |
+| loop_stability | at least 45 deg | 37.26 | 52.4 | 30.11 |
+| startup | at most 3 us | 0.7921 | no figure (READY at 2346.1 ns does not stand: replica period 4004.24 ps at READY) | 0.6081 |
 | logic_bench | at most 0 | 0 |  |  |
 | logic_reset | at most 0 | 0 |  |  |
 | logic_setup | at least 0 ns | 0 |  |  |
@@ -76,33 +76,36 @@ Other figures printed by the CI run:
 | lock_range | at least 1 | 1 | 1 | 1 |
 | lock_phase | at least 1 | 1 | 1 | 1 |
 | bad_stop | at most 0 | 0 | 0 | 0 |
-| capture_margin | at least 0.4 ns | 0.4759 | 0.4232 | 0.4934 |
+| capture_margin | at least 0.4 ns | 0.4766 | 0.4114 | 0.4937 |
 | routed_figures | at most 0 | 0 |  |  |
 
 | Row of the drawn core (extracted) | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| tuning | at most 4 ns | 2.48 | 3.809 | 1.975 |
-| active_power_drawn | at most 2.5 mW | 2.478 |  |  |
+| tuning | at most 4 ns | 2.481 | 3.81 | 1.976 |
+| pickoff_swing | at most 10 % | 0 | 0 | 0 |
+| active_power_drawn | at most 2.5 mW | 2.431 |  |  |
+| lock_drawn | at least 1 |  | 1 |  |
 
 | Bench | Runs | CPU-minutes per run | CPU-minutes in all |
 |---|---|---|---|
-| fine | 30 | 1.0 to 2.6 | 57 |
-| flow | 1 | 4.0 to 4.0 | 4 |
+| fine | 30 | 1.2 to 2.6 | 58 |
+| flow | 1 | 3.6 to 3.6 | 4 |
 | ilo | 3 | 0.1 to 0.2 | 0 |
-| lockrange | 3 | 1.8 to 2.6 | 7 |
-| logic | 1 | 0.1 to 0.1 | 0 |
-| loop | 3 | 1.5 to 1.8 | 5 |
-| macro | 3 | 12.6 to 13.0 | 38 |
-| model | 3 | 3.4 to 3.9 | 11 |
-| pd | 1 | 0.8 to 0.8 | 1 |
-| power | 1 | 4.2 to 4.2 | 4 |
+| lock | 1 | 6.8 to 6.8 | 7 |
+| lockrange | 3 | 1.6 to 2.4 | 6 |
+| logic | 1 | 0.0 to 0.0 | 0 |
+| loop | 3 | 1.7 to 1.9 | 5 |
+| macro | 3 | 13.7 to 14.5 | 43 |
+| model | 3 | 4.3 to 5.0 | 14 |
+| pd | 1 | 0.9 to 0.9 | 1 |
+| power | 1 | 4.3 to 4.3 | 4 |
 | power_drawn | 1 | 6.4 to 6.4 | 6 |
-| startup | 3 | 8.2 to 9.4 (1 without a figure) | 18 |
-| wake | 3 | 6.1 to 10.5 | 24 |
-| fault circuit_injector_on_vss (lockrange) | 3 | 1.8 to 2.6 | 7 |
-| fault circuit_sampler_copy (model) | 3 | 3.7 to 4.4 | 12 |
-| fault logic_counter_b_start (logic) | 1 | 0.1 to 0.1 | 0 |
-| recorded in all | | | 194 |
+| startup | 3 | 6.8 to 8.4 (1 without a figure) | 15 |
+| wake | 3 | 6.7 to 10.8 | 24 |
+| fault circuit_injector_on_vss (lockrange) | 3 | 1.5 to 2.4 | 6 |
+| fault circuit_sampler_copy (model) | 3 | 2.9 to 3.6 | 10 |
+| fault logic_counter_b_start (logic) | 1 | 0.0 to 0.0 | 0 |
+| recorded in all | | | 204 |
 
 <!-- end of results -->
 
@@ -215,4 +218,4 @@ bash .ci/run
 
 ## CPU cost
 
-Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's run alongside on two more. The CI run named in the results above took 48 minutes (2864 s) on 8 cores with nothing else running, and 218 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 194 CPU-minutes. The startup run at ss_1v62_m40 that gave no figure prints no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take about 4 CPU-minutes together, and the planted logic fault a few seconds more. The whole-macro power run with both rings on the extracted core (power_drawn) takes about 6. Runs before the ring stage was resized took 226 to 247 CPU-minutes, and earlier runs 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 218 it is over, which stays listed in `signoff/pending`.
+Every ngspice run uses one thread, and `make ci` lets `signoff run` use every core of the machine, with the drawn core's run alongside on two more. The CI run named in the results above took 44 minutes (2618 s) on 8 cores with nothing else running, and 223 CPU-minutes in all: the user and system time of `bash .ci/run` and every process under it, set-up and tests included, from `/usr/bin/time -v`. The CPU table gives the cost of each bench run that printed its CPU time in that run, with the reruns of the planted faults: 204 CPU-minutes. The startup run at ss_1v62_m40 that gave no figure prints no CPU time. The logic bench and the stock flow with its routed timing and the regenerated routed figures take about 4 CPU-minutes together, and the planted logic fault a few seconds more. The whole-macro power run with both rings on the extracted core (power_drawn) takes about 6, and the lock run on the extracted core at ss_1v62_m40 (lock) about 7. The run on commit 81f94ab, without the lock run, took 218, runs before the ring stage was resized 226 to 247 CPU-minutes, and earlier runs 156 to 316, so the cost of a run moves with the machine by up to a factor of two. All of CI is held to 200 CPU-minutes, so that it ends inside 120 minutes on a 2-core machine; at 223 it is over, which stays listed in `signoff/pending`.
