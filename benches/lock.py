@@ -4,7 +4,7 @@ from replica import PERIOD_CYCLES, TARGET_PERIOD_NS, locked_vctrl
 from spicerun import SimulationError, crossings, main, read_wrdata, report
 
 PD_RELEASE_NS = 6.0
-# READY comes 0.3 to 0.6 us after PD from a locked filter; a loop that has not locked by this
+# READY comes 0.25 to 0.4 us after PD from a locked filter; a loop that has not locked by this
 # time fails the row without a figure
 LIMIT_NS = 1200.0
 FIRST_STOP_NS = 250.0
