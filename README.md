@@ -23,7 +23,7 @@ ramtof is a 13-bit time-to-digital converter hard macro for a pulsed-LIDAR recei
 
 Every figure of the macro's rows below is from the schematic with the routed logic's delays, power and leakage (`flow/routed.json`), the model rows (inl, model_agreement, precision and the project's capture_margin) are from the error model fed by block runs of the schematic at the same corner, the logic rows are from the RTL simulation and the routed netlist, and the drawn core's own rows are from its extracted layout: tuning and pickoff_swing on the core alone, and active_power_drawn and lock_drawn on the whole macro with both rings on the extracted core and every other block on its schematic. The tables are written by `python3 doc/results.py BUILD/signoff/ramtof README.md BUILD/signoff/ramtof_ilo` from the bench logs of one CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 0667673, 8 cores, 2026-12-23), which took 44 minutes (2618 s). It ended SIGNOFF OPEN for both configurations. Each cell is the worst value over the corner's runs. The last five rows of the first table are the project's own rows in `signoff/ramtof.toml` (lock range with REF 3% off either way, lock phase of the main ring, wrong codes from the bad-stop cases of the wake bench, the error model's capture margin, and the routed figures' agreement with the flow's own run). `doc/datasheet.md` is generated from the same run.
 
-The whole macro converts at all three corners, with the schematic carrying the drawn core's extracted wire estimates, at most 0.67 LSB of error after the corner's offset and the main ring locked in the wanted polarity. At ss_1v62_m40, 4 of the 64 stops are lost: with the routed logic delays, the time from a stop until ARM is high again reaches about 16.3 ns there in the worst REF phase, past the bench's 16.125 ns stop spacing and the plan's 16 ns dead time (doc/notes/dead-time-at-ss.md). Every code that came is right. With both rings on the extracted core and the filter at the replica's locked voltage, READY rises 0.364 us after PD at ss_1v62_m40 and the codes after it are right (lock_drawn); at tt_1v80_25 and ff_1v98_105 that run gives 0.284 and 0.256 us outside CI. A cold start reaches READY in 0.79 us at tt_1v80_25 and 0.61 us at ff_1v98_105, with the replica's period within 0.1% of 4 ns. At ss_1v62_m40 READY rises at 2.35 us with the replica still 0.106% off, so that run gives no figure: the ring stage sized for the drawn load locks higher in its range there, where Kvco is 229 MHz/V, and the slow gear's tail is slower. On a wake the replica is 0.12% off at ss_1v62_m40 and ff_1v98_105 when READY rises, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by a few ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (300 ns, REF-gap case 324 ns).
+The whole macro converts at all three corners, with the schematic carrying the drawn core's extracted wire estimates, at most 0.67 LSB of error after the corner's offset and the main ring locked in the wanted polarity. At ss_1v62_m40, 4 of the 64 stops are lost: with the routed logic delays, the time from a stop until ARM is high again reaches about 16.3 ns there in the worst REF phase, past the bench's 16.125 ns stop spacing and the plan's 16 ns dead time (doc/notes/dead-time-at-ss.md). Every code that came is right. With both rings on the extracted core and the filter at the replica's locked voltage, READY rises 0.364 us after PD at ss_1v62_m40 and the codes after it are right (lock_drawn); at tt_1v80_25 and ff_1v98_105 the same bench gave 0.284 and 0.256 us in runs outside CI on the cells and layout of commit 582b92d. A cold start reaches READY in 0.79 us at tt_1v80_25 and 0.61 us at ff_1v98_105, with the replica's period within 0.1% of 4 ns. At ss_1v62_m40 READY rises at 2.35 us with the replica still 0.106% off, so that run gives no figure: the ring stage sized for the drawn load locks higher in its range there, where Kvco is 229 MHz/V, and the slow gear's tail is slower. On a wake the replica is 0.12% off at ss_1v62_m40 and ff_1v98_105 when READY rises, so neither run gives a figure: the lock detector's 0.2 ns window held for 16 REF cycles cannot see a phase that still moves by a few ps a cycle in the slow gear's tail (doc/notes/ready-settling-at-ss.md). The wake meets 500 ns at tt_1v80_25 (300 ns, REF-gap case 324 ns).
 
 The error model puts the full-range INL at 0.15, 0.04 and 0.21 LSB (tt_1v80_25, ss_1v62_m40, ff_1v98_105) against 0.5, set by the injected phase PH0. Its 16 crossings lie within 1.6, 0.8 and 2.4 ps of the whole-macro window against 10 ps. Precision is 73.0, 72.3 and 73.7 ps, almost all of it quantization (72.2 ps), because the stage jitter that `.noise` gives is only 0.13 to 0.29 ps, an estimate that leaves out the bias lines' share (doc/notes/model-block-runs.md). The counts are now captured at the end of the stop pulse, whose width follows a flop's clock-to-output over the corners, with counter A taken for fine codes 2 to 9, B for 10 to 15 and B + 1 for 0 and 1 (doc/notes/logic-timing-closure.md). With the routed clock trees and count-to-capture paths, the model's capture margin is 0.48, 0.41 and 0.49 ns, against the 0.57, 0.53 and 0.53 ns that the macro bench's stops sample. Captured at the start of the pulse with the earlier select, the routed paths had left -0.09 ns at ss_1v62_m40 (model bench on the flow's first routed run).
 
