@@ -189,7 +189,7 @@ These parts of the design are not built yet, or not yet judged as the specificat
 
 | Item | Record |
 |---|---|
-| lock_drawn_corners | the lock bench with both rings on the extracted core runs in CI at ss_1v62_m40 only, to hold CI's CPU time; tt_1v80_25 and ff_1v98_105 are run outside CI (about 4.5 CPU-minutes each), where READY rose at 0.284 and 0.256 us with every code right on the adopted pick-off (doc/notes/drawn-pickoff-coupling.md) |
+| lock_drawn_corners | the lock bench with both rings on the extracted core runs in CI at ss_1v62_m40 only, to hold CI's CPU time; tt_1v80_25 and ff_1v98_105 are run outside CI (about 4.5 CPU-minutes each; lock bench on the cells and layout of commit 582b92d), where READY rose at 0.284 and 0.256 us with every code right on the adopted pick-off (doc/notes/drawn-pickoff-coupling.md) |
 | bias_pole_ratio | the bias-line pole lies 5.75 / 24.1 / 5.04 times above the slow gear's crossover (tt / ss / ff), which meets 5, but only 3.09 / 7.80 / 2.97 times above the boosted gear's (CI runs on commits 81f94ab and cd38ffc) |
 | fine_run_source | the fine bench releases RUN of both rings from a bench source 0.3 ns after REF, not through the release cell and kit flop that the macro uses |
 | lockrange_release | the lock-range bench starts the main ring from a kit dfrtp_1 on REF and a buf_2, while the macro now starts it through ramtof_release (dfrtn_1 on inverted REF); the bench should use the cell itself, and its replica RUN still comes from a bench source |
@@ -199,6 +199,7 @@ These parts of the design are not built yet, or not yet judged as the specificat
 | layout | the core is drawn (DRC and LVS clean, extracted, signoff/ramtof_ilo.toml) and its extraction meets the tuning and pick-off swing rows and, with both rings on it, active power and lock at ss_1v62_m40 (the core's own rows); the models configuration still simulates the schematic, now with the extraction's wire estimates on the phases, the pick-off, the pulse generator and the starve nodes, because the whole-macro runs on the extracted core would add CPU time to a CI run that is already over its 200 CPU-minutes |
 | fine_dnl_extracted | fine_dnl is judged on the schematic only; the specification holds it on the extracted core |
 | cpu_budget | the CI run on commit 0667673 took 44 minutes (2618 s) on 8 cores and 223 CPU-minutes in all (/usr/bin/time over bash .ci/run, set-up and tests included), of which the bench runs with the fault reruns recorded 204, against the 200 CPU-minutes that let CI end inside 120 minutes on a 2-core machine; the fine, macro, wake and startup runs take most of it; the run on commit 81f94ab, without the drawn core's lock run, took 218, and earlier runs 226 to 247, so the figure moves with the machine |
+| inj_wire_estimate | the schematic carries 15.1 fF on INJ, the extraction of the core before the pick-off was redrawn; the redrawn core gives 14.48 fF (layout/phase_wiring.py totals on commit 7fc9468), because the INJ via stack moved with the pick-off stacks; every phase, X, Y, TAIL, CK0, CK8 and the bias lines agree with their estimates within 0.05 fF, and CINJ is to be set to the new value with a CI run |
 | cp_wire_loads | the steered pump's internal nets (up_2, dn_2, upf_1, dnf_1, gate-driver nets, pbf, nbf, the VDUM amplifier's nodes) carry no estimated wire load; only VDUM and OUT do |
 | cp_loop_decks | the replica-loop and pump-charge figures in doc/notes/boost-static-phase-at-ff.md come from decks outside the repository; a committed bench must make them, and the VDUM amplifier's offset and settling need all three corners and mismatch |
 | drawn_power_decks | the supply current by block, the sensitivity table by device group and the starve and bias scaling table in doc/notes/drawn-core-power.md come from decks outside the repository (a replica-like ring deck with the bias cell at a fixed VCTRL, and the power deck with a 0 V source in each block's supply); a committed bench must make them before they guide the resizing; so do the pulse widths of the pulse generator alone with the bias cell at each corner's locked VCTRL, from which its resized chain was chosen |
